@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# Makefile  duclna build, simulation and test targets
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/duclna.toml
+CORNER  ?= tt
+VDD     ?= 1.2
+TEMP    ?= 27
+
+.DEFAULT_GOAL := test
+
+include inductor/Makefile.inc
+
+.PHONY: deps test signoff sim mc kick layout model-check datasheet
+
+# process letter to the configuration's corner of that process
+corner_name = $(if $(filter ss,$(CORNER)),slow,$(if $(filter ff,$(CORNER)),fast,$(CORNER)))
+
+deps:
+	sh scripts/setup.sh
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, then the open items
+signoff:
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# .sp, .noise and .op benches at one point of process, supply and temperature
+sim:
+	signoff sim $(CONFIG) sparam noise power --corner $(corner_name) --samples 0 \
+	    --at vdd=$(VDD) --at temp=$(TEMP)
+
+# 40 fixed-seed mismatch samples at the slow process and low supply
+mc:
+	signoff sim $(CONFIG) ac --corner slow,slow_cold --samples 40 --at vdd=$(VDD)
+
+layout model-check datasheet:
+	@echo "$@: not built yet (see signoff/pending)"; exit 1

@@ -1,0 +1,23 @@
+* duclna ac bench: gain and output imbalance over 2.40-2.48 GHz
+* ---------------------------------------------------------------------------
+* ac.sp  gain and output imbalance
+* ---------------------------------------------------------------------------
+.param code=4 kload=0.6 tup=1n start=1 vs_peak=0 tone_start=0
+.include benches/fixture.inc
+.include benches/source.inc
+
+.control
+set num_threads=1
+.include benches/trim_select.inc
+
+* band
+ac lin 81 2.40e9 2.48e9
+let gain = db(abs(v(mixp) - v(mixn)) / 0.5)
+let imbalance = abs(db(abs(v(mixp))) - db(abs(v(mixn))))
+let gain_min = vecmin(gain)
+let imbalance_max = vecmax(imbalance)
+echo "trim_code = $&trim_code"
+echo "gain_min_db = $&gain_min"
+echo "imbalance_max_db = $&imbalance_max"
+.endc
+.end

@@ -1,0 +1,72 @@
+bias_loop: replica bias loop gain and start-up with the input pair
+* ---------------------------------------------------------------------------
+* bias_loop.sp  bias loop stability and pair start-up
+* ---------------------------------------------------------------------------
+
+* supply and reference, ramped from zero
+Vdd    vdd        0    DC {vdd} PWL(0 0 100n {vdd})
+Vbias  vdd        bias_supply 0
+Iref   bias_supply iref DC 100u PWL(0 0 100n 100u) AC 1
+
+* device under test and its loads
+xbias  iref gp gn vcas vbsf bias_supply 0 bias
+xbuf   vdd vdd mixp mixn vbsf vdd 0 sf_buffer
+xloadp mixp 0 cap_cmim w=12.9u l=12.9u
+xloadn mixn 0 cap_cmim w=12.9u l=12.9u
+
+* input pair, sources grounded, drains straight to the supply
+Vpair  vdd pair_supply 0
+xpair  gp gn 0 0 pair_supply pair_supply vcas 0 lna_pair
+
+* loop opener: with 1 F the replica gate is held at AC and the
+* reference node sees its open-loop impedance, so T = Zopen/Zclosed - 1
+Chold  xbias.gate 0 1e-18
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* loop gain
+ac dec 40 1k 10g
+let closed = v(iref)
+alter Chold c=1
+ac dec 40 1k 10g
+let loop = v(iref) / ac1.closed - 1
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+
+* first fall through 0 dB, interpolated
+let n = length(loop_db)
+let k = 1
+let found = 0
+while k < n
+  if found = 0
+    if loop_db[k] <= 0
+      let found = k
+    end
+  end
+  let k = k + 1
+end
+let fraction = loop_db[found - 1] / (loop_db[found - 1] - loop_db[found])
+let unity = frequency[found - 1] + fraction * (frequency[found] - frequency[found - 1])
+let phase = loop_deg[found - 1] + fraction * (loop_deg[found] - loop_deg[found - 1])
+let margin = 180 + phase
+let unity_mhz = real(unity) / 1e6
+set margin_text = "$&margin"
+set unity_text = "$&unity_mhz"
+
+* start-up: pair current averaged over the last 0.5 us
+alter Chold c=1e-18
+tran 0.2n 3u
+linearize i(Vpair)
+let first = (2.5u - time[0]) / 0.2n
+let last = length(time) - 1
+let pair_ma = mean(i(Vpair)[first, last]) / 2 * 1000
+set pair_text = "$&pair_ma"
+
+echo "pair_current_ma = $pair_text"
+echo "phase_margin_deg = $margin_text"
+echo "unity_gain_mhz = $unity_text"
+.endc
+.end

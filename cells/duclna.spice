@@ -1,0 +1,41 @@
+* ---------------------------------------------------------------------------
+* duclna.spice  top level: blocks, inductor models and wire loads
+* ---------------------------------------------------------------------------
+.subckt duclna rfin_p rfin_n mixp mixn iref t0 t1 t2 vdd vss kload=0.6
+
+* dc blocks
+* 82 um squares: 10 pF, 6.5 ohm at 2.44 GHz, part of the input resonance
+XCbp rfin_p lgp cap_cmim w=82u l=82u
+XCbn rfin_n lgn cap_cmim w=82u l=82u
+
+* gate and source inductors
+* Lg resonates Cgs + Cex (with Cb) at 2.44 GHz; Ls sets Re Zin to 50 ohm with the loop loss
+XLgp lgp gp gate_inductor l=7.5n
+XLgn lgn gn gate_inductor l=7.5n
+XLsp sp vss source_inductor l=0.75n
+XLsn sn vss source_inductor l=0.75n
+
+* blocks
+Xbias iref gp gn vcas vbsf vdd vss bias
+Xpair gp gn sp sn outp outn vcas vss lna_pair
+Xtrim outp outn t0 t1 t2 vss trim_bank
+Xbuf outp outn mixp mixn vbsf vdd vss sf_buffer
+
+* load
+* fitted measured inductor, centre tap to the supply
+Xload outp outn vdd load_inductor k={kload}
+
+* tank shunt
+* sets the gain near 22 dB; 1.2 kohm differential, 4.6 squares of rppd
+XRshunt outp outn vss rppd w=2u l=9.2u b=0
+
+* wire loads
+XCwgp gp vss cparasitic c=20f
+XCwgn gn vss cparasitic c=20f
+XCwsp sp vss cparasitic c=10f
+XCwsn sn vss cparasitic c=10f
+XCwop outp vss cparasitic c=15f
+XCwon outn vss cparasitic c=15f
+XCwmp mixp vss cparasitic c=10f
+XCwmn mixn vss cparasitic c=10f
+.ends duclna

@@ -1,0 +1,39 @@
+* ---------------------------------------------------------------------------
+* trim_bank.spice  fixed tank capacitor and 3-bit switched bank
+* ---------------------------------------------------------------------------
+.subckt trim_bank outp outn t0 t1 t2 vss
+
+* fixed part
+* two plates facing opposite ways, so each side carries half the bottom-plate load
+XCfixp outp outn cap_cmim w=14.2u l=14.2u
+XCfixn outn outp cap_cmim w=14.2u l=14.2u
+
+* bit 0: one unit a side, about 24 fF differential when on
+XC0a outp x0a cap_cmim w=5.8u l=5.8u
+XC0b outn x0b cap_cmim w=5.8u l=5.8u
+XS0 x0a t0 x0b vss sg13_lv_nmos w=5u l=0.13u ng=2
+XR0a x0a vss vss rppd w=0.5u l=38u b=0
+XR0b x0b vss vss rppd w=0.5u l=38u b=0
+
+* bit 1: two units a side
+XC1a1 outp x1a cap_cmim w=5.8u l=5.8u
+XC1a2 outp x1a cap_cmim w=5.8u l=5.8u
+XC1b1 outn x1b cap_cmim w=5.8u l=5.8u
+XC1b2 outn x1b cap_cmim w=5.8u l=5.8u
+XS1 x1a t1 x1b vss sg13_lv_nmos w=10u l=0.13u ng=4
+XR1a x1a vss vss rppd w=0.5u l=38u b=0
+XR1b x1b vss vss rppd w=0.5u l=38u b=0
+
+* bit 2: four units a side
+XC2a1 outp x2a cap_cmim w=5.8u l=5.8u
+XC2a2 outp x2a cap_cmim w=5.8u l=5.8u
+XC2a3 outp x2a cap_cmim w=5.8u l=5.8u
+XC2a4 outp x2a cap_cmim w=5.8u l=5.8u
+XC2b1 outn x2b cap_cmim w=5.8u l=5.8u
+XC2b2 outn x2b cap_cmim w=5.8u l=5.8u
+XC2b3 outn x2b cap_cmim w=5.8u l=5.8u
+XC2b4 outn x2b cap_cmim w=5.8u l=5.8u
+XS2 x2a t2 x2b vss sg13_lv_nmos w=20u l=0.13u ng=8
+XR2a x2a vss vss rppd w=0.5u l=38u b=0
+XR2b x2b vss vss rppd w=0.5u l=38u b=0
+.ends trim_bank

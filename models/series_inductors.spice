@@ -1,0 +1,22 @@
+* ---------------------------------------------------------------------------
+* series_inductors.spice  gate and source inductors, series L and R
+* ---------------------------------------------------------------------------
+* Both are series L + R with Q = 10 at 2.44 GHz, R = 2 pi 2.44e9 l / 10 at 27 C.
+* The resistance follows the top metal, 3800 ppm/K referred to 27 C (SG13G2
+* Process Specification, section 2.13), so Q falls to about 7.7 at 105 C.
+
+* gate inductor
+* 7.5 nH default: with the source inductor it tunes about 0.54 pF of gate capacitance behind a 10 pF Cb to 2.44 GHz
+.subckt gate_inductor a b l=7.5n
+.model winding_r r tc1=3.8e-3 tnom=27
+l_g     a        mid      {l}
+r_g     mid      b        winding_r r={6.283185307179586*2.44e9*l/10}
+.ends gate_inductor
+
+* source inductor
+* 0.8 nH default: the noise-optimal degeneration, giving a 50 ohm real input part with the loop loss
+.subckt source_inductor a b l=0.8n
+.model winding_r r tc1=3.8e-3 tnom=27
+l_s     a        mid      {l}
+r_s     mid      b        winding_r r={6.283185307179586*2.44e9*l/10}
+.ends source_inductor

@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# results.py  writes the README's table of results from a sign-off run
+# ---------------------------------------------------------------------------
+"""Usage: python3 scripts/results.py RUN_FOLDER README.md "RUN NAME"
+
+Reads RUN_FOLDER/report.json and RUN_FOLDER/spec/values.csv of one
+`signoff run signoff/duclna.toml`, and the rows of signoff/duclna.toml and
+its included limits, then replaces the text between the README's results
+markers. Exits non-zero when a file or a row is missing.
+"""
+
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow", "slow_cold", "fast")
+START, END = "<!-- results: made by scripts/results.py -->", "<!-- /results -->"
+
+
+def rows():
+    config = tomllib.loads((ROOT / "signoff/duclna.toml").read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    return limits["spec"] + config.get("spec", [])
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def table(folder, run_name):
+    report = json.loads((folder / "report.json").read_text())
+    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    values = {}
+    with open(folder / "spec" / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(" sample ")[0]
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(
+                (float(record["value"]), record["netlist"], "sample" in record["where"]))
+    lines = [
+        f"Figures are from {run_name}. Each corner shows the worst value; mismatch rows show",
+        "the worst of their samples. 'schematic' means the blocks' SPICE netlists, not an",
+        "extracted layout.",
+        "",
+        "| row | limit | " + " | ".join(CORNERS) + " | status | netlist |",
+        "|---|---|" + "---|" * len(CORNERS) + "---|---|",
+    ]
+    for row in rows():
+        name = row["name"]
+        if name not in status:
+            raise SystemExit(f"results: row {name} is not in the report")
+        cells, kinds = [], set()
+        for corner in CORNERS:
+            found = values.get(name, {}).get(corner)
+            if not found:
+                cells.append("")
+                continue
+            worst = min if "min" in row and "max" not in row else max
+            value, netlist, _ = worst(found, key=lambda entry: entry[0])
+            kinds.add(netlist)
+            cells.append(f"{value:.4g}")
+        state = {"pass": "met", "fail": "not met"}.get(status[name], status[name])
+        if row.get("stretch"):
+            state += " (stretch)"
+        lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {state} | {', '.join(sorted(kinds)) or 'not measured'} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit(__doc__)
+    folder, readme, run_name = Path(argv[1]), Path(argv[2]), argv[3]
+    text = readme.read_text()
+    if START not in text or END not in text:
+        raise SystemExit("results: the README has no results markers")
+    head, rest = text.split(START, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(head + START + "\n" + table(folder, run_name) + "\n" + END + tail)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
