@@ -26,8 +26,8 @@ Xbuf outp outn mixp mixn vbsf vdd vss sf_buffer
 Xload outp outn vdd load_inductor k={kload}
 
 * tank shunt
-* sets the gain near 22 dB; 1.2 kohm differential, 4.6 squares of rppd
-XRshunt outp outn vss rppd w=2u l=9.2u b=0
+* sets the gain near 22 dB; 1.35 kohm differential, 5.2 squares of rppd
+XRshunt outp outn vss rppd w=2u l=10.4u b=0
 
 * wire loads
 XCwgp gp vss cparasitic c=20f

@@ -5,8 +5,8 @@
 
 * fixed part
 * two plates facing opposite ways, so each side carries half the bottom-plate load
-XCfixp outp outn cap_cmim w=14.2u l=14.2u
-XCfixn outn outp cap_cmim w=14.2u l=14.2u
+XCfixp outp outn cap_cmim w=14.0u l=14.0u
+XCfixn outn outp cap_cmim w=14.0u l=14.0u
 
 * bit 0: one unit a side, about 24 fF differential when on
 XC0a outp x0a cap_cmim w=5.8u l=5.8u

@@ -31,3 +31,44 @@ In the kick bench, `meas` results (printed as "name = value" with extra fields) 
 sign-off as figures, once per run of the loop. Fix: windows are taken by vector slicing on a
 linearized grid, and every figure is echoed once after the loop; tests/test_benches.py forbids
 `meas` and `print` in the decks and figures printed inside loops.
+
+## 6. Bias latched off in its operating point
+The first regulated replica bias had a second DC solution: the ideal reference lifted iref to
+about 9 V, where gate tunnelling of the sense PMOS sank the 100 uA and the pair stayed off; the
+operating point found it at tt and slow_cold. Fix: a diode-connected clamp from iref to vdd, off
+in operation; the power bench's row power_op_agrees compares the operating point with the
+power-up transient at every corner.
+
+## 7. Follower ringing near 12 GHz
+Into 250 fF the follower's input conductance is about -1 mS near the load's common-mode
+resonance, which tripled the ring time of a common-mode kick in a block bench. Fix: rppd gate
+stoppers in sf_buffer.
+
+## 8. Noise from the gate stoppers
+At 290 ohm the gate stoppers were the second largest noise source (beside the gate inductors'
+loss), 0.34 dB of noise figure at the slow corner. Fix: about 70 ohm, where the kick rows and
+the common-mode K rows at k = 0.6 and 0.3 still hold with wide margins.
+
+## 9. Slow start-up through the input blocks
+With 20 kohm gate feeds behind a 20 kohm filter resistor, each 10 pF input block charged with a
+time constant near 0.6 us, and the transient at 1.2 us read the gain 5 dB low while the power
+bench's current was 17% short at 2 us. Fix: 10 kohm feeds and a 5 kohm filter resistor; the
+transient tone starts at 1.2 us and the power bench averages from 2.7 to 3 us.
+
+## 10. Buffer sink headroom at the slow corners
+The headroom bench (a -30 dBm tone at full gain) read the sink's least Vds over saturation at
+0.009 V at slow_cold against the 0.1 V of the plan. Cause: at 1.08 V the follower's Vgs with
+body effect (about 0.78 V) leaves the output near 0.30 V, and the sink's Vdsat is 0.18 V.
+Attempts, each with the headroom bench at the four corners:
+1. M3 42 um, M4 100 um (first cut): 0.009 V at slow_cold.
+2. M3 63 um, M4 150 um with 3.75 um fingers: 0.063 V.
+3. As 2 with M4 at L = 0.2 um: 0.075 V, but the buffer current rose to 2.41 mA a side at fast,
+   over the 2.3 mA budget; not kept.
+4. M3 84 um, M4 150 um at L = 0.3 um (kept): 0.084 V at slow_cold, 0.12 V at slow; the tank
+   was re-centred with a smaller Cfix. The row sink_headroom stays pending.
+
+## 11. Operating point after a transient
+In the power bench an operating point computed after the power-up transient settled on a false
+solution at slow_cold (amperes in the bias), while the transient and every other bench's
+operating point agreed within 0.1%. Fix: the power bench takes its operating point before the
+transient, and the row power_op_agrees holds the two within 1% at every corner.

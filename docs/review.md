@@ -13,7 +13,7 @@ The findings below are numbered as in the review; none eased a requirement.
 |---|---|---|---|---|
 | R1 | Bank given the whole remainder of the tank: one LSB near 0.14 pF, steps of 130-240 MHz | high | Fixed Cfix inside trim_bank, unit of about 24 fF differential | trim bench prints every code's peak and step; rows trim and trim_step at every corner |
 | R2 | No trim reach upward at the fast corner | high | Steps near 30-37 MHz; code 4 below 2.44 GHz at tt | trim bench at tt, slow, slow_cold and fast; rows trim and trim_step |
-| R3 | Gain budget did not follow from its parts (31 dB to the tank) | medium | Gain set by a differential rppd across the tank (Rshunt in the top level) | ac bench, row gain at every corner. The headroom figure (least Vds over saturation during a -30 dBm transient) is not built yet and is pending |
+| R3 | Gain budget did not follow from its parts (31 dB to the tank) | medium | Gain set by a differential rppd across the tank (Rshunt in the top level) | ac bench, row gain at every corner; headroom bench (least Vds over saturation of the cascode and the buffer sink during a -30 dBm tone), rows cascode_headroom and sink_headroom; the sink row is not met at slow_cold and is pending |
 | R4 | Input match left out the loop resistance and Cb | high | Lg, Ls and Cb sized together; Cb 10 pF | sparam bench, row s11 at every corner |
 | R5 | Power lines did not add up | medium | Pair, buffer and bias currents re-budgeted | power bench prints every branch current; row power |
 | R6 | Noise figure reference undefined, factor-of-4 slip possible | high | Vs defined once (source.inc), port resistors noiseless, F = 1 + inoise^2/(4 k 290 K 100 ohm) | noise bench's known-answer stage, row nf_known_answer (3.01 dB); tests/test_rf.py catches the 0.97 dB slip |
