@@ -11,7 +11,7 @@ TEMP    ?= 27
 
 include inductor/Makefile.inc
 
-.PHONY: deps test signoff sim mc kick layout model-check datasheet
+.PHONY: deps test signoff sim mc crossings layout model-check datasheet
 
 # process letter to the configuration's corner of that process
 corner_name = $(if $(filter ss,$(CORNER)),slow,$(if $(filter ff,$(CORNER)),fast,$(CORNER)))
@@ -36,6 +36,13 @@ sim:
 # 40 fixed-seed mismatch samples at the slow process and low supply
 mc:
 	signoff sim $(CONFIG) ac --corner slow,slow_cold --samples 40 --at vdd=$(VDD)
+
+# every bench once at the crossings of the ranges, outside CI
+CROSSINGS := fast_hot_low slow_mos_fast_passives fast_mos_slow_passives fs_cold_low sf_hot_high
+crossings:
+	@for corner in $(CROSSINGS); do \
+	    signoff sim signoff/extra/crossings.toml ac noise trim headroom bias_loop sparam kick power \
+	        --corner $$corner --samples 0 || exit 1; done
 
 layout model-check datasheet:
 	@echo "$@: not built yet (see signoff/pending)"; exit 1

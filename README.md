@@ -62,6 +62,7 @@ verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that list after the run.
 | `make mc VDD=1.08` | 40 fixed-seed mismatch samples of the ac bench at the slow corner, 105 and -40 C |
 | `make test` | pytest: the fitter, the RF measurements and the benches' structure |
 | `make signoff` | `signoff run` on each configuration in signoff/, then the pending list |
+| `make crossings` | every bench once at five crossings of the ranges, outside CI (signoff/extra/crossings.toml) |
 | `make layout`, `make model-check`, `make datasheet` | not built yet; each exits non-zero |
 
 ## 4. Benches
@@ -85,5 +86,6 @@ short .ac runs and prints it as trim_code.
 
 ## 5. Documents
 
-docs/review.md holds the design review table, docs/failures.md the design failures met, and
-docs/kit-noise.md the check that the kit's devices make noise in .noise.
+docs/review.md holds the design review table and docs/failures.md the design failures met.
+docs/kit-noise.md records the check that the kit's devices make noise in .noise, and
+docs/crossings.md the benches at five crossings of the ranges (`make crossings`).
