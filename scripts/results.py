@@ -11,12 +11,14 @@ markers. Exits non-zero when a file or a row is missing.
 
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "slow_cold", "fast")
+STRETCH = re.compile(r"stretch row (\w+), ([^:]+)")
 START, END = "<!-- results: made by scripts/results.py -->", "<!-- /results -->"
 
 
@@ -24,6 +26,16 @@ def rows():
     config = tomllib.loads((ROOT / "signoff/duclna.toml").read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     return limits["spec"] + config.get("spec", [])
+
+
+def pending_rows():
+    """Row names that signoff/pending lists as duclna:spec:ROW."""
+    names = set()
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        if key.startswith("duclna:spec:"):
+            names.add(key.split(":")[2])
+    return names
 
 
 def limit_text(row):
@@ -37,17 +49,24 @@ def limit_text(row):
 
 def table(folder, run_name):
     report = json.loads((folder / "report.json").read_text())
-    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    spec = report["checks"]["spec"]
+    status = {item["name"]: item["status"] for item in spec["items"]}
+    for note in spec.get("notes", []):
+        match = STRETCH.match(note)
+        if match:
+            status[match.group(1)] = match.group(2)
     values = {}
     with open(folder / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split(" sample ")[0]
             values.setdefault(record["row"], {}).setdefault(corner, []).append(
                 (float(record["value"]), record["netlist"], "sample" in record["where"]))
+    pending = pending_rows()
     lines = [
-        f"Figures are from {run_name}. Each corner shows the worst value; mismatch rows show",
-        "the worst of their samples. 'schematic' means the blocks' SPICE netlists, not an",
-        "extracted layout.",
+        f"Figures are from {run_name}.",
+        "Each corner shows the worst value, and mismatch rows the worst of their samples.",
+        "'schematic' means the blocks' SPICE netlists, not an extracted layout; 'pending' rows",
+        "stand in signoff/pending with their reasons.",
         "",
         "| row | limit | " + " | ".join(CORNERS) + " | status | netlist |",
         "|---|---|" + "---|" * len(CORNERS) + "---|---|",
@@ -67,8 +86,10 @@ def table(folder, run_name):
             kinds.add(netlist)
             cells.append(f"{value:.4g}")
         state = {"pass": "met", "fail": "not met"}.get(status[name], status[name])
+        if name in pending:
+            state = "pending"
         if row.get("stretch"):
-            state += " (stretch)"
+            state = state.replace(" on the schematic", "") + " (stretch)"
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {state} | {', '.join(sorted(kinds)) or 'not measured'} |")
     return "\n".join(lines)

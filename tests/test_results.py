@@ -19,10 +19,12 @@ README = "# x\n\n" + results.START + "\nPLACEHOLDER\n" + results.END + "\n\ntail
 def run_folder(tmp_path, records, statuses=None):
     folder = tmp_path / "run"
     (folder / "spec").mkdir(parents=True)
-    names = [row["name"] for row in results.rows()]
+    rows = results.rows()
     statuses = statuses or {}
-    items = [{"name": name, "status": statuses.get(name, "pass"), "text": ""} for name in names]
-    (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    items = [{"name": row["name"], "status": statuses.get(row["name"], "pass"), "text": ""}
+             for row in rows if not row.get("stretch")]
+    notes = [f"stretch row {row['name']}, missed on the schematic: 9 dB" for row in rows if row.get("stretch")]
+    (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items, "notes": notes}}}))
     with open(folder / "spec" / "values.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
@@ -65,6 +67,15 @@ def test_failed_row_reads_not_met(tmp_path):
     results.main(["results.py", str(folder), str(readme), "run"])
     line = next(line for line in readme.read_text().splitlines() if line.startswith("| s11 |"))
     assert "| not met |" in line
+
+
+def test_stretch_row_takes_its_note(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    results.main(["results.py", str(run_folder(tmp_path, [["nf_stretch", "slow", 3.75, "dB", "schematic"]])),
+                  str(readme), "run"])
+    line = next(line for line in readme.read_text().splitlines() if line.startswith("| nf_stretch |"))
+    assert "| missed (stretch) |" in line and "| 3.75 |" in line
 
 
 @pytest.mark.parametrize("damage", ["no report", "no values", "no markers", "missing row"])

@@ -37,6 +37,51 @@ from vdd, and the static trim levels come from the chip; code 4 (t2 t1 t0 = 100)
 ## 2. Results
 
 <!-- results: made by scripts/results.py -->
+Figures are from `signoff run signoff/duclna.toml` in the CI job (.ci/run) on a clean clone of commit 07b7fab, 2026-12-25.
+Each corner shows the worst value, and mismatch rows the worst of their samples.
+'schematic' means the blocks' SPICE netlists, not an extracted layout; 'pending' rows
+stand in signoff/pending with their reasons.
+
+| row | limit | tt | slow | slow_cold | fast | status | netlist |
+|---|---|---|---|---|---|---|---|
+| main_tt | >= 12 dB | 22.69 |  |  |  | met | schematic |
+| main | >= 12 dB | 22.69 | 20.29 | 24.39 | 24.76 | met | schematic |
+| gain | >= 12 dB | 22.38 | 20.39 | 24.43 | 24.46 | met | schematic |
+| nf | <= 4.5 dB | 2.306 | 3.425 | 1.615 | 1.528 | met | schematic |
+| nf_stretch | <= 3.5 dB | 2.306 | 3.425 | 1.615 | 1.528 | met (stretch) | schematic |
+| s11 | <= -8 dB | -21 | -16.58 | -14.65 | -17.84 | met | schematic |
+| k_dm | >= 1 | 116.6 | 176.1 | 108.6 | 88.59 | met | schematic |
+| delta_dm | <= 1 | 0.4478 | 0.5081 | 0.4758 | 0.3997 | met | schematic |
+| k_cm | >= 1 | 564.7 | 717.3 | 643.6 | 474.8 | met | schematic |
+| delta_cm | <= 1 | 0.3257 | 0.3779 | 0.3468 | 0.3095 | met | schematic |
+| trim | <= 20 MHz | 13.09 | 1.168 | 4.647 | 1.63 | met | schematic |
+| mc_gain | >= 12 dB |  | 19.98 | 23.99 |  | met | schematic |
+| mc_imbalance | <= 0.5 dB |  | 0.02884 | 0.01583 |  | met | schematic |
+| power | <= 17 mW | 12.24 |  |  |  | met | schematic |
+| model_gain | <= 1 dB |  |  |  |  | pending | not measured |
+| iip3_stretch | >= -10 dBm |  |  |  |  | not measured (stretch) | not measured |
+| fit_l | <= 5 % | 0.148 | 0.148 | 0.148 | 0.148 | met | configured |
+| fit_q | <= 5 % | 0.084 | 0.084 | 0.084 | 0.084 | met | configured |
+| fit_srf | <= 5 % | 0.387 | 0.387 | 0.387 | 0.387 | met | configured |
+| nf_known_answer | >= 3 and <= 3.02 dB | 3.01 | 3.01 | 3.01 | 3.01 | met | schematic |
+| pair_current_p | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | schematic |
+| pair_current_n | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | schematic |
+| bias_phase_margin | >= 45 deg | 70.63 | 68.21 | 70.22 | 70.98 | met | schematic |
+| bias_start_up | >= 2.52 and <= 3.08 mA | 2.83 | 2.833 | 2.832 | 2.824 | met | schematic |
+| power_op_agrees | >= -1 and <= 1 % | 0.0009805 | 0.0119 | 0.01629 | 0 | met | schematic |
+| trim_step | <= 40 MHz | 37.5 | 36.8 | 37.27 | 38.06 | met | schematic |
+| cascode_headroom | >= 0.15 V | 0.3643 | 0.3786 | 0.4136 | 0.3387 | met | schematic |
+| sink_headroom | >= 0.1 V | 0.2517 | 0.1218 | 0.08417 | 0.3744 | pending | schematic |
+| ring_dm | <= 0.5 | 0.0002877 | 0.0002459 | 0.0006192 | 0.0003871 | met | schematic |
+| ring_cm | <= 0.5 | 0.0002282 | 0.0002884 | 0.0002195 | 0.0001793 | met | schematic |
+| ring_dm_k03 | <= 0.5 | 0.0002877 | 0.0002459 | 0.0006191 | 0.0003871 | met | schematic |
+| ring_cm_k03 | <= 0.5 | 0.0001771 | 0.0002571 | 0.0001443 | 0.0001107 | met | schematic |
+| k_dm_k03 | >= 1 | 116.6 | 176.1 | 108.6 | 88.59 | met | schematic |
+| delta_dm_k03 | <= 1 | 0.4478 | 0.5081 | 0.4758 | 0.3997 | met | schematic |
+| k_cm_k03 | >= 1 | 32.74 | 39.69 | 31.41 | 28.8 | met | schematic |
+| delta_cm_k03 | <= 1 | 0.4595 | 0.5428 | 0.5155 | 0.3819 | met | schematic |
+| supply_sparam | <= 14.16 mA | 10.2 |  |  |  | met | schematic |
+| supply_power | <= 14.16 mA | 10.2 |  |  |  | met | schematic |
 <!-- /results -->
 
 ## 3. Set-up and use

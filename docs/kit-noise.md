@@ -65,3 +65,6 @@ The RF model's gate resistance sits in series with the gate, ahead of the device
 whole input-loop budget (0.22). It also adds 42 ohm to the loop resistance of the input match,
 beside 10 ohm from Lg at Q = 10, against the 50 ohm target. Splitting M1 into several rfmode=1
 instances in parallel (several RF cells in the layout) divides it by about the count.
+
+The input pair now uses four such instances a side (cells/lna_pair.spice); the noise figure at
+tt fell by about 0.5 dB (design failures, note 2).
