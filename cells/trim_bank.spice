@@ -4,18 +4,23 @@
 .subckt trim_bank outp outn t0 t1 t2 vss
 
 * fixed part
-* two plates facing opposite ways, so each side carries half the bottom-plate load
+* 0.59 pF differential in all; sized so that code 4 peaks a third of a step below 2.44 GHz at tt
+* Two plates facing opposite ways, so each side carries half the bottom-plate load.
 XCfixp outp outn cap_cmim w=14.0u l=14.0u
 XCfixn outn outp cap_cmim w=14.0u l=14.0u
 
-* bit 0: one unit a side, about 24 fF differential when on
+* bit 0
+* one 51 fF unit a side, 25 fF differential in series: a step near 35 MHz
+* switch Ron 130-190 ohm, far below the 2.5 kohm of the branch
+* 20 kohm bias to vss holds the switch nodes at 0 V, 15 times the branch reactance
 XC0a outp x0a cap_cmim w=5.8u l=5.8u
 XC0b outn x0b cap_cmim w=5.8u l=5.8u
 XS0 x0a t0 x0b vss sg13_lv_nmos w=5u l=0.13u ng=2
 XR0a x0a vss vss rppd w=0.5u l=38u b=0
 XR0b x0b vss vss rppd w=0.5u l=38u b=0
 
-* bit 1: two units a side
+* bit 1
+* two units a side, switch twice as wide
 XC1a1 outp x1a cap_cmim w=5.8u l=5.8u
 XC1a2 outp x1a cap_cmim w=5.8u l=5.8u
 XC1b1 outn x1b cap_cmim w=5.8u l=5.8u
@@ -24,7 +29,8 @@ XS1 x1a t1 x1b vss sg13_lv_nmos w=10u l=0.13u ng=4
 XR1a x1a vss vss rppd w=0.5u l=38u b=0
 XR1b x1b vss vss rppd w=0.5u l=38u b=0
 
-* bit 2: four units a side
+* bit 2
+* four units a side, switch four times as wide
 XC2a1 outp x2a cap_cmim w=5.8u l=5.8u
 XC2a2 outp x2a cap_cmim w=5.8u l=5.8u
 XC2a3 outp x2a cap_cmim w=5.8u l=5.8u

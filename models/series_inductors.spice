@@ -14,8 +14,8 @@ r_g     mid      b        winding_r r={6.283185307179586*2.44e9*l/10}
 .ends gate_inductor
 
 * source inductor
-* 0.8 nH default: the noise-optimal degeneration, giving a 50 ohm real input part with the loop loss
-.subckt source_inductor a b l=0.8n
+* 0.75 nH default: with the loop loss it gives a 50 ohm real input part at the noise-optimal Cgs + Cex
+.subckt source_inductor a b l=0.75n
 .model winding_r r tc1=3.8e-3 tnom=27
 l_s     a        mid      {l}
 r_s     mid      b        winding_r r={6.283185307179586*2.44e9*l/10}

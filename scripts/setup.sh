@@ -8,7 +8,7 @@ set -eu
 if command -v apt-get >/dev/null 2>&1; then
     export DEBIAN_FRONTEND=noninteractive
     apt-get update -qq
-    apt-get install -y -qq make patch rsync >/dev/null
+    apt-get install -y -qq make patch >/dev/null
 fi
 
 # python packages

@@ -94,7 +94,7 @@ make deps signoff
 make deps test
 ```
 
-`make deps` runs scripts/setup.sh (Debian packages make, patch and rsync; Python packages numpy,
+`make deps` runs scripts/setup.sh (Debian packages make and patch; Python packages numpy,
 scipy, pytest and matplotlib). ngspice 45 and `signoff` must already be on the PATH; the project
 needs both, and the kit must be under $PDK_ROOT/ihp-sg13g2. `signoff` is the project's sign-off:
 only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending its
@@ -116,7 +116,8 @@ Every deck is a plain ngspice deck in benches/ and prints each of its figures on
 `name = number`. All of them share the fixture (supply, reference, trim pins, mixer loads), the
 port source (Vs, the open-circuit differential voltage behind 100 ohm; the incident voltage is
 Vs/2) and the trim search, which picks the code whose gain peak lies nearest 2.44 GHz from eight
-short .ac runs and prints it as trim_code.
+short .ac runs and prints it as trim_code. The sparam deck searches with its 50 ohm ports beside
+the mixer loads, which can move its chosen code one step from the other benches'.
 
 | bench | analysis | figures |
 |---|---|---|
