@@ -269,7 +269,7 @@ def test_series_resistances_rise_by_1_30_from_27_to_105_c(tmp_path):
 xload p 0 ct load_inductor
 xgate g 0 gate_inductor
 xsource s 0 source_inductor
-xsource_tuned t 0 source_inductor l=0.75n
+xsource_tuned t 0 source_inductor l=1.2n
 ip 0 p 1
 ig 0 g 1
 is 0 s 1
@@ -293,7 +293,7 @@ print v(p) v(g) v(s) v(t)
 
     rs = model_parameters(LOAD_MODEL)[1]
     expected_27 = {"p": rs, "g": TWO_PI * 2.44e9 * 7.5e-9 / 10,
-                   "s": TWO_PI * 2.44e9 * 0.8e-9 / 10, "t": TWO_PI * 2.44e9 * 0.75e-9 / 10}
+                   "s": TWO_PI * 2.44e9 * 0.75e-9 / 10, "t": TWO_PI * 2.44e9 * 1.2e-9 / 10}
     ratio_expected = 1.0 + 3.8e-3 * (105 - 27)
     for node, (cold, hot) in values.items():
         assert cold == pytest.approx(expected_27[node], rel=1e-5)
