@@ -8,7 +8,7 @@ Xreplica_cascode iref          vcas          gate_tap vss sg13_lv_nmos w=3.5u l=
 Xreplica_input   gate_tap      gate          vss      vss sg13_lv_nmos w=3.5u l=0.13u ng=1  ; one finger of M1, 1:28
 
 * loop compensation
-Xcompensation1   iref vdd cap_cmim w=30u l=30u                                              ; 8.1 pF in six: dominant pole on the replica drain, 59 deg or more
+Xcompensation1   iref vdd cap_cmim w=30u l=30u                                              ; 8.1 pF in six: dominant pole on the replica drain, 65 deg or more
 Xcompensation2   iref vdd cap_cmim w=30u l=30u                                              ; one of six
 Xcompensation3   iref vdd cap_cmim w=30u l=30u                                              ; one of six
 Xcompensation4   iref vdd cap_cmim w=30u l=30u                                              ; one of six
@@ -28,7 +28,7 @@ Xclamp           iref          iref          vdd      vss sg13_lv_nmos w=1u l=0.
 
 * gate filter and feeds
 Xfilter_series   gate          filtered      vss      rppd w=0.5u l=9.5u b=0                ; 5 kohm, keeps the filter capacitance off the loop node
-Xfilter1         filtered      vss           cap_cmim w=30u l=30u                           ; 2.7 pF in two: 3 MHz corner
+Xfilter1         filtered      vss           cap_cmim w=30u l=30u                           ; 2.7 pF in two: 12 MHz corner with the 5 kohm
 Xfilter2         filtered      vss           cap_cmim w=30u l=30u                           ; one of two
 Xfeed_p          filtered      gp            vss      rppd w=0.5u l=19.5u b=0               ; 10 kohm gate feed, charges Cb in about 0.2 us
 Xfeed_n          filtered      gn            vss      rppd w=0.5u l=19.5u b=0               ; 10 kohm gate feed

@@ -60,7 +60,7 @@ def table(folder, run_name):
         for record in csv.DictReader(handle):
             corner = record["where"].split(" sample ")[0]
             values.setdefault(record["row"], {}).setdefault(corner, []).append(
-                (float(record["value"]), record["netlist"], "sample" in record["where"]))
+                (float(record["value"]), record["netlist"]))
     pending = pending_rows()
     lines = [
         f"Figures are from {run_name}.",
@@ -82,7 +82,7 @@ def table(folder, run_name):
                 cells.append("")
                 continue
             worst = min if "min" in row and "max" not in row else max
-            value, netlist, _ = worst(found, key=lambda entry: entry[0])
+            value, netlist = worst(found, key=lambda entry: entry[0])
             kinds.add(netlist)
             cells.append(f"{value:.4g}")
         state = {"pass": "met", "fail": "not met"}.get(status[name], status[name])

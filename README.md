@@ -37,7 +37,7 @@ from vdd, and the static trim levels come from the chip; code 4 (t2 t1 t0 = 100)
 ## 2. Results
 
 <!-- results: made by scripts/results.py -->
-Figures are from `signoff run signoff/duclna.toml` in the CI job (.ci/run) on a clean clone of commit 07b7fab, 2026-12-25.
+Figures are from `signoff run signoff/duclna.toml` in the CI job (.ci/run) on a clean clone of commit cc5c349, 2026-12-25.
 Each corner shows the worst value, and mismatch rows the worst of their samples.
 'schematic' means the blocks' SPICE netlists, not an extracted layout; 'pending' rows
 stand in signoff/pending with their reasons.
@@ -98,7 +98,9 @@ make deps test
 scipy, pytest and matplotlib). ngspice 45 and `signoff` must already be on the PATH; the project
 needs both, and the kit must be under $PDK_ROOT/ihp-sg13g2. `signoff` is the project's sign-off:
 only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending its
-verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that list after the run.
+verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that list after the run. On this 8-core
+machine a whole CI run on a clean clone took 114 s, and 401 s while the machine was loaded by
+other work.
 
 | target | does |
 |---|---|
