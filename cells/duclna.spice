@@ -26,7 +26,7 @@ Xbuf outp outn mixp mixn vbsf vdd vss sf_buffer
 Xload outp outn vdd load_inductor k={kload}
 
 * tank shunt
-* sets the gain near 22 dB; 1.35 kohm differential, 5.2 squares of rppd
+* sets the gain near 22 dB; 1.38 kohm differential (5.2 squares of rppd and its heads)
 XRshunt outp outn vss rppd w=2u l=10.4u b=0
 
 * wire loads
