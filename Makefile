@@ -11,7 +11,7 @@ TEMP    ?= 27
 
 include inductor/Makefile.inc
 
-.PHONY: deps test signoff sim mc crossings layout model-check datasheet
+.PHONY: deps test signoff sim mc crossings gds layout model-check datasheet
 
 # process letter to the configuration's corner of that process
 corner_name = $(if $(filter ss,$(CORNER)),slow,$(if $(filter ff,$(CORNER)),fast,$(CORNER)))
@@ -44,5 +44,16 @@ crossings:
 	    signoff sim signoff/extra/crossings.toml ac noise trim headroom bias_loop sparam kick power \
 	        --corner $$corner --samples 0 || exit 1; done
 
-layout model-check datasheet:
+# drawn core: the script's GDS, the project's own rule checks, then DRC, LVS and extraction
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds:
+	klayout -zz -r layout/lna_core.py
+	$(PYTHON) layout/rules.py build/layout/lna_core.gds
+
+layout: gds
+	signoff run signoff/lna_core.toml
+
+model-check datasheet:
 	@echo "$@: not built yet (see signoff/pending)"; exit 1

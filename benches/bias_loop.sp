@@ -14,9 +14,9 @@ xbuf   vdd vdd mixp mixn vbsf vdd 0 sf_buffer
 xloadp mixp 0 cap_cmim w=12.9u l=12.9u
 xloadn mixn 0 cap_cmim w=12.9u l=12.9u
 
-* input pair, sources grounded, drains straight to the supply
+* input pair, sources grounded, drains straight to the supply, bank shorted
 Vpair  vdd pair_supply 0
-xpair  gp gn 0 0 pair_supply pair_supply vcas 0 lna_pair
+xcore  gp gn 0 0 pair_supply pair_supply vcas 0 0 0 0 lna_core
 
 * loop opener: with 1 F the replica gate is held at AC and the
 * reference node sees its open-loop impedance, so T = Zopen/Zclosed - 1

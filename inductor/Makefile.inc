@@ -9,4 +9,4 @@ fit-inductor:
 	$(PYTHON) inductor/fit.py inductor/ind2xm1.csv models/load_inductor.spice
 
 plot-inductor:
-	$(PYTHON) inductor/plot_fit.py inductor/ind2xm1.csv docs/plots/inductor_fit.png
+	$(PYTHON) inductor/plot_fit.py inductor/ind2xm1.csv doc/plots/inductor_fit.png

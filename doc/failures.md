@@ -13,7 +13,7 @@ k = 0.6 and 0.3.
 ## 2. Noise figure 0.5 dB high from the RF transistor model
 With each input device as one instance of 28 fingers, the noise figure at tt read 2.75 dB. Cause:
 the kit's RF model adds about 41 ohm of gate resistance per instance whatever its width or finger
-count (docs/kit-noise.md), which alone adds about 0.8 to F - 1 against a 50 ohm half source.
+count (doc/kit-noise.md), which alone adds about 0.8 to F - 1 against a 50 ohm half source.
 Fix: each input device is four instances of 7 fingers in parallel (about 10 ohm); the noise
 figure at tt fell to about 2.2 dB.
 
