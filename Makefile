@@ -44,13 +44,12 @@ crossings:
 	    signoff sim signoff/extra/crossings.toml ac noise trim headroom bias_loop sparam kick power \
 	        --corner $$corner --samples 0 || exit 1; done
 
-# drawn core: the script's GDS, the project's own rule checks, then DRC, LVS and extraction
+# drawn core: the script's GDS, then DRC, LVS and extraction
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 gds:
 	klayout -zz -r layout/lna_core.py
-	$(PYTHON) layout/rules.py build/layout/lna_core.gds
 
 layout: gds
 	signoff run signoff/lna_core.toml

@@ -12,20 +12,22 @@ set num_threads=1
 .include benches/trim_select.inc
 
 * saturation voltages at the operating point
+* The cascode's is read on its replica in the bias block, one of its fingers at
+* the same current, because the drawn core's extracted devices are renumbered.
 op
-let sat_cascode = @n.xdut.xpair.xm2p.nsg13_lv_nmos[vdss]
+let sat_cascode = @n.xdut.xbias.xreplica_cascode.nsg13_lv_nmos[vdss]
 let sat_sink = @n.xdut.xbuf.xm4p.nsg13_lv_nmos[vdss]
 set sat_cascode_text = $&sat_cascode
 set sat_sink_text = $&sat_sink
 
 * 20 ns of tone from the operating point, last 10 ns on a 5 ps grid
-save v(xdut.outp) v(xdut.outn) v(xdut.xpair.dp) v(xdut.xpair.dn) v(mixp) v(mixn)
+save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair.dp) v(xdut.xcore.xpair.dn) v(mixp) v(mixn)
 tran 5p 20n 9.9n
-linearize v(xdut.outp) v(xdut.outn) v(xdut.xpair.dp) v(xdut.xpair.dn) v(mixp) v(mixn)
+linearize v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair.dp) v(xdut.xcore.xpair.dn) v(mixp) v(mixn)
 let first = (10n - time[0]) / 5p
 let last = length(time) - 1
-let cascode_p = v(xdut.outp) - v(xdut.xpair.dp)
-let cascode_n = v(xdut.outn) - v(xdut.xpair.dn)
+let cascode_p = v(xdut.outp) - v(xdut.xcore.xpair.dp)
+let cascode_n = v(xdut.outn) - v(xdut.xcore.xpair.dn)
 let cascode_least = vecmin(cascode_p[first, last])
 if vecmin(cascode_n[first, last]) < cascode_least
   let cascode_least = vecmin(cascode_n[first, last])

@@ -14,8 +14,10 @@ set num_threads=1
 * The operating point runs before the transient: run after it, it has
 * settled on a false solution at slow_cold.
 op
-let i_pair_p = @n.xdut.xpair.xm1p1.nsg13_lv_nmos[ids] * 4000
-let i_pair_n = @n.xdut.xpair.xm1n1.nsg13_lv_nmos[ids] * 4000
+* The pair's currents are read in the source inductors' windings, outside the
+* drawn core, whose extracted devices are renumbered.
+let i_pair_p = @r.xdut.xlsp.r_s[i] * 1000
+let i_pair_n = @r.xdut.xlsn.r_s[i] * 1000
 let i_buffer_p = @n.xdut.xbuf.xm4p.nsg13_lv_nmos[ids] * 1000
 let i_buffer_n = @n.xdut.xbuf.xm4n.nsg13_lv_nmos[ids] * 1000
 let i_op = -i(Vdd) * 1000

@@ -13,8 +13,12 @@ set num_threads=1
 .include benches/trim_select.inc
 
 * power-up and tone
+* The power-up takes steps of up to 1 ns. A tight truncation tolerance then
+* holds the step near 5 ps while the tone runs: at the default the step grows
+* to about 17 ps, the tank's resonance warps, and the gain reads 0.09 dB low.
 save v(vs) v(mixp) v(mixn) v(vdd)
-tran 5p 1.225u 1.19u
+option trtol=0.1
+tran 5p 1.225u 1.19u 1n
 * last 10 ns: 24.4 cycles, peak to peak on a 5 ps grid
 linearize v(vs) v(mixp) v(mixn)
 let first = (1.215u - time[0]) / 5p

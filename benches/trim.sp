@@ -30,7 +30,15 @@ while k < 8
   end
   let k = k + 1
 end
+* trim range margin: the band centre lies between codes 0 and 7
+let margin_low = (trim_peaks[0] - 2.44e9) / 1e6
+let margin_high = (2.44e9 - trim_peaks[7]) / 1e6
+let range_margin = margin_low
+if margin_high < range_margin
+  let range_margin = margin_high
+end
 echo "trim_code = $&trim_code"
+echo "trim_range_margin_mhz = $&range_margin"
 echo "step_min_mhz = $&step_min"
 echo "step_max_mhz = $&step_max"
 echo "peak_err_mhz = $&peak_err"

@@ -11,8 +11,10 @@ if command -v apt-get >/dev/null 2>&1; then
     apt-get install -y -qq make patch >/dev/null
 fi
 
-# python packages
-python3 -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
+# python packages, pinned
+# Newer numpy or scipy move the fitted load model in its seventh digit.
+python3 -m pip install -q --disable-pip-version-check \
+    numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 matplotlib==3.11.2 klayout==0.30.12
 
 # tools that no registry serves: present or fail
 for tool in ngspice signoff; do

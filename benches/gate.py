@@ -1,0 +1,109 @@
+# ---------------------------------------------------------------------------
+# gate.py  input gate admittance, drawn core against schematic
+# ---------------------------------------------------------------------------
+"""Command bench: the admittance at the drawn core's gates, as signed off and
+as drawn in the schematic, at the corner that signoff gives.
+
+Each netlist is simulated alone: the gates are driven from a DC source at
+VGATE with an AC unit on gp, the sources are grounded, and the drains, the
+cascode gates and the bank sit at the supply. Cex stays in, so the figures are
+those of the gate node that the input match sees. Prints, for each netlist and
+for their ratio, Cin = Im(Y11)/w and Rin = Re(1/Y11) at 2.44 GHz, and gm.
+Exits non-zero when a simulation fails or a figure cannot be read.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ["cells/lna_core.spice", "cells/lna_pair.spice", "cells/trim_bank.spice"]
+FIGURES = ("cin_ff", "rin_ohm", "gm_ms", "id_ma")
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)\s*$")
+VGATE = 0.63
+
+DECK = """\
+* gate admittance of the drawn core
+.include {header}
+{includes}
+Vdp outp 0 DC {{vdd}}
+Vdn outn 0 DC {{vdd}}
+Vcas vcas 0 DC {{vdd}}
+Vgp gp 0 DC {vgate} AC 1
+Vgn gn 0 DC {vgate}
+Xcore gp gn 0 0 outp outn vcas 0 0 0 0 lna_core
+
+.control
+set num_threads=1
+op
+let id = -i(Vdp) * 1000
+set id_text = "$&id"
+ac lin 1 2.44e9 2.44e9
+let y11 = -i(Vgp)
+let cin = imag(y11) / (2 * pi * 2.44e9) * 1e15
+let rin = real(1 / y11)
+let gm = abs(i(Vdp)) * 1000
+echo "cin_ff = $&cin"
+echo "rin_ohm = $&rin"
+echo "gm_ms = $&gm"
+echo "id_ma = $id_text"
+.endc
+.end
+"""
+
+
+def deck(header, netlists, vgate=VGATE):
+    includes = "\n".join(f".include {path}" for path in netlists)
+    return DECK.format(header=header, includes=includes, vgate=vgate)
+
+
+def figures(log):
+    """The figures a deck printed, each exactly once; raises on anything else."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in FIGURES:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise ValueError(f"gate: {name} printed twice")
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise ValueError(f"gate: {name} is not a number: {text}") from None
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise ValueError(f"gate: no figure {', '.join(missing)}")
+    return found
+
+
+def simulate(folder, name, text):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                         capture_output=True, text=True, timeout=600)
+    (Path(folder) / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "Error" in run.stdout + run.stderr:
+        raise RuntimeError(f"gate: ngspice failed on {name}.sp, see {name}.log")
+    return figures(run.stdout)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    signed = simulate(folder, "signed", deck(header, [os.environ["SIGNOFF_NETLIST"]]))
+    drawn = simulate(folder, "schematic", deck(header, [ROOT / path for path in SCHEMATIC]))
+    for name in FIGURES:
+        print(f"{name}_signed = {signed[name]:.6g}")
+        print(f"{name}_schematic = {drawn[name]:.6g}")
+    for name in ("cin_ff", "rin_ohm", "gm_ms"):
+        print(f"{name.split('_')[0]}_ratio = {signed[name] / drawn[name]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+        sys.exit(str(error))
