@@ -44,12 +44,16 @@ crossings:
 	    signoff sim signoff/extra/crossings.toml ac noise trim headroom bias_loop sparam kick power \
 	        --corner $$corner --samples 0 || exit 1; done
 
-# drawn core: the script's GDS, then DRC, LVS and extraction
+# drawn core: the script's GDS and the netlist that signs off, then DRC, LVS and extraction
+# Magic's netlist has the RF fingers apart; regroup_rf.py joins them into the PCells' instances.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 gds:
 	klayout -zz -r layout/lna_core.py
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/regroup_rf.py build/extracted/lna_core.spice cells/lna_pair.spice \
+	    build/extracted/lna_core_rf.spice
 
 layout: gds
 	signoff run signoff/lna_core.toml

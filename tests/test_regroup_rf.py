@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+# test_regroup_rf.py  RF fingers joined into their PCell instances
+# ---------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import regroup_rf  # noqa: E402
+
+FINGER = "sg13_lv_nmos ad=0.6825p pd=3.89u as=0.6825p ps=3.89u w=3.5u l=0.13u pre_layout=0 rfmode=1"
+CASCODE = "X90 outp vcas x_dp vss sg13_lv_nmos ad=0.665p pd=3.88u as=0.665p ps=3.88u w=3.5u l=0.13u pre_layout=0"
+SCHEMATIC = """\
+.subckt lna_pair gp gn sp sn outp outn vcas vss
+XM1p1 dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1
+XM1p2 dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1
+.ends lna_pair
+"""
+
+
+def extracted(fingers, flipped=0):
+    lines = [".subckt core gp sp outp vcas vss", CASCODE]
+    for k in range(fingers):
+        nets = "sp gp x_dp" if k < flipped else "x_dp gp sp"
+        lines.append(f"X{k} {nets} vss {FINGER}")
+    lines += ["Cw0 gp vss 1.84e-14", "Cw1 gp sp", "+ 1.19e-14", ".ends core"]
+    return "\n".join(lines) + "\n"
+
+
+def test_schematic_size_is_read():
+    fingers, width, length = regroup_rf.schematic_instance(SCHEMATIC)
+    assert (fingers, width, length) == (7, pytest.approx(3.5e-6), pytest.approx(0.13e-6))
+
+
+@pytest.mark.parametrize("flipped", [0, 5, 14])
+def test_fourteen_fingers_make_two_instances_with_source_on_the_port(flipped):
+    text = regroup_rf.regroup(extracted(14, flipped), 7, 3.5e-6, 0.13e-6)
+    instances = [line for line in text.splitlines() if "rfmode=1" in line]
+    assert instances == [
+        "Xrf0_0 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1",
+        "Xrf0_1 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1",
+    ]
+
+
+def test_other_lines_and_capacitances_are_kept():
+    text = regroup_rf.regroup(extracted(7), 7, 3.5e-6, 0.13e-6)
+    assert CASCODE in text
+    assert "Cw0 gp vss 1.84e-14" in text
+    assert "Cw1 gp sp + 1.19e-14" not in text and "Cw1 gp sp 1.19e-14" in text
+    assert text.count("rfmode=1") == 1
+
+
+@pytest.mark.parametrize("fingers", [6, 8, 13])
+def test_fingers_that_do_not_divide_fail(fingers):
+    with pytest.raises(ValueError):
+        regroup_rf.regroup(extracted(fingers), 7, 3.5e-6, 0.13e-6)
+
+
+def first_finger_with(width):
+    first = f"X0 x_dp gp sp vss {FINGER}"
+    return extracted(7).replace(first, first.replace("w=3.5u", f"w={width}"))
+
+
+def test_finger_of_another_width_fails():
+    with pytest.raises(ValueError):
+        regroup_rf.regroup(first_finger_with("2.5u"), 7, 3.5e-6, 0.13e-6)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        regroup_rf.regroup(first_finger_with("3.5q"), 7, 3.5e-6, 0.13e-6)
+
+
+def test_missing_file_fails_and_writes_nothing(tmp_path):
+    out = tmp_path / "out.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "layout/regroup_rf.py"),
+                          str(tmp_path / "none.spice"), str(tmp_path / "none2.spice"), str(out)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0 and "regroup_rf" in run.stderr
+    assert not out.exists()
