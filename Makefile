@@ -51,7 +51,7 @@ export KLAYOUT_PATH
 
 gds:
 	klayout -zz -r layout/lna_core.py
-	signoff extract signoff/lna_core.toml lna_core
+	signoff extract -D signed= signoff/lna_core.toml lna_core
 	$(PYTHON) layout/regroup_rf.py build/extracted/lna_core.spice cells/lna_pair.spice \
 	    build/extracted/lna_core_rf.spice
 

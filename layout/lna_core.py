@@ -1,0 +1,312 @@
+# ---------------------------------------------------------------------------
+# lna_core.py  drawn core of the amplifier
+# ---------------------------------------------------------------------------
+import os
+
+import pya
+
+# output trunks
+# Centre of the outn trunk from the axis; outp is drawn at its mirror image.
+# TopMetal1 is 0.72 um narrower a side: with Metal3-Metal5 at their 0.21 um
+# minimum apart, the trunks' TopMetal1 still keeps its own 1.64 um.
+TRUNK_X       = 8.0
+TRUNK_WIDTH   = 3.2
+TM1_INSET     = 0.72
+
+# input row
+RF_WIDTH      = 5.78
+RF_PITCH      = 5.40
+ROW_X         = -1.0 - 5 * RF_PITCH - RF_WIDTH
+BAR_WIDTH     = 0.5
+S_STRIPES     = [1.30, 2.34, 3.38, 4.42]
+D_STRIPES     = [1.82, 2.86, 3.90, 4.94]
+GP_BUS        = (-0.45, 0.15)
+SP_BUS        = (-3.00, -2.20)
+SP_X          = ROW_X + 3 * RF_PITCH + 0.19
+
+# cascode
+M2_Y          = 7.20
+M2_LENGTH     = 14.58
+
+# gate-source extension
+CEX_X         = ROW_X - 17.5
+CEX_Y         = -4.0
+
+# trim bank
+BANK_X        = 11.6
+BAND_Y        = 12.6
+BAND_PITCH    = 8.0
+CFIX_Y        = BAND_Y + 2.0
+UNIT_PITCH    = 7.6
+RESISTOR_X    = -BANK_X - 0.4
+
+# substrate ring
+RING_X        = 57.0
+RING_BOTTOM   = -6.0
+RING_TOP      = BAND_Y + 2 * BAND_PITCH + 10.0
+
+OUT_GDS       = "build/layout/lna_core.gds"
+OUT_PNG       = "doc/plots/lna_core_layout.png"
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+layers = {name: layout.layer(number, datatype) for name, (number, datatype) in {
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "Metal1 text": (8, 25), "Metal2 text": (10, 25)}.items()}
+P_SIDE = pya.DTrans()
+N_SIDE = pya.DTrans(pya.DTrans.M90)
+pcells = {}
+
+
+# drawing helpers
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, trans, side=P_SIDE):
+    top.insert(pya.DCellInstArray(cell.cell_index(), side * trans))
+
+
+def box(layer, x1, y1, x2, y2, side=P_SIDE):
+    top.shapes(layers[layer]).insert(pya.DBox(x1, y1, x2, y2).transformed(side))
+
+
+def via(bottom, top_layer, x, y, columns=2, rows=2, side=P_SIDE):
+    cell = pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows)
+    place(cell, pya.DTrans(x, y), side)
+
+
+def label(name, layer, x, y):
+    top.shapes(layers[layer]).insert(pya.DText(name, pya.DTrans(x, y)))
+
+
+def tie(x1, y1, x2, y2):
+    place(pcell("ptap1", w=f"{x2 - x1:.3f}u", l=f"{y2 - y1:.3f}u"), pya.DTrans(x1, y1))
+    box("Metal1", x1, y1, x2, y2)
+
+
+def stripe_vias(x, heights, side=P_SIDE):
+    # The plain nmos stripes are 0.16 um wide: Metal1 is widened under each Via1.
+    box("Metal1", x - 0.105, heights[0] - 0.15, x + 0.105, heights[-1] + 0.15, side)
+    for y in heights:
+        box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095, side)
+
+
+def gate_bar(left, y, fingers, metal_end, below=False, side=P_SIDE):
+    # The plain nmos has no gate contact: poly bar, contacts and Metal1 beyond
+    # the finger ends, above the device or below it.
+    right = left + 0.47 + 0.51 * (fingers - 1)
+    sign = -1 if below else 1
+    poly, cont, metal = [sorted((y + sign * near, y + sign * far))
+                         for near, far in ((0.10, 0.54), (0.31, 0.47), (0.26, 0.52))]
+    box("GatPoly", left + 0.34, poly[0], right, poly[1], side)
+    x = left + 0.41
+    while x + 0.16 <= right - 0.07 + 1e-6:
+        box("Cont", x, cont[0], x + 0.16, cont[1], side)
+        x += 0.34
+    box("Metal1", left + 0.30, metal[0], metal_end, metal[1], side)
+
+
+# input row
+def input_row(side):
+    device = pcell("rfnmos", w="24.5u", l="0.13u", ng="7")
+    origins = [ROW_X + i * RF_PITCH for i in range(6)]
+    for i, x in enumerate(origins):
+        mirrored = i in (2, 4)
+        trans = pya.DTrans(pya.DTrans.M90, x + RF_WIDTH, 0) if mirrored else pya.DTrans(x, 0)
+        place(device, trans, side)
+    # dummies on vss
+    for x in (origins[0], origins[5]):
+        for y in S_STRIPES + D_STRIPES:
+            box("Metal1", x + 0.95, y - 0.04, x + 1.25, y + 0.24, side)
+        box("Metal1", x + 0.30, 2.80, x + 0.76, 3.60, side)
+    # source and drain bars
+    # Neighbours share a guard ring; every other device is mirrored, so that
+    # each bar in a shared ring takes the stripes of both.
+    bars = {origins[1]: "s", origins[2]: "d", origins[3]: "s", origins[4]: "d", origins[5]: "s"}
+    for x, kind in bars.items():
+        centre = x + 0.19
+        if kind == "s":
+            box("Metal2", centre - BAR_WIDTH / 2, SP_BUS[0], centre + BAR_WIDTH / 2,
+                S_STRIPES[-1] + 0.2, side)
+        else:
+            box("Metal2", centre - BAR_WIDTH / 2, D_STRIPES[0], centre + BAR_WIDTH / 2,
+                M2_Y + 0.9, side)
+        for y in (S_STRIPES if kind == "s" else D_STRIPES):
+            if x != origins[1]:
+                box("Metal2", x - 0.92, y, centre, y + 0.2, side)
+            if x != origins[5]:
+                box("Metal2", centre, y, x + 1.30, y + 0.2, side)
+    # gates to the gp bus
+    # They leave from the bottom of the gate ring, where they face sources
+    # rather than drains.
+    for x in origins[1:5]:
+        box("Metal2", x + 2.00, GP_BUS[0], x + 3.78, 1.01, side)
+        for k in range(4):
+            via_x = x + 2.15 + 0.41 * k
+            box("Via1", via_x - 0.095, 0.765, via_x + 0.095, 0.955, side)
+            box("Via2", via_x - 0.095, -0.245, via_x + 0.095, -0.055, side)
+    box("Metal3", CEX_X + 17.25, GP_BUS[0], origins[4] + 3.78, GP_BUS[1], side)
+    # sp bus and exit
+    box("Metal2", CEX_X + 16.55, SP_BUS[0], origins[5] + 0.44, SP_BUS[1], side)
+    box("Metal2", SP_X - 1.5, RING_BOTTOM, SP_X + 1.5, SP_BUS[1], side)
+    # guard rings to the ring
+    for x in (origins[0] + 2.5, origins[3] + 0.03, origins[5] + 2.5):
+        box("Metal1", x, RING_BOTTOM + 1.0, x + 0.32, 0.2, side)
+    return origins
+
+
+# gate-source extension
+def cex(side):
+    place(pcell("cmim", w="16u", l="16u"), pya.DTrans(CEX_X, CEX_Y), side)
+    # bottom plate to the sp bus
+    box("Metal5", CEX_X + 16.0, SP_BUS[0], CEX_X + 17.3, SP_BUS[1], side)
+    via("Metal2", "Metal5", CEX_X + 16.9, sum(SP_BUS) / 2, side=side)
+    # top plate to the gp bus
+    gate_y = sum(GP_BUS) / 2
+    via("Metal3", "TopMetal1", CEX_X + 17.6, gate_y, side=side)
+    box("TopMetal1", CEX_X + 15.0, gate_y - 0.82, CEX_X + 18.42, gate_y + 0.82, side)
+    # gp exit
+    box("TopMetal1", -RING_X + 2.0, 1.0, CEX_X + 1.0, 2.8, side)
+    via("Metal2", "TopMetal1", -RING_X + 3.0, 1.9, side=side)
+
+
+# cascode
+def cascode(side, origins):
+    left = (origins[1] + origins[4] + RF_WIDTH) / 2 - M2_LENGTH / 2
+    place(pcell("nmos", w="98u", l="0.13u", ng="28"), pya.DTrans(left, M2_Y), side)
+    for k in range(29):
+        heights = [0.30, 0.71] if k % 2 == 0 else [2.79, 3.20]
+        stripe_vias(left + 0.15 + 0.51 * k, [M2_Y + y for y in heights], side)
+    # source comb on the drain bars
+    box("Metal2", left, M2_Y + 0.10, left + M2_LENGTH, M2_Y + 1.00, side)
+    # drain comb on to the trunk
+    box("Metal2", left, M2_Y + 2.50, -(TRUNK_X - 1.0), M2_Y + 3.40, side)
+    via("Metal2", "Metal3", -TRUNK_X, M2_Y + 2.95, side=side)
+    # gates joined across the axis
+    gate_bar(left, M2_Y + 3.50, 28, 0.0, side=side)
+
+
+# output trunk
+def trunk(x):
+    bottom = M2_Y + 2.50
+    for layer in ("Metal3", "Metal4", "Metal5"):
+        box(layer, x - TRUNK_WIDTH / 2, bottom, x + TRUNK_WIDTH / 2, RING_TOP)
+    box("TopMetal1", x - TRUNK_WIDTH / 2 + TM1_INSET, bottom,
+        x + TRUNK_WIDTH / 2 - TM1_INSET, RING_TOP)
+    y = bottom + 2.0
+    while y < RING_TOP - 1.0:
+        via("Metal3", "TopMetal1", x, y)
+        y += 4.0
+    via("Metal2", "Metal3", x, RING_TOP - 0.5)
+
+
+# fixed capacitor
+def cfix(side, line_y):
+    place(pcell("cmim", w="14.0u", l="14.0u"), pya.DTrans(-BANK_X - 14.6, CFIX_Y), side)
+    box("TopMetal1", -BANK_X - 1.2, CFIX_Y + 4.0, -TRUNK_X, CFIX_Y + 10.0, side)
+    # bottom plate under both trunks to the far one
+    box("Metal5", -BANK_X - 3.0, M2_Y + 3.8, -BANK_X, CFIX_Y - 0.5, side)
+    via("Metal2", "Metal5", -BANK_X - 1.5, line_y, side=side)
+    box("Metal2", -BANK_X - 1.85, line_y - 0.15, TRUNK_X + 0.35, line_y + 0.15, side)
+    via("Metal2", "Metal3", TRUNK_X, line_y, side=side)
+
+
+# units of one bit on one side
+def units(side, origins, band_y, comb_y, strap_end):
+    unit_y = band_y + 2.0
+    for x in origins:
+        place(pcell("cmim", w="5.8u", l="5.8u"), pya.DTrans(x, unit_y), side)
+    outer = origins[-1] - 2.0
+    box("Metal5", outer, unit_y - 0.6, origins[0] + 6.4, unit_y + 6.4, side)
+    box("TopMetal1", origins[-1] + 0.44, unit_y + 1.5, strap_end, unit_y + 3.3, side)
+    # bottom plates to the switch
+    via("Metal2", "Metal5", outer + 0.7, comb_y, side=side)
+    box("Metal2", outer + 0.35, comb_y - 0.25, 0.0, comb_y + 0.25, side)
+    # bias resistor, inner end under the comb, outer end to the ring
+    resistor = pcell("rppd", w="0.5u", l="38u", b="0")
+    place(resistor, pya.DTrans(pya.DTrans.R90, RESISTOR_X, comb_y - 0.25), side)
+    box("Via1", RESISTOR_X + 0.185, comb_y - 0.095, RESISTOR_X + 0.375, comb_y + 0.095, side)
+    box("Metal1", -RING_X + 0.5, comb_y - 0.23, RESISTOR_X - 38.13, comb_y + 0.23, side)
+
+
+# one bit: switch on the axis, units both sides
+def bit(origins, fingers, width, band_y, name, strap_end=-TRUNK_X):
+    switch_y = band_y + 1.8
+    left = -(fingers * 0.51 + 0.30) / 2
+    place(pcell("nmos", w=width, l="0.13u", ng=str(fingers)), pya.DTrans(left, switch_y))
+    for k in range(fingers + 1):
+        heights = [0.35, 0.76] if k % 2 == 0 else [1.74, 2.15]
+        stripe_vias(left + 0.15 + 0.51 * k, [switch_y + y for y in heights])
+    units(P_SIDE, origins, band_y, switch_y + 0.55, strap_end)
+    units(N_SIDE, origins, band_y, switch_y + 1.95, strap_end)
+    box("Metal2", left, switch_y + 0.05, -left, switch_y + 1.05)
+    box("Metal2", left, switch_y + 1.45, -left, switch_y + 2.45)
+    # gate out to the right edge
+    pad_x = -left + 0.6
+    gate_bar(left, switch_y, fingers, pad_x + 0.1, below=True)
+    via("Metal1", "Metal2", pad_x, switch_y - 0.39, 1, 1)
+    box("Metal2", pad_x - 0.1, switch_y - 0.52, RING_X - 0.5, switch_y - 0.26)
+    label(name, "Metal2 text", RING_X - 1.0, switch_y - 0.39)
+
+
+# pair, both halves
+for side in (P_SIDE, N_SIDE):
+    cascode(side, input_row(side))
+    cex(side)
+trunk(-TRUNK_X)
+trunk(TRUNK_X)
+
+# vcas exit down the axis
+via("Metal1", "Metal2", 0.0, M2_Y + 3.89, 1, 1)
+box("Metal2", -0.25, RING_BOTTOM, 0.25, M2_Y + 3.89)
+
+# trim bank
+# Cfix fills the two lower bands next to the trunks, with bit 1 and bit 0
+# outside it; bit 2 takes the top band.
+inner = [-BANK_X - 6.4 - UNIT_PITCH * c for c in range(4)]
+outer = [x - 16.2 for x in inner[:2]]
+cfix(P_SIDE, M2_Y + 4.5)
+cfix(N_SIDE, M2_Y + 6.0)
+bit(outer, 4, "10u", BAND_Y, "t1", -BANK_X - 2.0)
+bit(outer[:1], 2, "5u", BAND_Y + BAND_PITCH, "t0", -BANK_X - 2.0)
+bit(inner, 8, "20u", BAND_Y + 2 * BAND_PITCH, "t2")
+
+# substrate ring
+tie(-RING_X, RING_BOTTOM, RING_X, RING_BOTTOM + 1.0)
+tie(-RING_X, RING_TOP - 1.0, RING_X, RING_TOP)
+tie(-RING_X, RING_BOTTOM + 1.5, -RING_X + 1.0, RING_TOP - 1.5)
+tie(RING_X - 1.0, RING_BOTTOM + 1.5, RING_X, RING_TOP - 1.5)
+box("Metal1", -RING_X, RING_BOTTOM, -RING_X + 1.0, RING_TOP)
+box("Metal1", RING_X - 1.0, RING_BOTTOM, RING_X, RING_TOP)
+# strips by the upper switches
+for k in (1, 2):
+    y = BAND_Y + k * BAND_PITCH
+    tie(-RING_X + 1.5, y, RING_X - 1.5, y + 1.0)
+    box("Metal1", -RING_X, y, RING_X, y + 1.0)
+
+# ports
+label("gp", "Metal2 text", -RING_X + 3.0, 1.9)
+label("gn", "Metal2 text", RING_X - 3.0, 1.9)
+label("sp", "Metal2 text", SP_X, RING_BOTTOM + 0.5)
+label("sn", "Metal2 text", -SP_X, RING_BOTTOM + 0.5)
+label("outp", "Metal2 text", -TRUNK_X, RING_TOP - 0.5)
+label("outn", "Metal2 text", TRUNK_X, RING_TOP - 0.5)
+label("vcas", "Metal2 text", 0.0, RING_BOTTOM + 0.5)
+label("vss", "Metal1 text", -40.0, RING_BOTTOM + 0.5)
+
+os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
+layout.write(OUT_GDS)
+
+# picture
+view = pya.LayoutView()
+view.load_layout(OUT_GDS)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(OUT_PNG, 1000, 420)
