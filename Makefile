@@ -11,7 +11,7 @@ TEMP    ?= 27
 
 include inductor/Makefile.inc
 
-.PHONY: deps test signoff sim mc crossings gds layout model-check datasheet
+.PHONY: deps test signoff sim mc crossings gds rules netlist core layout model-check datasheet
 
 # process letter to the configuration's corner of that process
 corner_name = $(if $(filter ss,$(CORNER)),slow,$(if $(filter ff,$(CORNER)),fast,$(CORNER)))
@@ -44,18 +44,26 @@ crossings:
 	    signoff sim signoff/extra/crossings.toml ac noise trim headroom bias_loop sparam kick power \
 	        --corner $$corner --samples 0 || exit 1; done
 
-# drawn core: the script's GDS and the netlist that signs off, then DRC, LVS and extraction
+# drawn core: the script's GDS, the own wide-line spacing check, the netlist that signs off
 # Magic's netlist has the RF fingers apart; regroup_rf.py joins them into the PCells' instances.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 gds:
 	klayout -zz -r layout/lna_core.py
+
+rules: gds
+	$(PYTHON) layout/rules.py build/layout/lna_core.gds
+
+netlist: gds
 	signoff extract -D signed= signoff/lna_core.toml lna_core
 	$(PYTHON) layout/regroup_rf.py build/extracted/lna_core.spice cells/lna_pair.spice \
 	    build/extracted/lna_core_rf.spice
 
-layout: gds
+core: rules netlist
+
+# then DRC, LVS, extraction and the trim row on the core
+layout: core
 	signoff run signoff/lna_core.toml
 
 model-check datasheet:

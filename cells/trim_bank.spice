@@ -4,41 +4,42 @@
 .subckt trim_bank outp outn t0 t1 t2 vss
 
 * fixed part
-* 0.59 pF differential in all; sized so that code 4 peaks a third of a step below 2.44 GHz at tt
+* 0.56 pF differential in all; sized on the extracted core so that 2.44 GHz lies between codes 3
+* and 4 at tt, the middle of the range, with equal reach left at the slow and fast corners
 * Two plates facing opposite ways, so each side carries half the bottom-plate load.
-XCfixp outp outn cap_cmim w=14.0u l=14.0u
-XCfixn outn outp cap_cmim w=14.0u l=14.0u
+XCfixp outp outn cap_cmim w=13.7u l=13.7u
+XCfixn outn outp cap_cmim w=13.7u l=13.7u
 
 * bit 0
-* one 51 fF unit a side, 25 fF differential in series: a step near 35 MHz
+* one 52 fF unit a side, 26 fF differential in series: steps of 26-38 MHz on the extracted core
 * switch Ron 130-190 ohm, far below the 2.5 kohm of the branch
 * 20 kohm bias to vss holds the switch nodes at 0 V, 15 times the branch reactance
-XC0a outp x0a cap_cmim w=5.8u l=5.8u
-XC0b outn x0b cap_cmim w=5.8u l=5.8u
+XC0a outp x0a cap_cmim w=5.9u l=5.9u
+XC0b outn x0b cap_cmim w=5.9u l=5.9u
 XS0 x0a t0 x0b vss sg13_lv_nmos w=5u l=0.13u ng=2
 XR0a x0a vss vss rppd w=0.5u l=38u b=0
 XR0b x0b vss vss rppd w=0.5u l=38u b=0
 
 * bit 1
 * two units a side, switch twice as wide
-XC1a1 outp x1a cap_cmim w=5.8u l=5.8u
-XC1a2 outp x1a cap_cmim w=5.8u l=5.8u
-XC1b1 outn x1b cap_cmim w=5.8u l=5.8u
-XC1b2 outn x1b cap_cmim w=5.8u l=5.8u
+XC1a1 outp x1a cap_cmim w=5.9u l=5.9u
+XC1a2 outp x1a cap_cmim w=5.9u l=5.9u
+XC1b1 outn x1b cap_cmim w=5.9u l=5.9u
+XC1b2 outn x1b cap_cmim w=5.9u l=5.9u
 XS1 x1a t1 x1b vss sg13_lv_nmos w=10u l=0.13u ng=4
 XR1a x1a vss vss rppd w=0.5u l=38u b=0
 XR1b x1b vss vss rppd w=0.5u l=38u b=0
 
 * bit 2
 * four units a side, switch four times as wide
-XC2a1 outp x2a cap_cmim w=5.8u l=5.8u
-XC2a2 outp x2a cap_cmim w=5.8u l=5.8u
-XC2a3 outp x2a cap_cmim w=5.8u l=5.8u
-XC2a4 outp x2a cap_cmim w=5.8u l=5.8u
-XC2b1 outn x2b cap_cmim w=5.8u l=5.8u
-XC2b2 outn x2b cap_cmim w=5.8u l=5.8u
-XC2b3 outn x2b cap_cmim w=5.8u l=5.8u
-XC2b4 outn x2b cap_cmim w=5.8u l=5.8u
+XC2a1 outp x2a cap_cmim w=5.9u l=5.9u
+XC2a2 outp x2a cap_cmim w=5.9u l=5.9u
+XC2a3 outp x2a cap_cmim w=5.9u l=5.9u
+XC2a4 outp x2a cap_cmim w=5.9u l=5.9u
+XC2b1 outn x2b cap_cmim w=5.9u l=5.9u
+XC2b2 outn x2b cap_cmim w=5.9u l=5.9u
+XC2b3 outn x2b cap_cmim w=5.9u l=5.9u
+XC2b4 outn x2b cap_cmim w=5.9u l=5.9u
 XS2 x2a t2 x2b vss sg13_lv_nmos w=20u l=0.13u ng=8
 XR2a x2a vss vss rppd w=0.5u l=38u b=0
 XR2b x2b vss vss rppd w=0.5u l=38u b=0

@@ -33,6 +33,8 @@ CEX_X         = ROW_X - 17.5
 CEX_Y         = -4.0
 
 # trim bank
+CFIX_SIDE     = 13.7
+UNIT_SIDE     = 5.9
 BANK_X        = 11.6
 BAND_Y        = 12.6
 BAND_PITCH    = 8.0
@@ -208,7 +210,8 @@ def trunk(x):
 
 # fixed capacitor
 def cfix(side, line_y):
-    place(pcell("cmim", w="14.0u", l="14.0u"), pya.DTrans(-BANK_X - 14.6, CFIX_Y), side)
+    place(pcell("cmim", w=f"{CFIX_SIDE}u", l=f"{CFIX_SIDE}u"),
+          pya.DTrans(-BANK_X - 0.6 - CFIX_SIDE, CFIX_Y), side)
     box("TopMetal1", -BANK_X - 1.2, CFIX_Y + 4.0, -TRUNK_X, CFIX_Y + 10.0, side)
     # bottom plate under both trunks to the far one
     box("Metal5", -BANK_X - 3.0, M2_Y + 3.8, -BANK_X, CFIX_Y - 0.5, side)
@@ -221,9 +224,9 @@ def cfix(side, line_y):
 def units(side, origins, band_y, comb_y, strap_end):
     unit_y = band_y + 2.0
     for x in origins:
-        place(pcell("cmim", w="5.8u", l="5.8u"), pya.DTrans(x, unit_y), side)
+        place(pcell("cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u"), pya.DTrans(x, unit_y), side)
     outer = origins[-1] - 2.0
-    box("Metal5", outer, unit_y - 0.6, origins[0] + 6.4, unit_y + 6.4, side)
+    box("Metal5", outer, unit_y - 0.6, origins[0] + UNIT_SIDE + 0.6, unit_y + UNIT_SIDE + 0.6, side)
     box("TopMetal1", origins[-1] + 0.44, unit_y + 1.5, strap_end, unit_y + 3.3, side)
     # bottom plates to the switch
     via("Metal2", "Metal5", outer + 0.7, comb_y, side=side)
@@ -269,7 +272,7 @@ box("Metal2", -0.25, RING_BOTTOM, 0.25, M2_Y + 3.89)
 # trim bank
 # Cfix fills the two lower bands next to the trunks, with bit 1 and bit 0
 # outside it; bit 2 takes the top band.
-inner = [-BANK_X - 6.4 - UNIT_PITCH * c for c in range(4)]
+inner = [-BANK_X - UNIT_SIDE - 0.6 - UNIT_PITCH * c for c in range(4)]
 outer = [x - 16.2 for x in inner[:2]]
 cfix(P_SIDE, M2_Y + 4.5)
 cfix(N_SIDE, M2_Y + 6.0)
