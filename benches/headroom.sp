@@ -21,13 +21,13 @@ set sat_cascode_text = $&sat_cascode
 set sat_sink_text = $&sat_sink
 
 * 20 ns of tone from the operating point, last 10 ns on a 5 ps grid
-save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair.dp) v(xdut.xcore.xpair.dn) v(mixp) v(mixn)
+save v(xdut.outp) v(xdut.outn) v(xdut.xcore.dp) v(xdut.xcore.dn) v(mixp) v(mixn)
 tran 5p 20n 9.9n
-linearize v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair.dp) v(xdut.xcore.xpair.dn) v(mixp) v(mixn)
+linearize v(xdut.outp) v(xdut.outn) v(xdut.xcore.dp) v(xdut.xcore.dn) v(mixp) v(mixn)
 let first = (10n - time[0]) / 5p
 let last = length(time) - 1
-let cascode_p = v(xdut.outp) - v(xdut.xcore.xpair.dp)
-let cascode_n = v(xdut.outn) - v(xdut.xcore.xpair.dn)
+let cascode_p = v(xdut.outp) - v(xdut.xcore.dp)
+let cascode_n = v(xdut.outn) - v(xdut.xcore.dn)
 let cascode_least = vecmin(cascode_p[first, last])
 if vecmin(cascode_n[first, last]) < cascode_least
   let cascode_least = vecmin(cascode_n[first, last])

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * lna_pair.spice  inductively degenerated cascode differential pair
 * ---------------------------------------------------------------------------
-.subckt lna_pair gp gn sp sn outp outn vcas vss
+.subckt lna_pair gp gn sp sn dp dn outp outn vcas vss
 
 * input devices
 * 4 x 7 fingers of 3.5 um a side: 2.8 mA at Vgs near 0.63 V, gm about 26 mS, Cgg 0.12 pF

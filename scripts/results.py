@@ -19,13 +19,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "slow_cold", "fast")
 STRETCH = re.compile(r"stretch row (\w+), ([^:]+)")
+SCHEMATIC = re.compile(r"([\w, ]+): simulated from the SPICE netlist, with no layout extracted$")
 START, END = "<!-- results: made by scripts/results.py -->", "<!-- /results -->"
 
 
+def config():
+    return tomllib.loads((ROOT / "signoff/duclna.toml").read_text())
+
+
 def rows():
-    config = tomllib.loads((ROOT / "signoff/duclna.toml").read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
-    return limits["spec"] + config.get("spec", [])
+    limits = tomllib.loads((ROOT / config()["include"]).read_text())
+    return limits["spec"] + config().get("spec", [])
+
+
+def drawn_cells(notes):
+    """Listed cells that the run simulated from their extracted layout."""
+    schematic = set()
+    for note in notes:
+        match = SCHEMATIC.match(note)
+        if match:
+            schematic |= {name.strip() for name in match.group(1).split(",")}
+    return sorted(set(config()["library"]["cells"]) - schematic)
 
 
 def pending_rows():
@@ -62,11 +76,16 @@ def table(folder, run_name):
             values.setdefault(record["row"], {}).setdefault(corner, []).append(
                 (float(record["value"]), record["netlist"]))
     pending = pending_rows()
+    drawn = drawn_cells(spec.get("notes", []))
+    extracted = f"extracted {', '.join(drawn)}" if drawn else "schematic"
     lines = [
         f"Figures are from {run_name}.",
         "Each corner shows the worst value, and mismatch rows the worst of their samples.",
-        "'schematic' means the blocks' SPICE netlists, not an extracted layout; 'pending' rows",
-        "stand in signoff/pending with their reasons.",
+        "'extracted lna_core' means the drawn core's extracted netlist (its RF fingers joined into",
+        "their PCell instances, Magic's capacitances kept) with the other blocks as SPICE netlists;",
+        "'schematic' means every block's SPICE netlist. 'configured' rows come from the project's",
+        "own commands: gate compares the signed-off core with its schematic, fit reads the measured",
+        "table. 'pending' rows stand in signoff/pending with their reasons.",
         "",
         "| row | limit | " + " | ".join(CORNERS) + " | status | netlist |",
         "|---|---|" + "---|" * len(CORNERS) + "---|---|",
@@ -83,7 +102,7 @@ def table(folder, run_name):
                 continue
             worst = min if "min" in row and "max" not in row else max
             value, netlist = worst(found, key=lambda entry: entry[0])
-            kinds.add(netlist)
+            kinds.add(extracted if netlist == "schematic" else netlist)
             cells.append(f"{value:.4g}")
         state = {"pass": "met", "fail": "not met"}.get(status[name], status[name])
         if name in pending:

@@ -16,7 +16,7 @@ import results  # noqa: E402
 README = "# x\n\n" + results.START + "\nPLACEHOLDER\n" + results.END + "\n\ntail\n"
 
 
-def run_folder(tmp_path, records, statuses=None):
+def run_folder(tmp_path, records, statuses=None, schematic_note=None):
     folder = tmp_path / "run"
     (folder / "spec").mkdir(parents=True)
     rows = results.rows()
@@ -24,6 +24,8 @@ def run_folder(tmp_path, records, statuses=None):
     items = [{"name": row["name"], "status": statuses.get(row["name"], "pass"), "text": ""}
              for row in rows if not row.get("stretch")]
     notes = [f"stretch row {row['name']}, missed on the schematic: 9 dB" for row in rows if row.get("stretch")]
+    if schematic_note:
+        notes.append(f"{schematic_note}: simulated from the SPICE netlist, with no layout extracted")
     (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items, "notes": notes}}}))
     with open(folder / "spec" / "values.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -76,6 +78,19 @@ def test_stretch_row_takes_its_note(tmp_path):
                   str(readme), "run"])
     line = next(line for line in readme.read_text().splitlines() if line.startswith("| nf_stretch |"))
     assert "| missed (stretch) |" in line and "| 3.75 |" in line
+
+
+@pytest.mark.parametrize("note, label", [
+    ("bias, sf_buffer", "extracted lna_core"),
+    ("bias, lna_core, sf_buffer", "schematic"),
+])
+def test_netlist_names_the_extracted_core(tmp_path, note, label):
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    folder = run_folder(tmp_path, [["s11", "tt", -12.0, "dB", "schematic"]], schematic_note=note)
+    results.main(["results.py", str(folder), str(readme), "run"])
+    line = next(line for line in readme.read_text().splitlines() if line.startswith("| s11 |"))
+    assert line.endswith(f"| met | {label} |")
 
 
 @pytest.mark.parametrize("damage", ["no report", "no values", "no markers", "missing row"])

@@ -1,0 +1,196 @@
+duclna design review
+====================
+
+The plan was reviewed before any circuit existed, by reading and hand calculation. A second
+reading of the plan and the specification added two cases (S1, S2), and a review of the first
+circuit, with scratch simulations, added C1-C9. Each row keeps the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. "Row X" names a row of
+``signoff run signoff/duclna.toml``, judged at the four corners tt, slow, slow_cold and fast on
+the extracted core unless the row says otherwise. No requirement was eased.
+
+1. Review of the plan
+---------------------
+
+The findings below are numbered as in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - Bank given the whole remainder of the tank: one LSB near 0.14 pF, steps of 130-240 MHz
+     - high
+     - Fixed Cfix inside trim_bank, unit of about 24 fF differential
+     - trim bench prints every code's peak and step; rows trim and trim_step
+   * - R2
+     - No trim reach upward at the fast corner
+     - high
+     - Steps near 30-38 MHz; code 4 below 2.44 GHz at tt
+     - trim bench at every corner; rows trim, trim_step and trim_range_margin
+   * - R3
+     - Gain budget did not follow from its parts (31 dB to the tank)
+     - medium
+     - Gain set by a differential rppd across the tank (Rshunt in the top level)
+     - ac bench, row gain; headroom bench (least Vds over saturation of the cascode and the
+       buffer sink during a -30 dBm tone), rows cascode_headroom and sink_headroom; the sink row
+       is not met at slow_cold and stands in signoff/pending
+   * - R4
+     - Input match left out the loop resistance and Cb
+     - high
+     - Lg, Ls and Cb sized together; Cb 10 pF
+     - sparam bench, row s11
+   * - R5
+     - Power lines did not add up
+     - medium
+     - Pair, buffer and bias currents re-budgeted
+     - power bench prints every branch current; row power
+   * - R6
+     - Noise figure reference undefined, factor-of-4 slip possible
+     - high
+     - Vs defined once (benches/source.inc), port resistors noiseless,
+       F = 1 + inoise^2/(4 k 290 K 100 ohm)
+     - noise bench's known-answer stage, row nf_known_answer (3.01 dB); tests/test_rf.py
+       catches the 0.97 dB slip
+   * - R7
+     - .sp ports pulled the buffer off its operating point
+     - high
+     - Output ports through 1 nF bench capacitors; inputs are behind Cb
+     - sparam bench prints its supply current; rows supply_sparam and supply_power with goal
+       supply_current_ratio (within 1%)
+   * - R8
+     - Trim search could print under the figures' names
+     - medium
+     - Search in .control under scratch names (benches/trim_select.inc), echoed without an
+       equals sign
+     - every bench prints trim_code; tests/test_benches.py checks that each figure name is
+       printed once in each deck
+   * - R9
+     - Bias mirror did not see M1's drain voltage
+     - high
+     - Replica stack with a regulating loop in bias: the replica's drain sits at vdd - Vgs2
+       like M1's
+     - power bench prints each branch current, read in the source inductors; rows
+       pair_current_p and pair_current_n (2.8 mA within 10%)
+   * - R10
+     - A common-mode oscillation above 10 GHz would pass every locked row
+     - high
+     - Kick bench on the bare 250 fF loads; rppd gate stoppers in sf_buffer
+     - kick bench, rows ring_dm, ring_cm, ring_dm_k03, ring_cm_k03
+   * - R11
+     - Extracted input pair could lose the RF model
+     - high
+     - The extracted rfnmos fingers are joined back into the PCells' instances of seven
+       fingers (layout/regroup_rf.py), rfmode=1 kept, Magic's capacitances kept; the amplifier
+       signs off on that netlist (the ``extracted`` key)
+     - gate bench (Y11 at the gates, signed-off netlist against schematic), rows gate_cin_ratio,
+       gate_rin_ratio and gate_gm_ratio; doc/extraction.md
+   * - R12
+     - Inductor fit under-determined where the tank is sensitive
+     - medium
+     - Table also types the series and shunt branches; no more free parameters than figures
+     - tests/test_fit.py recovers known models from several starts; rows fit_l, fit_q, fit_srf
+   * - R13
+     - Inductor models did not change with temperature
+     - medium
+     - Series resistances carry 3800 ppm/K from 27 C
+     - tests/test_fit.py checks the 1.30 ratio at 105 C in ngspice; noise and gain rows at slow
+
+2. Second reading of the plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - The drawn core (pair, cascodes, bank) is never assembled, checked or extracted as one
+       layout
+     - high
+     - One core cell, lna_core, drawn by layout/lna_core.py, with DRC, LVS and C-only
+       extraction; cparasitic loads kept only for the wires from the core to the inductors and
+       the buffer
+     - ``signoff run signoff/lna_core.toml`` (drc, lvs, pex and the trim row on the core); every
+       row of signoff/duclna.toml on the extracted core
+   * - S2
+     - Common-mode stability gated only at k = 0.6; at k = 0.3 the common-mode tank falls to
+       about 7.3 GHz, inside the K sweep
+     - high
+     - K, Delta and the kick at k = 0.3 made binding rows of the project's configuration
+     - sparam bench rows k_dm_k03, delta_dm_k03, k_cm_k03, delta_cm_k03; kick bench rows
+       ring_dm_k03, ring_cm_k03
+
+3. Review of the first circuit
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - CI failed on a fresh machine: the rebuilt load model differed from the committed one in
+       the seventh digit under newer numpy and scipy, and a byte-for-byte diff stopped the run
+     - high
+     - Python packages pinned in scripts/setup.sh; the byte-for-byte diff dropped from .ci/run
+     - tests/test_fit.py compares the rebuilt model's parameters with the committed ones within
+       1e-4; ``.ci/run`` on a clean clone with an empty HOME
+   * - C2
+     - The trim range only just reached at the fast corner (code 7 at 2.438 GHz)
+     - high
+     - trim bench prints trim_range_margin_mhz; Cfix re-centred on the extracted core
+     - row trim_range_margin (at least 0 MHz) at every corner; ``make crossings``
+       (doc/crossings.md)
+   * - C3
+     - power.sp and headroom.sp probed devices inside the core, which the extraction renumbers
+     - high
+     - Pair currents read in the source inductors' windings; the cascode's saturation voltage
+       read on its replica in the bias block, its Vds from node voltages
+     - power and headroom benches at every corner on the extracted core; rows pair_current_p,
+       pair_current_n, power_op_agrees, cascode_headroom, sink_headroom
+   * - C4
+     - A gm-and-NF comparison cannot see the finger-by-finger RF model (Cgg +30%, Re(1/Y11)
+       a third)
+     - high
+     - As R11: the signed-off netlist keeps each rfnmos PCell as one instance
+     - gate bench rows gate_cin_ratio, gate_rin_ratio, gate_gm_ratio; S11 compared in
+       doc/extraction.md at tt and slow_cold
+   * - C5
+     - The model's third-order term left out the buffer
+     - medium
+     - The buffer gets its own cubic from its own block bench
+     - none yet: the model is not built (signoff/pending, model)
+   * - C6
+     - The planted noise fault failed nothing that gates
+     - medium
+     - The circuit fault is Cex's bottom plate wired to vss instead of the source
+     - fault entry fault_circuit in signoff/duclna.toml, which fails row s11
+   * - C7
+     - The main-function transient held a 5 ps step through the whole power-up
+     - medium
+     - Power-up at up to 1 ns a step; a tight truncation tolerance holds the step near 5 ps
+       while the tone runs
+     - tran bench at every corner on the extracted core, its time recorded in doc/failures.md
+   * - C8
+     - The trim-weight fault cannot be shown to move a model figure
+     - medium
+     - The model bench will print its trim tuning
+     - none yet: the model is not built (signoff/pending, model and fault_circuit_model)
+   * - C9
+     - The trim-step row passes a bank whose steps run backwards
+     - medium
+     - A row on the least step, with the trim-weight fault
+     - none yet: comes with the trim-weight fault (signoff/pending, fault_circuit_model)
