@@ -41,7 +41,7 @@ mc:
 CROSSINGS := fast_hot_low slow_mos_fast_passives fast_mos_slow_passives fs_cold_low sf_hot_high
 crossings:
 	@for corner in $(CROSSINGS); do \
-	    signoff sim signoff/extra/crossings.toml ac noise trim headroom bias_loop sparam kick power \
+	    signoff sim signoff/extra/crossings.toml tran ac noise trim headroom bias_loop sparam kick power gate \
 	        --corner $$corner --samples 0 || exit 1; done
 
 # drawn core: the script's GDS, the own wide-line spacing check, the netlist that signs off

@@ -10,8 +10,9 @@ XCbn rfin_n lgn cap_cmim w=82u l=82u
 
 * gate and source inductors
 * Lg resonates Cgs + Cex (with Cb) at 2.44 GHz; Ls sets Re Zin to 50 ohm with the loop loss
-XLgp lgp gp gate_inductor l=7.5n
-XLgn lgn gn gate_inductor l=7.5n
+* 6.8 nH since the extracted core added about 38 fF at each gate (7.5 nH on the schematic)
+XLgp lgp gp gate_inductor l=6.8n
+XLgn lgn gn gate_inductor l=6.8n
 XLsp sp vss source_inductor l=0.75n
 XLsn sn vss source_inductor l=0.75n
 

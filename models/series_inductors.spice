@@ -6,8 +6,8 @@
 * Process Specification, section 2.13), so Q falls to about 7.7 at 105 C.
 
 * gate inductor
-* 7.5 nH default: with the source inductor it tunes about 0.54 pF of gate capacitance behind a 10 pF Cb to 2.44 GHz
-.subckt gate_inductor a b l=7.5n
+* 6.8 nH default: with the source inductor it tunes the extracted core's gate, about 0.59 pF, behind a 10 pF Cb to 2.44 GHz
+.subckt gate_inductor a b l=6.8n
 .model winding_r r tc1=3.8e-3 tnom=27
 l_g     a        mid      {l}
 r_g     mid      b        winding_r r={6.283185307179586*2.44e9*l/10}

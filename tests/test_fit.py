@@ -292,7 +292,7 @@ print v(p) v(g) v(s) v(t)
     assert all(len(pair) == 2 for pair in values.values()) and len(values) == 4, stdout
 
     rs = model_parameters(LOAD_MODEL)[1]
-    expected_27 = {"p": rs, "g": TWO_PI * 2.44e9 * 7.5e-9 / 10,
+    expected_27 = {"p": rs, "g": TWO_PI * 2.44e9 * 6.8e-9 / 10,
                    "s": TWO_PI * 2.44e9 * 0.75e-9 / 10, "t": TWO_PI * 2.44e9 * 1.2e-9 / 10}
     ratio_expected = 1.0 + 3.8e-3 * (105 - 27)
     for node, (cold, hot) in values.items():
