@@ -22,8 +22,8 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, then the open items
-signoff:
+# every configuration in signoff/ on the core built from source, then the open items
+signoff: core
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

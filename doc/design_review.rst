@@ -30,8 +30,10 @@ The findings below are numbered as in the review.
    * - R2
      - No trim reach upward at the fast corner
      - high
-     - Steps near 30-38 MHz; code 4 below 2.44 GHz at tt
-     - trim bench at every corner; rows trim, trim_step and trim_range_margin
+     - Steps of 26-38 MHz; on the extracted core 2.44 GHz lies between codes 3 and 4 at tt, so
+       the reach left is about equal at slow and fast
+     - trim bench at every corner; rows trim, trim_step and trim_range_margin (16.6 MHz least, at
+       fast); ``make crossings`` (doc/crossings.md, 16.7 MHz least)
    * - R3
      - Gain budget did not follow from its parts (31 dB to the tank)
      - medium
@@ -42,8 +44,8 @@ The findings below are numbered as in the review.
    * - R4
      - Input match left out the loop resistance and Cb
      - high
-     - Lg, Ls and Cb sized together; Cb 10 pF
-     - sparam bench, row s11
+     - Lg, Ls and Cb sized together; Cb 10 pF; Lg re-centred to 6.8 nH on the extracted core
+     - sparam bench, row s11 (-14.5 dB most, at fast)
    * - R5
      - Power lines did not add up
      - medium
@@ -120,7 +122,9 @@ The findings below are numbered as in the review.
        extraction; cparasitic loads kept only for the wires from the core to the inductors and
        the buffer
      - ``signoff run signoff/lna_core.toml`` (drc, lvs, pex and the trim row on the core); every
-       row of signoff/duclna.toml on the extracted core
+       row of signoff/duclna.toml on the extracted core; layout/rules.py for the wide-line
+       spacing, which the kit's deck misses (signoff/pending, drc_wide_line_spacing); faults
+       fault_layout and fault_layout_min_space
    * - S2
      - Common-mode stability gated only at k = 0.6; at k = 0.3 the common-mode tank falls to
        about 7.3 GHz, inside the K sweep
@@ -151,9 +155,10 @@ The findings below are numbered as in the review.
    * - C2
      - The trim range only just reached at the fast corner (code 7 at 2.438 GHz)
      - high
-     - trim bench prints trim_range_margin_mhz; Cfix re-centred on the extracted core
-     - row trim_range_margin (at least 0 MHz) at every corner; ``make crossings``
-       (doc/crossings.md)
+     - trim bench prints trim_range_margin_mhz; Cfix (13.75 um) and the unit (5.9 um)
+       re-centred on the extracted core
+     - row trim_range_margin (at least 0 MHz) at every corner, 16.6 MHz least; ``make
+       crossings`` (doc/crossings.md), 16.7 MHz least
    * - C3
      - power.sp and headroom.sp probed devices inside the core, which the extraction renumbers
      - high
@@ -166,8 +171,9 @@ The findings below are numbered as in the review.
        a third)
      - high
      - As R11: the signed-off netlist keeps each rfnmos PCell as one instance
-     - gate bench rows gate_cin_ratio, gate_rin_ratio, gate_gm_ratio; S11 compared in
-       doc/extraction.md at tt and slow_cold
+     - gate bench rows gate_cin_ratio, gate_rin_ratio, gate_gm_ratio at every corner; Y11, S11
+       and the noise figure of the schematic, of Magic's netlist and of the signed-off netlist
+       at tt and slow_cold in doc/extraction.md
    * - C5
      - The model's third-order term left out the buffer
      - medium
@@ -177,13 +183,16 @@ The findings below are numbered as in the review.
      - The planted noise fault failed nothing that gates
      - medium
      - The circuit fault is Cex's bottom plate wired to vss instead of the source
-     - fault entry fault_circuit in signoff/duclna.toml, which fails row s11
+     - fault entry fault_circuit in signoff/duclna.toml (schematic and layout patched alike),
+       which fails row s11 at every corner (-6.8 dB at tt, -5.7 dB at slow_cold)
    * - C7
      - The main-function transient held a 5 ps step through the whole power-up
      - medium
      - Power-up at up to 1 ns a step; a tight truncation tolerance holds the step near 5 ps
        while the tone runs
-     - tran bench at every corner on the extracted core, its time recorded in doc/failures.md
+     - tran bench at every corner on the extracted core: 32 s alone at tt, 36-39 s a corner
+       within the whole sign-off run (117 s at tt on the schematic before); design failures,
+       note 16
    * - C8
      - The trim-weight fault cannot be shown to move a model figure
      - medium

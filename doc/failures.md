@@ -57,7 +57,7 @@ transient tone starts at 1.2 us and the power bench averages from 2.7 to 3 us.
 
 ## 10. Buffer sink headroom at the slow corners
 The headroom bench (a -30 dBm tone at full gain) read the sink's least Vds over saturation at
-0.009 V at slow_cold against the 0.1 V of the plan. Cause: at 1.08 V the follower's Vgs with
+0.009 V at slow_cold against the 0.1 V of the row sink_headroom. Cause: at 1.08 V the follower's Vgs with
 body effect (about 0.78 V) leaves the output near 0.30 V, and the sink's Vdsat is 0.18 V.
 Attempts, each with the headroom bench at the four corners:
 1. M3 42 um, M4 100 um (first cut): 0.009 V at slow_cold.
@@ -67,8 +67,59 @@ Attempts, each with the headroom bench at the four corners:
 4. M3 84 um, M4 150 um at L = 0.3 um (kept): 0.084 V at slow_cold, 0.12 V at slow; the tank
    was re-centred with a smaller Cfix. The row sink_headroom stays pending.
 
+On the extracted core the sink keeps 0.088 V at slow_cold (the buffer itself is not drawn).
+
 ## 11. Operating point after a transient
 In the power bench an operating point computed after the power-up transient settled on a false
 solution at slow_cold (amperes in the bias), while the transient and every other bench's
 operating point agreed within 0.1%. Fix: the power bench takes its operating point before the
 transient, and the row power_op_agrees holds the two within 1% at every corner.
+
+## 12. Cascode nodes lost in the extracted netlist
+The headroom bench read the cascode's Vds as v(outp) - v(xdut.xcore.xpair.dp). On the extracted
+core the run was void ("no such vector"): the extracted netlist is flat, and the net is named
+xpair_dp there. Fix: dp and dn are ports of lna_pair and nets of lna_core, so both netlists name
+them xdut.xcore.dp and xdut.xcore.dn. The pair currents are read in the source inductors'
+windings and the cascode's saturation voltage on its replica in the bias block, outside the core.
+
+## 13. RF fingers extracted apart
+Magic extracts each rfnmos PCell of seven fingers as seven one-finger devices, each with the RF
+model's own gate resistance. The gate bench (Y11 at the gates at 2.44 GHz, tt) read 1.04 ohm of
+input resistance on that netlist against 1.98 ohm on the schematic. Fix: layout/regroup_rf.py
+joins the fingers back into instances of seven, as the schematic has them, and keeps Magic's
+capacitances; the configurations sign off on that netlist. Rows gate_cin_ratio, gate_rin_ratio and
+gate_gm_ratio hold it to the schematic (doc/extraction.md).
+
+## 14. Trim range lost at the slow corner after extraction
+The extracted core moved every trim code down by about 44 MHz at tt: each output carries about
+46 fF of extracted wiring and device metal, against the 15 fF wire load of the schematic. At slow,
+code 0 peaked at 2.421 GHz: trim 19.2 MHz and a trim range margin of -19 MHz. Fix: Cfix from
+14.0 to 13.75 um a side and the bank unit from 5.8 to 5.9 um, so that 2.44 GHz lies between codes
+3 and 4 at tt with equal reach left at slow and fast; the steps are 26-38 MHz.
+
+## 15. Input match after extraction
+The extracted core adds about 38 fF at each gate (the PCells' own metal, the gate wiring and its
+coupling to the source). The input resonance fell: S11 rose to -11.6 dB at slow_cold (-14.7 dB on
+the schematic) and the noise figure at slow to 3.59 dB, over the 3.5 dB stretch. Fix: Lg from 7.5
+to 6.8 nH.
+
+## 16. Transient gain low with a coarse step
+With the power-up at up to 1 ns a step, the step while the tone runs grew to about 17 ps, and the
+trapezoidal rule's frequency warping of the tank read the gain 0.09 dB low. Fix: `option
+trtol=0.1` before the transient keeps the step near 5 ps while the tone runs. The bench took
+117 s at tt on the schematic with 5 ps throughout, 10 s after the fix, and 32 s on the extracted
+core.
+
+## 17. Layout fault missed by the kit's DRC deck
+The planted trunk fault, the outn trunk 0.22 um from outp on Metal3-Metal5 (3.2 um wide over
+28.9 um, against the 0.24 um of M3.e-M5.e), gave no DRC item. The kit's deck reports the plain
+minimum spacing below 0.21 um but no wide-line item at 0.22 um. Fix: layout/rules.py measures
+the wide-line spacing rules on the GDS in CI and catches the fault; signoff/pending keeps the
+tool row. A second fault at 0.20 um is caught by signoff's DRC.
+
+## 18. Wiring over its budget
+Extracted per side, gp carries 33 fF, sp 48 fF, dp 50 fF and outp 46 fF, against budgets of 20, 15,
+10 and 25 fF. Cause: Magic counts the PCells' own metal as wiring. Each bare seven-finger rfnmos
+extracts 7.15 fF from drain to source on its stripes, and the 28-finger cascode 10.0 fF (each PCell
+extracted alone, outside CI). With the bare PCells' share taken off, the joining wires carry about 7, 8, 5 and 21 fF. No fix: every row
+holds with the whole extracted capacitance, and Lg and Cfix were re-centred on it (notes 14, 15).
