@@ -48,51 +48,58 @@ PCells and straight wires, is doc/plots/lna_core_layout.png.
 ## 2. Results
 
 <!-- results: made by scripts/results.py -->
-Figures are from `signoff run signoff/duclna.toml` in the CI job (.ci/run) on a clean clone of commit cc5c349, 2026-12-25.
+Figures are from `signoff run signoff/duclna.toml` in the CI job (.ci/run) on a clean clone of commit 4c32c6a, 2026-12-25.
 Each corner shows the worst value, and mismatch rows the worst of their samples.
-'schematic' means the blocks' SPICE netlists, not an extracted layout; 'pending' rows
-stand in signoff/pending with their reasons.
+'extracted lna_core' means the drawn core's extracted netlist (its RF fingers joined into
+their PCell instances, Magic's capacitances kept) with the other blocks as SPICE netlists;
+'schematic' means every block's SPICE netlist. 'configured' rows come from the project's
+own commands: gate compares the signed-off core with its schematic, fit reads the measured
+table. 'pending' rows stand in signoff/pending with their reasons.
 
 | row | limit | tt | slow | slow_cold | fast | status | netlist |
 |---|---|---|---|---|---|---|---|
-| main_tt | >= 12 dB | 22.69 |  |  |  | met | schematic |
-| main | >= 12 dB | 22.69 | 20.29 | 24.39 | 24.76 | met | schematic |
-| gain | >= 12 dB | 22.38 | 20.39 | 24.43 | 24.46 | met | schematic |
-| nf | <= 4.5 dB | 2.306 | 3.425 | 1.615 | 1.528 | met | schematic |
-| nf_stretch | <= 3.5 dB | 2.306 | 3.425 | 1.615 | 1.528 | met (stretch) | schematic |
-| s11 | <= -8 dB | -21 | -16.58 | -14.65 | -17.84 | met | schematic |
-| k_dm | >= 1 | 116.6 | 176.1 | 108.6 | 88.59 | met | schematic |
-| delta_dm | <= 1 | 0.4478 | 0.5081 | 0.4758 | 0.3997 | met | schematic |
-| k_cm | >= 1 | 564.7 | 717.3 | 643.6 | 474.8 | met | schematic |
-| delta_cm | <= 1 | 0.3257 | 0.3779 | 0.3468 | 0.3095 | met | schematic |
-| trim | <= 20 MHz | 13.09 | 1.168 | 4.647 | 1.63 | met | schematic |
-| mc_gain | >= 12 dB |  | 19.98 | 23.99 |  | met | schematic |
-| mc_imbalance | <= 0.5 dB |  | 0.02884 | 0.01583 |  | met | schematic |
-| power | <= 17 mW | 12.24 |  |  |  | met | schematic |
+| main_tt | >= 12 dB | 22.73 |  |  |  | met | extracted lna_core |
+| main | >= 12 dB | 22.73 | 20.23 | 24.27 | 24.49 | met | extracted lna_core |
+| gain | >= 12 dB | 22.5 | 20.18 | 24.17 | 24.09 | met | extracted lna_core |
+| nf | <= 4.5 dB | 2.292 | 3.392 | 1.618 | 1.552 | met | extracted lna_core |
+| nf_stretch | <= 3.5 dB | 2.292 | 3.392 | 1.618 | 1.552 | met (stretch) | extracted lna_core |
+| s11 | <= -8 dB | -16.48 | -16.68 | -14.68 | -14.54 | met | extracted lna_core |
+| k_dm | >= 1 | 102 | 146.1 | 86.89 | 76.54 | met | extracted lna_core |
+| delta_dm | <= 1 | 0.4448 | 0.505 | 0.4728 | 0.397 | met | extracted lna_core |
+| k_cm | >= 1 | 212.8 | 264.7 | 226.6 | 178.8 | met | extracted lna_core |
+| delta_cm | <= 1 | 0.3118 | 0.3563 | 0.3304 | 0.3023 | met | extracted lna_core |
+| trim | <= 20 MHz | 6.78 | 17.14 | 11.97 | 9.471 | met | extracted lna_core |
+| mc_gain | >= 12 dB |  | 19.84 | 23.75 |  | met | extracted lna_core |
+| mc_imbalance | <= 0.5 dB |  | 0.021 | 0.01256 |  | met | extracted lna_core |
+| power | <= 17 mW | 12.24 |  |  |  | met | extracted lna_core |
 | model_gain | <= 1 dB |  |  |  |  | pending | not measured |
 | iip3_stretch | >= -10 dBm |  |  |  |  | not measured (stretch) | not measured |
 | fit_l | <= 5 % | 0.148 | 0.148 | 0.148 | 0.148 | met | configured |
 | fit_q | <= 5 % | 0.084 | 0.084 | 0.084 | 0.084 | met | configured |
 | fit_srf | <= 5 % | 0.387 | 0.387 | 0.387 | 0.387 | met | configured |
-| nf_known_answer | >= 3 and <= 3.02 dB | 3.01 | 3.01 | 3.01 | 3.01 | met | schematic |
-| pair_current_p | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | schematic |
-| pair_current_n | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | schematic |
-| bias_phase_margin | >= 45 deg | 70.63 | 68.21 | 70.22 | 70.98 | met | schematic |
-| bias_start_up | >= 2.52 and <= 3.08 mA | 2.83 | 2.833 | 2.832 | 2.824 | met | schematic |
-| power_op_agrees | >= -1 and <= 1 % | 0.0009805 | 0.0119 | 0.01629 | 0 | met | schematic |
-| trim_step | <= 40 MHz | 37.5 | 36.8 | 37.27 | 38.06 | met | schematic |
-| cascode_headroom | >= 0.15 V | 0.3643 | 0.3786 | 0.4136 | 0.3387 | met | schematic |
-| sink_headroom | >= 0.1 V | 0.2517 | 0.1218 | 0.08417 | 0.3744 | pending | schematic |
-| ring_dm | <= 0.5 | 0.0002877 | 0.0002459 | 0.0006192 | 0.0003871 | met | schematic |
-| ring_cm | <= 0.5 | 0.0002282 | 0.0002884 | 0.0002195 | 0.0001793 | met | schematic |
-| ring_dm_k03 | <= 0.5 | 0.0002877 | 0.0002459 | 0.0006191 | 0.0003871 | met | schematic |
-| ring_cm_k03 | <= 0.5 | 0.0001771 | 0.0002571 | 0.0001443 | 0.0001107 | met | schematic |
-| k_dm_k03 | >= 1 | 116.6 | 176.1 | 108.6 | 88.59 | met | schematic |
-| delta_dm_k03 | <= 1 | 0.4478 | 0.5081 | 0.4758 | 0.3997 | met | schematic |
-| k_cm_k03 | >= 1 | 32.74 | 39.69 | 31.41 | 28.8 | met | schematic |
-| delta_cm_k03 | <= 1 | 0.4595 | 0.5428 | 0.5155 | 0.3819 | met | schematic |
-| supply_sparam | <= 14.16 mA | 10.2 |  |  |  | met | schematic |
-| supply_power | <= 14.16 mA | 10.2 |  |  |  | met | schematic |
+| bias_phase_margin | >= 45 deg | 70.65 | 68.34 | 70.23 | 70.97 | met | extracted lna_core |
+| bias_start_up | >= 2.52 and <= 3.08 mA | 2.83 | 2.833 | 2.832 | 2.824 | met | extracted lna_core |
+| nf_known_answer | >= 3 and <= 3.02 dB | 3.01 | 3.01 | 3.01 | 3.01 | met | extracted lna_core |
+| pair_current_p | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | extracted lna_core |
+| pair_current_n | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | extracted lna_core |
+| power_op_agrees | >= -1 and <= 1 % | 0.0009805 | 0.01231 | 0.0168 | 0 | met | extracted lna_core |
+| trim_step | <= 40 MHz | 37.31 | 36.45 | 36.95 | 38.06 | met | extracted lna_core |
+| trim_range_margin | >= 0 MHz | 108.3 | 17.14 | 22.99 | 16.59 | met | extracted lna_core |
+| gate_cin_ratio | >= 0.98 and <= 1.1 | 1.068 | 1.064 | 1.063 | 1.072 | met | configured |
+| gate_rin_ratio | >= 0.85 and <= 1.25 | 1.049 | 1.084 | 1.106 | 1.015 | met | configured |
+| gate_gm_ratio | >= 0.98 and <= 1.02 | 0.998 | 0.9967 | 0.9933 | 0.9987 | met | configured |
+| cascode_headroom | >= 0.15 V | 0.3506 | 0.3675 | 0.4026 | 0.3297 | met | extracted lna_core |
+| sink_headroom | >= 0.1 V | 0.2511 | 0.1221 | 0.08565 | 0.3782 | pending | extracted lna_core |
+| ring_dm | <= 0.5 | 0.0003196 | 0.0002672 | 0.0006199 | 0.0003844 | met | extracted lna_core |
+| ring_cm | <= 0.5 | 0.0002269 | 0.0002894 | 0.0002194 | 0.0001689 | met | extracted lna_core |
+| ring_dm_k03 | <= 0.5 | 0.0003196 | 0.0002672 | 0.0006199 | 0.0003844 | met | extracted lna_core |
+| ring_cm_k03 | <= 0.5 | 0.0002865 | 0.0003401 | 0.0003221 | 0.0002379 | met | extracted lna_core |
+| k_dm_k03 | >= 1 | 102 | 146.1 | 86.89 | 76.54 | met | extracted lna_core |
+| delta_dm_k03 | <= 1 | 0.4448 | 0.505 | 0.4728 | 0.397 | met | extracted lna_core |
+| k_cm_k03 | >= 1 | 18.48 | 23.36 | 16.42 | 15.22 | met | extracted lna_core |
+| delta_cm_k03 | <= 1 | 0.4807 | 0.5476 | 0.5214 | 0.4228 | met | extracted lna_core |
+| supply_sparam | <= 14.16 mA | 10.2 |  |  |  | met | extracted lna_core |
+| supply_power | <= 14.16 mA | 10.2 |  |  |  | met | extracted lna_core |
 <!-- /results -->
 
 In the same run the noise figure at the slow corner, the worst, is 3.39 dB on the extracted core
@@ -117,7 +124,8 @@ fresh machine rebuilds the same load model. ngspice 45, KLayout, Magic, netgen a
 already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project needs all of them.
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
-list after the run.
+list after the run. On this 8-core machine a whole CI run on a clean clone of commit 4c32c6a, with
+an empty HOME, took 210 s.
 
 The make targets are these.
 
