@@ -30,6 +30,8 @@ Xload outp outn vdd load_inductor k={kload}
 XRshunt outp outn vss rppd w=2u l=10.4u b=0
 
 * wire loads
+* Wires from the core's edge to the inductors, the buffer and the mixer; the core's own
+* wiring is in its extracted netlist.
 XCwgp gp vss cparasitic c=20f
 XCwgn gn vss cparasitic c=20f
 XCwsp sp vss cparasitic c=10f
