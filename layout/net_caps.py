@@ -13,6 +13,8 @@ import re
 import sys
 from collections import defaultdict
 
+from regroup_rf import logical_lines
+
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -24,14 +26,8 @@ def farads(text):
 
 
 def net_caps(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     totals = defaultdict(float)
-    for line in lines:
+    for line in logical_lines(text):
         tokens = line.split()
         if not tokens or tokens[0][0] not in "Cc":
             continue
