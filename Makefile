@@ -29,17 +29,17 @@ signoff: core
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # .sp, .noise and .op benches at one point of process, supply and temperature
-sim:
+sim: netlist
 	signoff sim $(CONFIG) sparam noise power --corner $(corner_name) --samples 0 \
 	    --at vdd=$(VDD) --at temp=$(TEMP)
 
 # 40 fixed-seed mismatch samples at the slow process and low supply
-mc:
+mc: netlist
 	signoff sim $(CONFIG) ac --corner slow,slow_cold --samples 40 --at vdd=$(VDD)
 
 # every bench once at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low slow_mos_fast_passives fast_mos_slow_passives fs_cold_low sf_hot_high
-crossings:
+crossings: netlist
 	@for corner in $(CROSSINGS); do \
 	    signoff sim signoff/extra/crossings.toml tran ac noise trim headroom bias_loop sparam kick power gate \
 	        --corner $$corner --samples 0 || exit 1; done

@@ -144,6 +144,8 @@ The make targets are these.
 | `make crossings` | every bench once at five crossings of the ranges, outside CI (signoff/extra/crossings.toml) |
 | `make model-check`, `make datasheet` | not built yet; each exits non-zero |
 
+`make sim`, `make mc` and `make crossings` build the core's netlist first.
+
 The extracted netlist that signs off keeps each rfnmos PCell as one instance of its seven
 fingers. Magic extracts the fingers apart, and the kit's RF model then carries a seventh of the
 gate resistance (doc/extraction.md); layout/regroup_rf.py joins them and keeps Magic's
