@@ -16,10 +16,10 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ["cells/lna_core.spice", "cells/lna_pair.spice", "cells/trim_bank.spice"]
 FIGURES = ("cin_ff", "rin_ohm", "gm_ms", "id_ma")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)\s*$")
 VGATE = 0.63
@@ -90,11 +90,18 @@ def simulate(folder, name, text):
     return figures(run.stdout)
 
 
+def schematic_files():
+    """The drawn core's schematic files, as signoff/duclna.toml lists them."""
+    config = tomllib.loads((ROOT / "signoff/duclna.toml").read_text())
+    core = next(cell for cell in config["cell"] if cell["name"] == "lna_core")
+    return [ROOT / path for path in core["schematic"]]
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     signed = simulate(folder, "signed", deck(header, [os.environ["SIGNOFF_NETLIST"]]))
-    drawn = simulate(folder, "schematic", deck(header, [ROOT / path for path in SCHEMATIC]))
+    drawn = simulate(folder, "schematic", deck(header, schematic_files()))
     for name in FIGURES:
         print(f"{name}_signed = {signed[name]:.6g}")
         print(f"{name}_schematic = {drawn[name]:.6g}")

@@ -71,7 +71,7 @@ def schematic_instance(text):
 def regroup(extracted, fingers, finger_width, length):
     lines = logical_lines(extracted)
     ports = set()
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in lines:
         if line.lower().startswith(".subckt"):
             ports = set(line.split()[2:])
@@ -86,7 +86,6 @@ def regroup(extracted, fingers, finger_width, length):
         key = (gate, frozenset((drain, source)), bulk)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             kept.append(key)
         groups[key].append((drain, source))
     out = []
@@ -100,7 +99,7 @@ def regroup(extracted, fingers, finger_width, length):
             raise ValueError(f"regroup_rf: {len(members)} fingers on gate {gate} "
                              f"do not make instances of {fingers}")
         drain, source = orientation(pair, members, ports)
-        index = order.index(entry)
+        index = list(groups).index(entry)
         for k in range(len(members) // fingers):
             out.append(f"Xrf{index}_{k} {drain} {gate} {source} {bulk} {DEVICE} "
                        f"w={microns(fingers * finger_width)} l={microns(length)} "

@@ -28,8 +28,9 @@ def config():
 
 
 def rows():
-    limits = tomllib.loads((ROOT / config()["include"]).read_text())
-    return limits["spec"] + config().get("spec", [])
+    own = config()
+    limits = tomllib.loads((ROOT / own["include"]).read_text())
+    return limits["spec"] + own.get("spec", [])
 
 
 def drawn_cells(notes):
