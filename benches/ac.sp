@@ -19,5 +19,10 @@ let imbalance_max = vecmax(imbalance)
 echo "trim_code = $&trim_code"
 echo "gain_min_db = $&gain_min"
 echo "imbalance_max_db = $&imbalance_max"
+
+* gain curve for the datasheet
+ac lin 401 1e9 5e9
+let gain_curve = db(abs(v(mixp) - v(mixn)) / 0.5)
+wrdata gain_curve.dat gain_curve
 .endc
 .end

@@ -30,5 +30,11 @@ setplot previous
 let nf_max = vecmax(10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100)))
 echo "trim_code = $&trim_code"
 echo "nf_max_db = $&nf_max"
+
+* noise figure curve for the datasheet
+noise v(mixp, mixn) Vs lin 51 2.2e9 2.7e9
+setplot previous
+let nf_curve = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100))
+wrdata nf_curve.dat nf_curve
 .endc
 .end

@@ -42,5 +42,19 @@ echo "trim_range_margin_mhz = $&range_margin"
 echo "step_min_mhz = $&step_min"
 echo "step_max_mhz = $&step_max"
 echo "peak_err_mhz = $&peak_err"
+
+* every code's gain curve for the datasheet
+set suffix = .dat
+let k = 0
+while k < 8
+  alterparam code = $&k
+  reset
+  ac lin 181 2.0e9 2.9e9
+  let trim_curve = db(abs(v(mixp) - v(mixn)) / 0.5)
+  set curve_file = trim_curve_code$&k$suffix
+  wrdata $curve_file trim_curve
+  destroy
+  let k = k + 1
+end
 .endc
 .end
