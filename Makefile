@@ -66,5 +66,10 @@ core: rules netlist
 layout: core
 	signoff run signoff/lna_core.toml
 
-model-check datasheet:
+model-check:
 	@echo "$@: not built yet (see signoff/pending)"; exit 1
+
+# datasheet, its plots and the README's results table from the last `make signoff`
+RUN ?= the sign-off run of $(shell git rev-parse --short HEAD 2>/dev/null || echo "this tree")
+datasheet:
+	$(PYTHON) scripts/datasheet.py "$(RUN)"

@@ -201,5 +201,10 @@ The findings below are numbered as in the review.
    * - C9
      - The trim-step row passes a bank whose steps run backwards
      - medium
-     - A row on the least step, with the trim-weight fault
-     - none yet: comes with the trim-weight fault (signoff/pending, fault_circuit_model)
+     - Row trim_step_min holds the least step between neighbouring codes at 0 MHz or more,
+       beside trim_step
+     - Row trim_step_min at every corner. The trim-weight fault (bit 2 with two units a side,
+       schematic and layout alike) run in a patched copy with ``signoff sim signoff/duclna.toml
+       trim --corner fast,tt`` on its extracted core: least step -36.0 MHz at fast and -35.7 MHz
+       at tt, trim 53.9 MHz at fast, largest step 36.6 MHz (trim_step still met). Fault entries
+       fault_circuit_model (row trim) and fault_circuit_model_step (row trim_step_min)

@@ -1,0 +1,536 @@
+# ---------------------------------------------------------------------------
+# datasheet.py  datasheet, plots and README results from a sign-off run
+# ---------------------------------------------------------------------------
+"""Usage: python3 scripts/datasheet.py "RUN NAME" [RUN_FOLDER [CORE_FOLDER]]
+
+Reads one `make signoff` run: RUN_FOLDER (build/signoff/duclna) with its
+report.json, spec/values.csv and each bench's log and curve files, and
+CORE_FOLDER (build/signoff/lna_core) with its report.json. Writes
+doc/datasheet.md, the plots in doc/plots and the README's results table.
+Every figure comes from the run; RUN NAME says which run that was. Exits
+non-zero when a file, a figure or a curve is missing.
+"""
+
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import results  # noqa: E402
+import rf  # noqa: E402
+
+CORNERS = results.CORNERS
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+FIT_LINE = re.compile(r"^\s+(\w+)\s+(\S+)\s+table\s+(\S+)(?:\s+at\s+(\S+) Hz)?\s*$")
+PLOTS = ROOT / "doc" / "plots"
+
+# budget groups, in the order of the signal path, with the plan's term in F - 1
+BUDGET_GROUPS = (
+    ("input_loop", "input loop and Cb (Lg, Ls, their resistance)"),
+    ("m1", "M1 channel and gate"),
+    ("gate_feeds", "gate feeds and bias"),
+    ("tank", "tank shunt and load inductor"),
+    ("cascode", "cascode M2"),
+    ("bank", "trim bank"),
+    ("buffer", "source-follower buffer"),
+    ("other", "other"),
+)
+PLAN_TERMS = (
+    ("input loop", ("input_loop",), "0.22"),
+    ("M1 drain and gate noise", ("m1",), "0.20"),
+    ("rppd feeds and tank shunt", ("gate_feeds", "tank"), "0.10"),
+    ("cascode, trim and buffer", ("cascode", "bank", "buffer"), "0.05"),
+)
+
+
+class DatasheetError(RuntimeError):
+    """A file, figure or curve that the datasheet needs is missing or unreadable."""
+
+
+# ---------------------------------------------------------------------------
+# run readers
+# ---------------------------------------------------------------------------
+def printed(path):
+    """Figures printed in one log as name = number; a name printed twice is an error."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            continue
+        if name in found:
+            raise DatasheetError(f"{path}: {name} printed twice")
+        found[name] = value
+    return found
+
+
+class Run:
+    def __init__(self, folder, core_folder):
+        self.folder = Path(folder)
+        self.core_folder = Path(core_folder)
+        for path in (self.folder / "report.json", self.folder / "spec" / "values.csv",
+                     self.core_folder / "report.json"):
+            if not path.is_file():
+                raise DatasheetError(f"{path}: no such file; run `make signoff` first")
+        self.report = json.loads((self.folder / "report.json").read_text())
+        self.core_report = json.loads((self.core_folder / "report.json").read_text())
+
+    def bench_folder(self, bench, corner):
+        folder = self.folder / "spec" / bench / corner
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder}: the run has no {bench} bench at {corner}")
+        return folder
+
+    def figures(self, bench, corner):
+        folder = self.bench_folder(bench, corner)
+        log = folder / ("command.log" if (folder / "command.log").is_file() else "run.log")
+        found = printed(log)
+        post = folder / "post.log"
+        if post.is_file():
+            found.update(printed(post))
+        return found
+
+    def figure(self, bench, corner, name):
+        found = self.figures(bench, corner)
+        if name not in found:
+            raise DatasheetError(f"{bench} at {corner}: no figure {name}")
+        return found[name]
+
+    def curve(self, bench, corner, name):
+        path = self.bench_folder(bench, corner) / name
+        try:
+            scale, values = rf.read_wrdata(str(path), 1, complex_values=False)
+        except rf.MeasurementError as error:
+            raise DatasheetError(str(error)) from None
+        return scale, values[:, 0]
+
+    def row_values(self, row):
+        """Worst value of a row at each corner, and the number of samples read."""
+        found = {}
+        with open(self.folder / "spec" / "values.csv", newline="") as handle:
+            for record in csv.DictReader(handle):
+                if record["row"] == row:
+                    corner = record["where"].split(" sample ")[0]
+                    found.setdefault(corner, []).append(float(record["value"]))
+        return found
+
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# sections
+# ---------------------------------------------------------------------------
+DESIGN = """\
+duclna is a differential low-noise amplifier for the 2.40-2.48 GHz receive path of a radio
+chip, hard IP in IHP SG13G2. It takes a 100 ohm differential port and drives a passive mixer's
+input of 250 fF per side. Each half is an inductively degenerated cascode common-source stage
+whose input device carries an explicit gate-source cap_cmim, so that noise and input match are
+met together at a current set by noise. The load is the measured centre-tapped inductor, fitted
+to a Yue pi model and tuned by a 3-bit capacitor bank on static trim pins; a source-follower
+buffer drives the mixer. The input pair, its cascodes and the bank form the drawn core,
+lna_core.
+
+```
+ rfin_p --Cb-- Lg --+-- gp --+--Cex--+                 drawn core lna_core
+          bias feed-+        M1p     sp -- Ls -- vss
+                             M2p (gate vcas)
+                             outp --+-- trim_bank (t0 t1 t2) --+ outn
+                                    load inductor, centre tap to vdd
+                                    Rshunt across the tank
+                             sf_buffer: outp -> mixp, outn -> mixn (250 fF each)
+ rfin_n  (mirror image)
+ iref --> bias: replica stack and loop -> gp, gn (rppd feeds), vcas, vbsf
+```"""
+
+PORTS = (
+    ("rfin_p, rfin_n", "in", "100 ohm differential RF input, AC-coupled through 10 pF"),
+    ("mixp, mixn", "out", "RF output into the passive mixer, 250 fF a side"),
+    ("iref", "in", "bias reference, 100 uA sourced from vdd"),
+    ("t0, t1, t2", "in", "static trim code, binary, t2 the most significant bit; 1 = vdd"),
+    ("vdd", "supply", "1.08 to 1.32 V"),
+    ("vss", "ground", ""),
+)
+
+
+def section_design():
+    return "## 1. Design\n\n" + DESIGN
+
+
+def section_ports():
+    rows = [(f"`{name}`", kind, text) for name, kind, text in PORTS]
+    return ("## 2. Ports and pins\n\nThe top level (cells/duclna.spice) has the following ports.\n\n"
+            + table(("port", "direction", "function"), rows))
+
+
+def section_conditions():
+    limits = tomllib.loads((ROOT / "signoff/duclna.limits.toml").read_text())
+    rows = [(corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+             corner["res"], corner["cap"]) for corner in limits["corner"]]
+    return ("## 3. Operating conditions\n\n"
+            "The amplifier works from a 1.08 to 1.32 V supply over -40 to 105 C, with the trim at "
+            "the code whose gain peak lies nearest 2.44 GHz. Every row is judged at the four "
+            "corners below.\n\n"
+            + table(("corner", "MOS", "supply", "temperature", "resistors", "capacitors"), rows))
+
+
+def section_results(run, run_name):
+    return ("## 4. Results\n\nThe table gives every row of the specification and the project's "
+            "own rows at each corner.\n\n" + results.table(run.folder, run_name))
+
+
+def section_budget(run):
+    corners = ("tt", "slow")
+    figures = {corner: run.figures("budget", corner) for corner in corners}
+    for corner in corners:
+        for key, _ in BUDGET_GROUPS:
+            for name in (f"f1_{key}", f"share_{key}_pct"):
+                if name not in figures[corner]:
+                    raise DatasheetError(f"budget at {corner}: no figure {name}")
+    noise_rows = []
+    for key, label in BUDGET_GROUPS:
+        cells = [label]
+        for corner in corners:
+            cells += [number(figures[corner][f"f1_{key}"], 3),
+                      f"{figures[corner][f'share_{key}_pct']:.1f}%"]
+        noise_rows.append(cells)
+    noise_rows.append(["F - 1 in all"] + sum(
+        ([number(figures[corner]["f_minus_1"], 3), "100%"] for corner in corners), []))
+    noise_rows.append(["noise figure"] + sum(
+        ([f"{figures[corner]['nf_db']:.2f} dB", ""] for corner in corners), []))
+    plan_rows = []
+    for label, keys, term in PLAN_TERMS:
+        plan_rows.append([label, f"<= {term}"] + [
+            number(sum(figures[corner][f"f1_{key}"] for key in keys), 3) for corner in corners])
+    gain_rows = []
+    for name, label in (("gain_gate_db", "incident voltage to gate"),
+                        ("gain_tank_db", "gate to tank"),
+                        ("gain_buffer_db", "tank to mixer load"),
+                        ("gain_total_db", "incident voltage to mixer load")):
+        gain_rows.append([label] + [f"{run.figure('budget', corner, name):.2f} dB"
+                                    for corner in corners])
+    return "\n\n".join((
+        "## 5. Noise and gain budget",
+        "The budget bench (benches/budget.py) groups the per-device contributions of .noise at "
+        "2.44 GHz and the best trim code, each as its term in F - 1 and as a share of F - 1.",
+        table(("contributor", "tt F - 1", "tt share", "slow F - 1", "slow share"), noise_rows),
+        "The design started from the budget below, for the typical corner; the terms are "
+        "compared at tt and at slow.",
+        table(("term", "budget", "tt", "slow"), plan_rows),
+        "The gain splits along the chain as follows, at 2.44 GHz.",
+        table(("step", "tt", "slow"), gain_rows),
+    ))
+
+
+def section_trim(run):
+    rows, margin_rows = [], []
+    for code in range(8):
+        rows.append([str(code)] + [f"{run.figure('trim', corner, f'peak_ghz_code{code}'):.4f}"
+                                   for corner in CORNERS])
+    for name, label in (("trim_code", "best code"), ("peak_err_mhz", "best code's error (MHz)"),
+                        ("step_min_mhz", "least step (MHz)"), ("step_max_mhz", "largest step (MHz)"),
+                        ("trim_range_margin_mhz", "trim-range margin (MHz)")):
+        margin_rows.append([label] + [number(run.figure("trim", corner, name))
+                                      for corner in CORNERS])
+    return "\n\n".join((
+        "## 6. Trim",
+        "Each code's gain peak (GHz) at each corner is given below; code 0 has the bank off and "
+        "the highest peak.",
+        table(("code",) + CORNERS, rows),
+        "The best code, the steps and the trim-range margin (the lesser of code 0's peak above "
+        "2.44 GHz and code 7's below it) follow.",
+        table(("figure",) + CORNERS, margin_rows),
+        "![trim codes](plots/trim_codes.png)",
+    ))
+
+
+def rows_by_corner(run, names):
+    lines = []
+    for name, label in names:
+        found = run.row_values(name)
+        if not found:
+            raise DatasheetError(f"the run has no values of row {name}")
+        cells = []
+        for corner in CORNERS:
+            values = found.get(corner)
+            if not values:
+                cells.append("")
+                continue
+            pick = min if name.startswith("k_") else max
+            cells.append(number(pick(values)))
+        lines.append([label] + cells)
+    return lines
+
+
+def section_stability(run):
+    names = (("k_dm", "K, differential, k = 0.6"), ("delta_dm", "|Delta|, differential, k = 0.6"),
+             ("k_cm", "K, common mode, k = 0.6"), ("delta_cm", "|Delta|, common mode, k = 0.6"),
+             ("k_dm_k03", "K, differential, k = 0.3"), ("delta_dm_k03", "|Delta|, differential, k = 0.3"),
+             ("k_cm_k03", "K, common mode, k = 0.3"), ("delta_cm_k03", "|Delta|, common mode, k = 0.3"),
+             ("ring_dm", "ring ratio, differential kick, k = 0.6"),
+             ("ring_cm", "ring ratio, common-mode kick, k = 0.6"),
+             ("ring_dm_k03", "ring ratio, differential kick, k = 0.3"),
+             ("ring_cm_k03", "ring ratio, common-mode kick, k = 0.3"))
+    return "\n\n".join((
+        "## 7. Stability",
+        "Rollett K (least) and |Delta| (most) from 0.1 to 10 GHz with a 100 ohm port beside the "
+        "mixer load, and the ring of a current kick into the bare 250 fF loads (the second "
+        "peak over the first), are given at the load's coupling k = 0.6 and at k = 0.3.",
+        table(("figure",) + CORNERS, rows_by_corner(run, names)),
+    ))
+
+
+def section_mismatch(run):
+    rows = []
+    for name, label, pick in (("mc_gain", "least gain (dB)", min),
+                              ("mc_imbalance", "most imbalance (dB)", max)):
+        found = run.row_values(name)
+        cells = []
+        for corner in ("slow", "slow_cold"):
+            values = found.get(corner)
+            if not values:
+                raise DatasheetError(f"the run has no samples of {name} at {corner}")
+            cells += [number(pick(values)), str(len(values))]
+        rows.append([label] + cells)
+    return "\n\n".join((
+        "## 8. Mismatch",
+        "Fixed-seed mismatch samples at 1.08 V and the slow process, at 105 C (slow) and -40 C "
+        "(slow_cold), give the following worst values.",
+        table(("figure", "slow", "samples", "slow_cold", "samples"), rows),
+    ))
+
+
+def fit_lines(run):
+    folder = run.folder / "spec" / "fit"
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        raise DatasheetError(f"{folder}: the run has no fit log")
+    rows = []
+    for line in logs[0].read_text().splitlines():
+        match = FIT_LINE.match(line)
+        if match:
+            name, model, typed, frequency = match.groups()
+            rows.append((name, float(model), float(typed), frequency))
+    if not rows:
+        raise DatasheetError(f"{logs[0]}: no lines of the model against the table")
+    return rows
+
+
+def section_fit(run):
+    rows = []
+    for name, model, typed, frequency in fit_lines(run):
+        error = 100.0 * (model - typed) / typed
+        at = f"{float(frequency) / 1e9:.2f} GHz" if frequency else ""
+        rows.append((name.replace("_", " "), number(typed), number(model), f"{error:+.1f}%", at))
+    return "\n\n".join((
+        "## 9. Load inductor fit",
+        "The load is a Yue pi model fitted by inductor/fit.py to the measured figures typed in "
+        "inductor/ind2xm1.csv. Every typed figure is given below against the fitted model. The "
+        "rows l_lf, q_peak and srf of section 4 hold the low-frequency inductance, the peak Q "
+        "and the self-resonance within 5%; the Q peak's frequency is not fitted, and the model "
+        "places it well below the measured one.",
+        table(("figure", "measured", "model", "error", "at"), rows),
+    ))
+
+
+def section_model(run):
+    rows = []
+    for name, label in (("gain_err_db", "gain error over 2.40-2.48 GHz (dB)"),
+                        ("iip3_dbm", "IIP3 (dBm)")):
+        rows.append([label] + [number(run.figure("model", corner, name)) for corner in CORNERS])
+    tune = []
+    for code in range(8):
+        cells = [str(code)]
+        for corner in CORNERS:
+            model = run.figure("model", corner, f"tune_mhz_code{code}") / 1e3
+            circuit = run.figure("trim", corner, f"peak_ghz_code{code}")
+            cells.append(f"{model:.4f} / {circuit:.4f}")
+        tune.append(cells)
+    return "\n\n".join((
+        "## 10. Model",
+        "model/duclna_model.sv is a real-number SystemVerilog model of the amplifier for the "
+        "chip's simulations (doc/model.md). Its parameters come from block benches at each "
+        "corner: the input stage's gain, tank centre and Q at each code and third-order term, "
+        "the buffer's gain and third-order term, and a noise density from .noise, so its noise "
+        "figure is an estimate. The model bench compares its gain with the whole circuit's .ac "
+        "gain (row model_gain) and runs the model two-tone for IIP3 (row iip3_stretch).",
+        table(("figure",) + CORNERS, rows),
+        "The model's trim tuning, each code's tank centre from the input-stage bench, is given "
+        "against the whole circuit's gain peak from the trim bench (GHz, model / circuit).",
+        table(("code",) + CORNERS, tune),
+    ))
+
+
+CAVEATS = """\
+- Extraction is C-only: Magic extracts the core's wiring capacitance, not its resistance. The
+  input devices are signed off as the kit's rfnmos PCells with Magic's capacitances, their
+  fingers joined again (doc/extraction.md).
+- The load inductor's coupling between its halves is assumed: k = 0.6 in every row, with the
+  stability rows also at k = 0.3.
+- {schematic} are judged as schematics with estimated wire loads; the drawn core is extracted.
+- The noise figure is from .noise; the model's noise figure is an estimate from the input
+  stage's .noise.
+- The gate and source inductors are series models with a Q of 10 at 2.44 GHz, and the load is
+  a fit to a published measurement; none of them is drawn."""
+
+
+def section_caveats(run):
+    notes = run.report["checks"]["spec"].get("notes", [])
+    schematic = sorted(set(results.config()["library"]["cells"]) - set(results.drawn_cells(notes)))
+    named = " and ".join(schematic) if schematic else "No blocks"
+    return "## 11. Caveats\n\n" + CAVEATS.format(schematic=named)
+
+
+def section_layout(run):
+    checks = run.core_report["checks"]
+    rows = []
+    for name in ("drc", "lvs", "pex"):
+        if name not in checks:
+            raise DatasheetError(f"the core's run has no {name} check")
+        for item in checks[name].get("items", []):
+            rows.append((name.upper() if name != "pex" else "extraction", item["status"],
+                         item["text"].replace("|", "/")))
+    figures = run.core_report.get("figures", {})
+    if "lna_core.area_um2" not in figures:
+        raise DatasheetError("the core's run has no area figure")
+    return "\n\n".join((
+        "## 12. Layout",
+        f"The drawn core, written by layout/lna_core.py, covers {figures['lna_core.area_um2']:.0f} "
+        f"um2. The same run's sign-off of the core (signoff/lna_core.toml, verdict "
+        f"{run.core_report['verdict']}) gave the following.",
+        table(("check", "status", "result"), rows),
+        "![lna_core layout](plots/lna_core_layout.png)",
+    ))
+
+
+# ---------------------------------------------------------------------------
+# plots
+# ---------------------------------------------------------------------------
+def plot_all(run):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    colours = dict(zip(CORNERS, ("black", "tab:blue", "tab:purple", "tab:red")))
+
+    figure, (gain_axes, s11_axes) = pyplot.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner in CORNERS:
+        freq, gain = run.curve("ac", corner, "gain_curve.dat")
+        gain_axes.plot(freq / 1e9, gain, color=colours[corner], label=corner)
+        path = run.bench_folder("sparam", corner) / "sparam.dat"
+        try:
+            sfreq, values = rf.read_wrdata(str(path), 16)
+        except rf.MeasurementError as error:
+            raise DatasheetError(str(error)) from None
+        sdd, _ = rf.mixed_mode(values.reshape(len(sfreq), 4, 4))
+        keep = (sfreq >= 1e9) & (sfreq <= 5e9)
+        s11_axes.plot(sfreq[keep] / 1e9, 20 * np.log10(abs(sdd[keep, 0, 0])),
+                      color=colours[corner], label=corner)
+    for axes in (gain_axes, s11_axes):
+        axes.axvspan(2.40, 2.48, color="0.9")
+        axes.grid(True, color="0.8")
+    gain_axes.set_ylabel("gain to mixer load (dB)")
+    s11_axes.set_ylabel("differential S11 (dB)")
+    s11_axes.set_xlabel("frequency (GHz)")
+    gain_axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "gain_s11.png", dpi=90)
+    pyplot.close(figure)
+
+    figure, axes = pyplot.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        freq, nf = run.curve("noise", corner, "nf_curve.dat")
+        axes.plot(freq / 1e9, nf, color=colours[corner], label=corner)
+    axes.axvspan(2.40, 2.48, color="0.9")
+    axes.grid(True, color="0.8")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("noise figure (dB)")
+    axes.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "noise_figure.png", dpi=90)
+    pyplot.close(figure)
+
+    figure, grid = pyplot.subplots(2, 2, figsize=(7, 5), sharex=True, sharey=True)
+    for axes, corner in zip(grid.flat, CORNERS):
+        for code in range(8):
+            freq, gain = run.curve("trim", corner, f"trim_curve_code{code}.dat")
+            axes.plot(freq / 1e9, gain, color=pyplot.cm.viridis(code / 7), label=str(code))
+        axes.axvspan(2.42, 2.46, color="0.9")
+        axes.set_title(corner, fontsize=9)
+        axes.grid(True, color="0.8")
+    grid[0, 0].legend(title="code", fontsize=6, title_fontsize=7, loc="lower left")
+    for axes in grid[1]:
+        axes.set_xlabel("frequency (GHz)")
+    for axes in grid[:, 0]:
+        axes.set_ylabel("gain (dB)")
+    figure.tight_layout()
+    figure.savefig(PLOTS / "trim_codes.png", dpi=90)
+    pyplot.close(figure)
+
+
+# ---------------------------------------------------------------------------
+# document
+# ---------------------------------------------------------------------------
+def document(run, run_name):
+    parts = [
+        "# duclna datasheet",
+        f"Generated by scripts/datasheet.py (`make datasheet`) from {run_name}; every figure "
+        "below is from that run.",
+        section_design(),
+        section_ports(),
+        section_conditions(),
+        section_results(run, run_name),
+        "Gain and S11 over 1-5 GHz at the four corners (the band shaded), and the noise figure "
+        "around the band, from the same run's ac, sparam and noise benches:\n\n"
+        "![gain and S11](plots/gain_s11.png)\n\n![noise figure](plots/noise_figure.png)",
+        section_budget(run),
+        section_trim(run),
+        section_stability(run),
+        section_mismatch(run),
+        section_fit(run),
+        section_model(run),
+        section_caveats(run),
+        section_layout(run),
+    ]
+    return "\n\n".join(parts) + "\n"
+
+
+def main(argv):
+    if len(argv) not in (2, 3, 4):
+        raise SystemExit(__doc__)
+    run_name = argv[1]
+    folder = Path(argv[2]) if len(argv) > 2 else ROOT / "build/signoff/duclna"
+    core = Path(argv[3]) if len(argv) > 3 else ROOT / "build/signoff/lna_core"
+    try:
+        run = Run(folder, core)
+        text = document(run, run_name)
+        plot_all(run)
+    except DatasheetError as error:
+        raise SystemExit(f"datasheet: {error}") from None
+    (ROOT / "doc" / "datasheet.md").write_text(text)
+    results.main(["results.py", str(folder), str(ROOT / "README.md"), run_name])
+
+
+if __name__ == "__main__":
+    main(sys.argv)
