@@ -4,6 +4,26 @@
 # ---------------------------------------------------------------------------
 """Fit Ls, Rs, Cp, Cox, Rsi, Csi to the typed figures and write the SPICE load.
 
+The table is CSV with the columns quantity, frequency_hz, value, unit and section (a
+note column is free); lines starting with # are comments. Port 2 is grounded
+throughout. Quantities, each with its unit and the frequency_hz it is typed at:
+
+  inductance          H    where read         Im(1/Y11)/w, at any number of frequencies
+  q                   1    where read         -Im(Y11)/Re(Y11), at any number of frequencies
+  q_peak              1    of the peak        largest Q below self-resonance
+  self_resonance      Hz   the resonance      first zero of Im(Y11)
+  series_inductance   H    where read         Im(-1/Y12)/w
+  series_resistance   ohm  where read         Re(-1/Y12), a floor for Rs
+  series_resonance    Hz   the resonance      zero of Im(-Y12)
+  series_capacitance  F    series_resonance   1/(w0^2 series_inductance)
+  shunt_capacitance   F    where read         -1/(w Im(1/(Y11+Y12)))
+  shunt_resistance    ohm  where read         Re(1/(Y11+Y12))
+
+Any of them may be left out, but the table needs one inductance row and a Q (q_peak
+or q). The lowest-frequency inductance row is the low-frequency L of l_lf_err_pct.
+Where the table leaves directions of the six parameters free, the defaults in
+DEFAULTS hold them, and the fit names the parameters they hold.
+
 usage: fit.py TABLE.csv OUTPUT.spice
 """
 
@@ -14,6 +34,7 @@ import sys
 import tempfile
 
 import numpy as np
+from scipy.linalg import qr
 from scipy.optimize import brentq, least_squares
 
 # ------------------------------------------------------------------------------
@@ -31,9 +52,17 @@ UNITS = {
     "series_capacitance": "F",
     "shunt_capacitance": "F",
     "shunt_resistance": "ohm",
+    "q": "1",
 }
 
 RESONANCES = ("self_resonance", "series_resonance")
+BELOW_RESONANCE = ("inductance", "q", "q_peak")
+BRANCH = ("series_inductance", "series_resistance", "series_capacitance",
+          "shunt_capacitance", "shunt_resistance")
+
+# Quantities typed at several frequencies. table["inductance"] holds the lowest-
+# frequency inductance row; these keys hold the other rows, as (frequency, value).
+ROWS = {"inductance": "inductance_rows", "q": "q_rows"}
 
 PARAMETERS = ("Ls", "Rs", "Cp", "Cox", "Rsi", "Csi")
 UNIT_OF = {"Ls": "H", "Rs": "ohm", "Cp": "F", "Cox": "F", "Rsi": "ohm", "Csi": "F"}
@@ -61,7 +90,7 @@ def parse_number(text, where):
 
 
 def read_table(path):
-    """Return {quantity: (frequency_hz, value)} from a typed CSV table."""
+    """Return {quantity: (frequency_hz, value)}, with further L and Q rows under ROWS."""
     try:
         with open(path, newline="", encoding="utf-8") as handle:
             lines = [line for line in handle if line.strip() and not line.lstrip().startswith("#")]
@@ -83,6 +112,7 @@ def read_table(path):
         raise TableError(f"{path}: missing column(s): {', '.join(missing)}")
 
     table = {}
+    repeated = {name: {} for name in ROWS}
     for number, fields in enumerate(rows, start=1):
         where = f"{path}: data row {number}"
         row = {key.strip() if key else key: value for key, value in fields.items()}
@@ -102,12 +132,41 @@ def read_table(path):
         value = parse_number(row["value"].strip(), f"{where} value")
         if quantity in RESONANCES and abs(frequency - value) > 1e-9 * value:
             raise TableError(f"{where}: {quantity} value and frequency_hz differ")
-        table[quantity] = (frequency, value)
+        if quantity not in ROWS:
+            table[quantity] = (frequency, value)
+        elif frequency in repeated[quantity]:
+            raise TableError(f"{where}: '{quantity}' appears twice at {frequency:.4g} Hz")
+        else:
+            repeated[quantity][frequency] = value
 
-    absent = [name for name in UNITS if name not in table]
-    if absent:
-        raise TableError(f"{path}: missing quantity row(s): {', '.join(absent)}")
+    # L and Q rows
+    inductances = sorted(repeated["inductance"].items())
+    if inductances:
+        table["inductance"] = inductances[0]
+    if len(inductances) > 1:
+        table["inductance_rows"] = tuple(inductances[1:])
+    if repeated["q"]:
+        table["q_rows"] = tuple(sorted(repeated["q"].items()))
+
+    if "inductance" not in table:
+        raise TableError(f"{path}: no inductance row; the fit needs Im(1/Y11)/w at one frequency at least")
+    if "q_peak" not in table and "q_rows" not in table:
+        raise TableError(f"{path}: no Q; the fit needs a q_peak row or a q row")
+    if "self_resonance" in table:
+        resonance = table["self_resonance"][1]
+        for quantity, frequency in typed_frequencies(table):
+            if quantity in BELOW_RESONANCE and frequency >= resonance:
+                raise TableError(f"{path}: {quantity} at {frequency:.4g} Hz lies at or above "
+                                 f"the self-resonance, {resonance:.4g} Hz")
     return table
+
+
+def typed_frequencies(table):
+    """(quantity, frequency) of every typed row."""
+    found = [(name, table[name][0]) for name in UNITS if name in table]
+    for quantity, key in ROWS.items():
+        found += [(quantity, frequency) for frequency, _ in table.get(key, ())]
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -186,118 +245,287 @@ def q_peak(params, top=None):
 
 
 def model_figures(params, table):
-    """Every figure of the table, computed from a model at the table's frequencies."""
+    """Every figure of the table, computed from a model at the table's frequencies,
+    with the Q peak, its frequency and the two resonances always."""
     params = np.asarray(params, dtype=float)
     top = self_resonance(params)
     peak, peak_frequency = q_peak(params, top)
-
     resonance = series_resonance(params)
-    frequency = table["series_inductance"][0]
-    series = 1.0 / series_admittance(frequency, params)
-    series_inductance = series.imag / (2.0 * np.pi * frequency)
-    frequency = table["series_resistance"][0]
-    series_resistance = (1.0 / series_admittance(frequency, params)).real
-    frequency = table["shunt_capacitance"][0]
-    shunt = 1.0 / shunt_admittance(frequency, params)
-    shunt_capacitance = -1.0 / (2.0 * np.pi * frequency * shunt.imag)
-    frequency = table["shunt_resistance"][0]
-    shunt_resistance = (1.0 / shunt_admittance(frequency, params)).real
-
-    return {
+    figures = {
         "inductance": float(equivalent_inductance(table["inductance"][0], params)),
         "q_peak": peak,
         "q_peak_frequency": peak_frequency,
         "self_resonance": top,
-        "series_inductance": float(series_inductance),
-        "series_resistance": float(series_resistance),
         "series_resonance": resonance,
-        "shunt_capacitance": float(shunt_capacitance),
-        "shunt_resistance": float(shunt_resistance),
-        "series_capacitance": 1.0 / ((2.0 * np.pi * resonance) ** 2 * float(series_inductance)),
     }
+
+    # branches at the table's frequencies
+    series_inductance = params[0]
+    if "series_inductance" in table:
+        frequency = table["series_inductance"][0]
+        series = 1.0 / series_admittance(frequency, params)
+        series_inductance = float(series.imag / (2.0 * np.pi * frequency))
+        figures["series_inductance"] = series_inductance
+    if "series_resistance" in table:
+        frequency = table["series_resistance"][0]
+        figures["series_resistance"] = float((1.0 / series_admittance(frequency, params)).real)
+    if "shunt_capacitance" in table:
+        frequency = table["shunt_capacitance"][0]
+        shunt = 1.0 / shunt_admittance(frequency, params)
+        figures["shunt_capacitance"] = float(-1.0 / (2.0 * np.pi * frequency * shunt.imag))
+    if "shunt_resistance" in table:
+        frequency = table["shunt_resistance"][0]
+        figures["shunt_resistance"] = float((1.0 / shunt_admittance(frequency, params)).real)
+    figures["series_capacitance"] = 1.0 / ((2.0 * np.pi * resonance) ** 2 * float(series_inductance))
+
+    # L and Q rows
+    if "inductance_rows" in table:
+        frequencies = np.array([frequency for frequency, _ in table["inductance_rows"]])
+        figures["inductance_rows"] = tuple(float(value) for value in equivalent_inductance(frequencies, params))
+    if "q_rows" in table:
+        frequencies = np.array([frequency for frequency, _ in table["q_rows"]])
+        figures["q_rows"] = tuple(float(value) for value in quality_factor(frequencies, params))
+    return figures
 
 
 def figures_to_table(figures, table):
     """A table of a model's own figures, at the frequencies of a given table."""
-    made = {name: (table[name][0], figures[name]) for name in table if name in figures}
-    made["q_peak"] = (figures["q_peak_frequency"], figures["q_peak"])
-    made["self_resonance"] = (figures["self_resonance"], figures["self_resonance"])
-    made["series_resonance"] = (figures["series_resonance"], figures["series_resonance"])
-    made["series_capacitance"] = (figures["series_resonance"], figures["series_capacitance"])
+    made = {name: (table[name][0], figures[name]) for name in UNITS if name in table}
+    for name in RESONANCES:
+        if name in table:
+            made[name] = (figures[name], figures[name])
+    if "q_peak" in table:
+        made["q_peak"] = (figures["q_peak_frequency"], figures["q_peak"])
+    if "series_capacitance" in table:
+        made["series_capacitance"] = (figures["series_resonance"], figures["series_capacitance"])
+    for key in ROWS.values():
+        if key in table:
+            made[key] = tuple((frequency, value) for (frequency, _), value in zip(table[key], figures[key]))
     return made
+
+
+# ------------------------------------------------------------------------------
+# Defaults for free directions
+# ------------------------------------------------------------------------------
+# Each default fixes one product of powers of the parameters. The values are those
+# of the full Ind2xM1 fit (models/load_inductor.spice). They are taken in this
+# order, most transferable first: Rsi*Csi is the substrate's relaxation time
+# (rho * eps_si, 52 ps for 50 ohm cm silicon) whatever the winding; Csi/Cox
+# follows the stack's heights; Cp/Cox and Cp/Ls follow the winding's turns and
+# size; the loss split Rs/Rsi follows both metal and size.
+DEFAULTS = (
+    # name      powers of Ls, Rs, Cp, Cox, Rsi, Csi   value    unit   meaning
+    ("Rsi*Csi", ( 0,  0,  0,  0,  1,  1),              52e-12,  "s",   "substrate relaxation time"),
+    ("Csi/Cox", ( 0,  0,  0, -1,  0,  1),              1.33,    "1",   "substrate over oxide capacitance"),
+    ("Cp/Cox",  ( 0,  0,  1, -1,  0,  0),              0.74,    "1",   "turn-to-turn over oxide capacitance"),
+    ("Cp/Ls",   (-1,  0,  1,  0,  0,  0),              12e-6,   "F/H", "turn-to-turn capacitance, 12 fF per nH"),
+    ("Rs/Rsi",  ( 0,  1,  0,  0, -1,  0),              0.0091,  "1",   "winding over substrate loss"),
+)
+
+# A direction of the log parameters is free when an e-fold step along it moves
+# the weighted figures by less than SINGULAR_FLOOR, a numerical zero. Y11 alone,
+# for one, never splits the capacitance between Cp and the substrate path. A
+# direction the table holds only loosely stays with the table: the substrate in
+# the full Ind2xM1 table moves them by 0.002 to 0.05 over the starts tried.
+SINGULAR_FLOOR = 1e-6
+# A default holds a free direction when at least this share of it lies there.
+PROJECTION_FLOOR = 0.3
+JACOBIAN_STEP = 1e-4
+
+
+def default_value(default, log_params):
+    _, powers, value, _, _ = default
+    return float(np.dot(powers, log_params) - np.log(value))
+
+
+def free_directions(table, start):
+    """Orthonormal rows spanning the directions of the log parameters that the
+    table's figures do not move at a start."""
+    log_start = np.log(np.asarray(start, dtype=float))
+    columns = []
+    for index in range(len(PARAMETERS)):
+        step = np.zeros(len(PARAMETERS))
+        step[index] = JACOBIAN_STEP
+        columns.append((residuals(log_start + step, table) - residuals(log_start - step, table))
+                       / (2.0 * JACOBIAN_STEP))
+    _, singular, rows = np.linalg.svd(np.array(columns).T)
+    return rows[int(np.sum(singular > SINGULAR_FLOOR)):]
+
+
+def free_parameters(free):
+    """As many parameters as free directions, chosen so that the table determines
+    the others once these are fixed (pivots of a QR of the free rows)."""
+    if free.shape[0] == 0:
+        return []
+    _, _, pivots = qr(free, pivoting=True)
+    return [PARAMETERS[index] for index in sorted(pivots[:free.shape[0]])]
+
+
+def held_defaults(free):
+    """The defaults, in order, that together span the free directions."""
+    held = []
+    for default in DEFAULTS:
+        if free.shape[0] == 0:
+            break
+        powers = np.array(default[1], dtype=float)
+        part = free @ (powers / np.linalg.norm(powers))
+        if np.linalg.norm(part) < PROJECTION_FLOOR:
+            continue
+        held.append(default)
+        # the rest of the free space, normal to this default
+        _, _, basis = np.linalg.svd(part[np.newaxis, :])
+        free = basis[1:] @ free
+    if free.shape[0]:
+        raise FitError(f"the table leaves {free.shape[0]} direction(s) free that no default holds")
+    return held
 
 
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
-# The specification's three figures carry twice the weight of the branch figures.
-# The peak's frequency gets little weight because the measured Q is flat near its
-# peak and a constant Rs cannot follow the skin effect that moves it.
+# The specification's three figures, and L and Q rows, carry twice the weight of
+# the branch figures. The peak's frequency gets little weight because the measured
+# Q is flat near its peak and a constant Rs cannot follow the skin effect that
+# moves it. A held default is met as closely as a branch figure.
 WEIGHT_ROW = 2.0
 WEIGHT_BRANCH = 1.0
 WEIGHT_PEAK_FREQUENCY = 0.3
+WEIGHT_DEFAULT = 1.0
 MAX_EVALUATIONS = 600
+
+
+def first_guess(table):
+    """Parameters from the table's own figures where it has them, else from the
+    defaults; Rsi and Csi come from the substrate defaults."""
+    defaults = {default[0]: default[2] for default in DEFAULTS}
+    frequency, inductance = table["inductance"]
+    resonance = table["self_resonance"][1] if "self_resonance" in table else None
+    if resonance is None and "inductance_rows" in table:
+        # L = Ls / (1 - (f/f0)^2) through the lowest and highest rows
+        high, rising = table["inductance_rows"][-1]
+        inverse_square = (rising - inductance) / (rising * high ** 2 - inductance * frequency ** 2)
+        if inverse_square > 0.0:
+            resonance = inverse_square ** -0.5
+    share = 1.0 - (frequency / resonance) ** 2 if resonance else 1.0
+    ls = table["series_inductance"][1] if "series_inductance" in table else inductance * max(share, 0.3)
+
+    # capacitances: Cp plus Cox in series with Csi load the port
+    load = 1.0 + defaults["Csi/Cox"] / (1.0 + defaults["Csi/Cox"]) / defaults["Cp/Cox"]
+    if "series_capacitance" in table:
+        cp = table["series_capacitance"][1]
+    elif "series_resonance" in table:
+        cp = 1.0 / ((2.0 * np.pi * table["series_resonance"][1]) ** 2 * ls)
+    elif resonance:
+        cp = 1.0 / ((2.0 * np.pi * resonance) ** 2 * ls * load)
+    else:
+        cp = defaults["Cp/Ls"] * ls
+    cox = 1.2 * table["shunt_capacitance"][1] if "shunt_capacitance" in table else cp / defaults["Cp/Cox"]
+    csi = defaults["Csi/Cox"] * cox
+    rsi = defaults["Rsi*Csi"] / csi
+
+    # winding loss: Q = w Ls / Rs well below the Q peak
+    if "series_resistance" in table:
+        rs = 1.1 * table["series_resistance"][1]
+    elif "q_rows" in table:
+        frequency, quality = table["q_rows"][0]
+        rs = 2.0 * np.pi * frequency * ls / quality
+    else:
+        # Q at its peak reaches about 0.6 w Ls / Rs, after the capacitance and substrate
+        frequency, quality = table["q_peak"]
+        rs = 0.6 * 2.0 * np.pi * frequency * ls / quality
+    return np.array([ls, rs, cp, cox, rsi, csi])
 
 
 def bounds_from(table):
     """Box bounds. In the Yue shunt, Re(Zsh) never exceeds Rsi or 1/(2 w Csi), and
     the shunt's capacitance never exceeds Cox, so the shunt figures bound Rsi,
-    Csi and Cox from one side; the others get wide physical ranges."""
-    series_inductance = table["series_inductance"][1]
-    series_resistance = table["series_resistance"][1]
-    series_capacitance = table["series_capacitance"][1]
-    shunt_capacitance = table["shunt_capacitance"][1]
-    frequency, shunt_resistance = table["shunt_resistance"]
-    csi_max = 1.0 / (2.0 * 2.0 * np.pi * frequency * shunt_resistance)
-    low = [0.5 * series_inductance, 0.1 * series_resistance, 0.1 * series_capacitance,
-           shunt_capacitance, shunt_resistance, 1e-3 * csi_max]
-    high = [2.0 * series_inductance, 10.0 * series_resistance, 10.0 * series_capacitance,
-            10.0 * shunt_capacitance, 1e3 * shunt_resistance, csi_max]
-    return np.array(low), np.array(high)
+    Csi and Cox from one side; the others get wide physical ranges around the
+    branch figures or, without them, around the first guess."""
+    guess = first_guess(table)
+    low = guess * np.array([0.3, 0.01, 0.01, 0.01, 1e-3, 1e-3])
+    high = guess * np.array([3.0, 100.0, 100.0, 100.0, 1e3, 1e3])
+    if "series_inductance" in table:
+        low[0], high[0] = 0.5 * table["series_inductance"][1], 2.0 * table["series_inductance"][1]
+    if "series_resistance" in table:
+        low[1], high[1] = 0.1 * table["series_resistance"][1], 10.0 * table["series_resistance"][1]
+    if "series_capacitance" in table:
+        low[2], high[2] = 0.1 * table["series_capacitance"][1], 10.0 * table["series_capacitance"][1]
+    if "shunt_capacitance" in table:
+        low[3], high[3] = table["shunt_capacitance"][1], 10.0 * table["shunt_capacitance"][1]
+    if "shunt_resistance" in table:
+        frequency, shunt_resistance = table["shunt_resistance"]
+        csi_max = 1.0 / (2.0 * 2.0 * np.pi * frequency * shunt_resistance)
+        low[4], high[4] = shunt_resistance, 1e3 * shunt_resistance
+        low[5], high[5] = 1e-3 * csi_max, csi_max
+    return low, high
 
 
 def default_starts(table):
-    """Fixed starting points from the table, with Rsi near each root of Re(Zsh)."""
+    """Fixed starting points from the table, with Rsi near each root of Re(Zsh)
+    where the table has the shunt branch, else on either side of the guess."""
     low, high = bounds_from(table)
-    base = [table["series_inductance"][1], 1.1 * table["series_resistance"][1],
-            table["series_capacitance"][1], 1.2 * table["shunt_capacitance"][1]]
+    if all(name in table for name in BRANCH):
+        base = [table["series_inductance"][1], 1.1 * table["series_resistance"][1],
+                table["series_capacitance"][1], 1.2 * table["shunt_capacitance"][1]]
+        starts = []
+        for rsi_factor in (1.5, 20.0):
+            for csi_factor in (0.3, 0.7):
+                starts.append(base + [rsi_factor * low[4], csi_factor * high[5]])
+        return starts
+    guess = first_guess(table)
     starts = []
-    for rsi_factor in (1.5, 20.0):
-        for csi_factor in (0.3, 0.7):
-            starts.append(base + [rsi_factor * low[4], csi_factor * high[5]])
+    for rsi_factor in (1.0, 0.2, 5.0):
+        for rs_factor in (1.0, 0.5):
+            starts.append(guess * np.array([1.0, rs_factor, 1.0, 1.0, rsi_factor, 1.0]))
     return starts
 
 
-def residuals(log_params, table):
+def residuals(log_params, table, held=()):
     figures = model_figures(np.exp(log_params), table)
     relative = lambda name: figures[name] / table[name][1] - 1.0
-    resistance_shortfall = max(0.0, 1.0 - figures["series_resistance"] / table["series_resistance"][1])
-    return np.array([
-        WEIGHT_ROW * relative("inductance"),
-        WEIGHT_ROW * relative("q_peak"),
-        WEIGHT_ROW * relative("self_resonance"),
-        WEIGHT_PEAK_FREQUENCY * (figures["q_peak_frequency"] / table["q_peak"][0] - 1.0),
-        WEIGHT_BRANCH * relative("series_inductance"),
+    terms = [WEIGHT_ROW * relative("inductance")]
+    if "q_peak" in table:
+        terms.append(WEIGHT_ROW * relative("q_peak"))
+    if "self_resonance" in table:
+        terms.append(WEIGHT_ROW * relative("self_resonance"))
+    if "q_peak" in table:
+        terms.append(WEIGHT_PEAK_FREQUENCY * (figures["q_peak_frequency"] / table["q_peak"][0] - 1.0))
+    if "series_inductance" in table:
+        terms.append(WEIGHT_BRANCH * relative("series_inductance"))
+    if "series_resistance" in table:
         # The winding's resistance rises with frequency (skin effect) and one
-        # constant Rs must carry the loss at the Q peak, so the 1 GHz reading
-        # is a floor for the model, not a target.
-        WEIGHT_BRANCH * resistance_shortfall,
-        WEIGHT_BRANCH * relative("series_resonance"),
-        WEIGHT_BRANCH * relative("shunt_capacitance"),
-        WEIGHT_BRANCH * relative("shunt_resistance"),
-    ])
+        # constant Rs must carry the loss at the Q peak, so the low-frequency
+        # reading is a floor for the model, not a target.
+        terms.append(WEIGHT_BRANCH * max(0.0, 1.0 - figures["series_resistance"] / table["series_resistance"][1]))
+    if "series_resonance" in table:
+        terms.append(WEIGHT_BRANCH * relative("series_resonance"))
+    elif "series_capacitance" in table:
+        terms.append(WEIGHT_BRANCH * relative("series_capacitance"))
+    if "shunt_capacitance" in table:
+        terms.append(WEIGHT_BRANCH * relative("shunt_capacitance"))
+    if "shunt_resistance" in table:
+        terms.append(WEIGHT_BRANCH * relative("shunt_resistance"))
+    for key in ROWS.values():
+        for (_, typed), value in zip(table.get(key, ()), figures.get(key, ())):
+            terms.append(WEIGHT_ROW * (value / typed - 1.0))
+    for default in held:
+        terms.append(WEIGHT_DEFAULT * default_value(default, log_params))
+    return np.array(terms)
 
 
-def fit_model(table, starts=None):
-    """Least squares in log parameters from each start; the lowest cost wins."""
+def fit_model(table, starts=None, held=None):
+    """Least squares in log parameters from each start; the lowest cost wins. The
+    free directions are found at the first start unless given."""
     if starts is None:
         starts = default_starts(table)
     low, high = bounds_from(table)
+    starts = [np.clip(np.asarray(start, dtype=float), low * (1 + 1e-9), high * (1 - 1e-9)) for start in starts]
+    if held is None:
+        held = held_defaults(free_directions(table, starts[0]))
     best = None
     for start in starts:
-        start = np.clip(np.asarray(start, dtype=float), low * (1 + 1e-9), high * (1 - 1e-9))
         result = least_squares(
-            residuals, np.log(start), args=(table,),
+            residuals, np.log(start), args=(table, held),
             bounds=(np.log(low), np.log(high)),
             method="trf", x_scale=1.0, diff_step=1e-6,
             ftol=1e-12, xtol=1e-12, gtol=1e-12, max_nfev=MAX_EVALUATIONS,
@@ -317,17 +545,26 @@ def error_figures(params, table):
         raise FitError(f"fitted model has no positive Q peak below its self-resonance "
                        f"(largest Q {figures['q_peak']:.3g} at {peak_frequency:.4g} Hz)")
     percent = lambda name: 100.0 * abs(figures[name] / table[name][1] - 1.0)
-    return figures, {
-        "l_lf_err_pct": percent("inductance"),
-        "q_peak_err_pct": percent("q_peak"),
-        "srf_err_pct": percent("self_resonance"),
-    }
+    errors = {"l_lf_err_pct": percent("inductance")}
+    if "q_peak" in table:
+        errors["q_peak_err_pct"] = percent("q_peak")
+    if "self_resonance" in table:
+        errors["srf_err_pct"] = percent("self_resonance")
+
+    # worst row of each kind, the lowest inductance row included
+    worst = lambda pairs: max(100.0 * abs(value / typed - 1.0) for (_, typed), value in pairs)
+    if "inductance_rows" in table:
+        errors["l_rows_err_pct"] = worst([(table["inductance"], figures["inductance"])]
+                                         + list(zip(table["inductance_rows"], figures["inductance_rows"])))
+    if "q_rows" in table:
+        errors["q_rows_err_pct"] = worst(zip(table["q_rows"], figures["q_rows"]))
+    return figures, errors
 
 
 # ------------------------------------------------------------------------------
 # SPICE model
 # ------------------------------------------------------------------------------
-def spice_model(params, errors, table_name):
+def spice_model(params, errors, table_name, held=(), undetermined=()):
     ls, rs, cp, cox, rsi, csi = (float(value) for value in params)
     lines = [
         "* " + "-" * 75,
@@ -339,6 +576,10 @@ def spice_model(params, errors, table_name):
     ]
     for name, value in zip(PARAMETERS, params):
         lines.append(f"*   {name:<5} {value:.6e} {UNIT_OF[name]}")
+    if held:
+        lines += ["*", f"* not determined by the table: {', '.join(undetermined)}; held by defaults"]
+        for name, _, value, unit, meaning in held:
+            lines.append(f"*   {name:<8} {value:<8.3g} {unit:<4} {meaning}")
     lines += ["*", "* fit against the table"]
     for name, value in errors.items():
         lines.append(f"*   {name:<16} {value:.3f}")
@@ -411,14 +652,17 @@ def main(argv):
         return 2
 
     try:
-        params, cost = fit_model(table)
+        free = free_directions(table, default_starts(table)[0])
+        held = held_defaults(free)
+        undetermined = free_parameters(free)
+        params, cost = fit_model(table, held=held)
         figures, errors = error_figures(params, table)
     except (FitError, ValueError, FloatingPointError) as error:
         print(f"fit.py: error: {error}", file=sys.stderr)
         return 1
 
     try:
-        write_atomic(output_path, spice_model(params, errors, table_path))
+        write_atomic(output_path, spice_model(params, errors, table_path, held, undetermined))
     except OSError as error:
         print(f"fit.py: error: cannot write {output_path} ({error.strerror})", file=sys.stderr)
         return 1
@@ -427,12 +671,29 @@ def main(argv):
     for name, value in zip(PARAMETERS, params):
         print(f"  {name:<5} {value:.4e} {UNIT_OF[name]}")
     print(f"  cost  {cost:.3e}")
+    if held:
+        print(f"not determined by the table: {', '.join(undetermined)}; held by defaults")
+        for name, _, value, unit, meaning in held:
+            print(f"  {name:<8} {value:<8.3g} {unit:<4} {meaning}")
+    else:
+        print("the table determines all six parameters")
+
     print("model against the table")
     for name in UNITS:
-        if name in figures:
+        if name in table:
             frequency, value = table[name]
             print(f"  {name:<20} {figures[name]:.4e}  table {value:.4e}  at {frequency:.3e} Hz")
-    print(f"  {'q_peak_frequency':<20} {figures['q_peak_frequency']:.4e}  table {table['q_peak'][0]:.4e}")
+    if "q_peak" in table:
+        print(f"  {'q_peak_frequency':<20} {figures['q_peak_frequency']:.4e}  table {table['q_peak'][0]:.4e}")
+    for quantity, key in ROWS.items():
+        for (frequency, value), model in zip(table.get(key, ()), figures.get(key, ())):
+            print(f"  {quantity:<20} {model:.4e}  table {value:.4e}  at {frequency:.3e} Hz")
+
+    # figures the table leaves out
+    untyped = [] if "q_peak" in table else ["q_peak", "q_peak_frequency"]
+    untyped += [] if "self_resonance" in table else ["self_resonance"]
+    for name in untyped:
+        print(f"  {name:<20} {figures[name]:.4e}  not typed")
     for name, value in errors.items():
         print(f"{name} = {value:.3f}")
     return 0

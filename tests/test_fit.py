@@ -18,6 +18,10 @@ TABLE = ROOT / "inductor" / "ind2xm1.csv"
 LOAD_MODEL = ROOT / "models" / "load_inductor.spice"
 SERIES_MODELS = ROOT / "models" / "series_inductors.spice"
 NO_FREQUENCY = ROOT / "tests" / "cases" / "ind2xm1_no_frequency.csv"
+NOTABLE = ROOT / "tests" / "cases" / "ind_notable.csv"
+ROWS = ROOT / "tests" / "cases" / "ind_rows.csv"
+NO_INDUCTANCE = ROOT / "tests" / "cases" / "ind_no_inductance.csv"
+NO_Q = ROOT / "tests" / "cases" / "ind_no_q.csv"
 Q_SIGN_FAULT = ROOT / "tests" / "faults" / "fit_q_sign.patch"
 
 spec = importlib.util.spec_from_file_location("fit", FITTER)
@@ -66,6 +70,11 @@ def assert_untouched(output, content, mtime):
     assert output.read_bytes() == content
     assert output.stat().st_mtime_ns == mtime
     assert sorted(p.name for p in output.parent.iterdir() if p.name.startswith(".load_inductor")) == []
+
+
+def differential(frequency, params):
+    """Impedance between p and n: Cp whole, each end's shunt in series."""
+    return 1.0 / (fit.series_admittance(frequency, params) + fit.shunt_admittance(frequency, params) / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -156,8 +165,123 @@ def test_high_substrate_resistance_is_bounded_not_pinned():
     assert cost < 1e-6
     assert np.allclose(params[:3] / known[:3], 1.0, atol=0.01)
     for frequency in (2.40e9, 2.44e9, 2.48e9):
-        differential = lambda p: 1.0 / (fit.series_admittance(frequency, p) + fit.shunt_admittance(frequency, p) / 2)
-        assert differential(params) == pytest.approx(differential(known), rel=1e-3)
+        assert differential(frequency, params) == pytest.approx(differential(frequency, known), rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Short tables
+# ------------------------------------------------------------------------------
+BAND_HZ = (2.40e9, 2.44e9, 2.48e9)
+L_ROWS_HZ = (0.5e9, 1.0e9, 2.0e9, 3.0e9)
+Q_ROWS_HZ = (1.0e9, 2.0e9, 2.4e9, 3.0e9)
+
+
+def notable_table(known):
+    """A known model's own L at 1 GHz, peak Q with its frequency, and self-resonance."""
+    figures = fit.model_figures(known, {"inductance": (1.0e9, None)})
+    return {
+        "inductance": (1.0e9, figures["inductance"]),
+        "q_peak": (figures["q_peak_frequency"], figures["q_peak"]),
+        "self_resonance": (figures["self_resonance"], figures["self_resonance"]),
+    }
+
+
+def rows_table(known):
+    """A known model's own L and Q at a few frequencies."""
+    inductance = [(frequency, float(fit.equivalent_inductance(frequency, known))) for frequency in L_ROWS_HZ]
+    return {
+        "inductance": inductance[0],
+        "inductance_rows": tuple(inductance[1:]),
+        "q_rows": tuple((frequency, float(fit.quality_factor(frequency, known))) for frequency in Q_ROWS_HZ),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(KNOWN_MODELS))
+def test_notable_values_alone_give_those_values_within_5_percent(name):
+    known = np.array(KNOWN_MODELS[name])
+    table = notable_table(known)
+    # four figures for six parameters
+    held = fit.held_defaults(fit.free_directions(table, fit.default_starts(table)[0]))
+    assert len(held) == 2
+    params, _ = fit.fit_model(table, held=held)
+    _, errors = fit.error_figures(params, table)
+    assert set(errors) == {"l_lf_err_pct", "q_peak_err_pct", "srf_err_pct"}
+    assert max(errors.values()) < 5.0, errors
+
+
+@pytest.mark.parametrize("name", sorted(KNOWN_MODELS))
+def test_l_and_q_rows_give_that_l_and_q_within_2_percent(name):
+    known = np.array(KNOWN_MODELS[name])
+    params, _ = fit.fit_model(rows_table(known))
+    for frequency in L_ROWS_HZ + BAND_HZ:
+        assert fit.equivalent_inductance(frequency, params) == \
+            pytest.approx(fit.equivalent_inductance(frequency, known), rel=0.02)
+    for frequency in Q_ROWS_HZ + BAND_HZ:
+        assert fit.quality_factor(frequency, params) == pytest.approx(fit.quality_factor(frequency, known), rel=0.02)
+
+
+SPLIT_MISS = pytest.mark.xfail(strict=True, reason=(
+    "Y11 with port 2 grounded never splits the capacitance between Cp and the substrate path, "
+    "and the Csi/Cox default stands far from this model's; the differential load sees Cp whole "
+    "and each shunt halved, so it misses by 1.4% (low) and 4% (lowest substrate resistance)"))
+
+
+@pytest.mark.parametrize("name", [
+    "near_measured",
+    "lossier_substrate",
+    pytest.param("low_substrate_resistance", marks=SPLIT_MISS),
+    pytest.param("lowest_substrate_resistance", marks=SPLIT_MISS),
+])
+def test_notable_values_place_the_differential_load_within_1_percent(name):
+    # 1% of the load's impedance moves the tank by about 0.5%, 12 MHz, a
+    # seventh of the band.
+    known = np.array(KNOWN_MODELS[name])
+    params, _ = fit.fit_model(notable_table(known))
+    for frequency in BAND_HZ:
+        assert differential(frequency, params) == pytest.approx(differential(frequency, known), rel=0.01)
+
+
+def test_notable_table_through_the_fitter(tmp_path):
+    output = tmp_path / "load_inductor.spice"
+    result = run_fitter(FITTER, NOTABLE, output)
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert set(figures) == {"l_lf_err_pct", "q_peak_err_pct", "srf_err_pct"}
+    assert max(figures.values()) < 5.0, figures
+    assert "not determined by the table: Rsi, Csi; held by defaults" in result.stdout
+    assert "* not determined by the table: Rsi, Csi; held by defaults" in output.read_text()
+
+    # against the known model the table was written from
+    known = np.array(KNOWN_MODELS["lossier_substrate"])
+    fitted = model_parameters(output)
+    assert fit.equivalent_inductance(1.0e9, fitted) == pytest.approx(fit.equivalent_inductance(1.0e9, known), rel=0.05)
+    assert fit.q_peak(fitted)[0] == pytest.approx(fit.q_peak(known)[0], rel=0.05)
+    assert fit.self_resonance(fitted) == pytest.approx(fit.self_resonance(known), rel=0.05)
+
+
+def test_rows_table_through_the_fitter(tmp_path):
+    output = tmp_path / "load_inductor.spice"
+    result = run_fitter(FITTER, ROWS, output)
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert set(figures) == {"l_lf_err_pct", "l_rows_err_pct", "q_rows_err_pct"}
+    assert max(figures.values()) < 2.0, figures
+
+    # every row listed against the model
+    listed = re.findall(r"^\s+(inductance|q)\s+(\S+)\s+table\s+(\S+)\s+at\s+(\S+) Hz$", result.stdout, re.M)
+    assert [quantity for quantity, *_ in listed] == ["inductance"] * 4 + ["q"] * 5
+    for _, model, typed, _ in listed:
+        assert float(model) == pytest.approx(float(typed), rel=0.02)
+
+
+def test_full_table_leaves_no_direction_free(tmp_path):
+    table = fit.read_table(TABLE)
+    for start in fit.default_starts(table):
+        assert fit.free_directions(table, start).shape[0] == 0
+    result = run_fitter(FITTER, TABLE, tmp_path / "load_inductor.spice")
+    assert result.returncode == 0, result.stderr
+    assert "the table determines all six parameters" in result.stdout
+    assert "not determined" not in (tmp_path / "load_inductor.spice").read_text()
 
 
 # ------------------------------------------------------------------------------
@@ -249,6 +373,49 @@ GARBLES = {
 def test_garbled_table_fails_and_keeps_the_old_model(tmp_path, name):
     old, new, message = GARBLES[name]
     text = TABLE.read_text()
+    assert old in text
+    table = tmp_path / "garbled.csv"
+    table.write_text(text.replace(old, new, 1))
+    output, content, mtime = existing_output(tmp_path)
+    result = run_fitter(FITTER, table, output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert_untouched(output, content, mtime)
+
+
+
+@pytest.mark.parametrize("table, message", [
+    (NO_INDUCTANCE, "no inductance row"),
+    (NO_Q, "no Q; the fit needs a q_peak row or a q row"),
+], ids=["no_inductance", "no_q"])
+def test_table_without_inductance_or_q_fails_and_writes_nothing(tmp_path, table, message):
+    output, content, mtime = existing_output(tmp_path)
+    result = run_fitter(FITTER, table, output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert printed_figures(result.stdout) == {}
+    assert_untouched(output, content, mtime)
+
+    fresh = tmp_path / "fresh.spice"
+    result = run_fitter(FITTER, table, fresh)
+    assert result.returncode != 0
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["load_inductor.spice"]
+
+
+SHORT_GARBLES = {
+    "q_not_a_number": (ROWS, "q,2.4e9,13.47,", "q,2.4e9,13.4.7,", "not a number"),
+    "q_negative": (ROWS, "q,1.0e9,6.204,", "q,1.0e9,-6.204,", "positive"),
+    "q_in_ohm": (ROWS, "q,3.0e9,15.65,1,", "q,3.0e9,15.65,ohm,", "unit of q"),
+    "inductance_twice_at_one_frequency": (ROWS, "inductance,3.0e9,", "inductance,2.0e9,", "appears twice at"),
+    "q_peak_above_self_resonance": (NOTABLE, "self_resonance,7.109e9,7.109e9", "self_resonance,2.109e9,2.109e9",
+                                    "above the self-resonance"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(SHORT_GARBLES))
+def test_garbled_short_table_fails_and_keeps_the_old_model(tmp_path, name):
+    source, old, new, message = SHORT_GARBLES[name]
+    text = source.read_text()
     assert old in text
     table = tmp_path / "garbled.csv"
     table.write_text(text.replace(old, new, 1))
