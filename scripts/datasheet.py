@@ -295,7 +295,9 @@ def section_stability(run):
         "## 7. Stability",
         "Rollett K (least) and |Delta| (most) from 0.1 to 10 GHz with a 100 ohm port beside the "
         "mixer load, and the ring of a current kick into the bare 250 fF loads (the second "
-        "peak over the first), are given at the load's coupling k = 0.6 and at k = 0.3.",
+        "peak over the first), are given at the load's coupling k = 0.6 and at k = 0.3. The "
+        "fitted load keeps the measured inductance between its ends for any k, so k moves only "
+        "the common-mode figures.",
         table(("figure",) + CORNERS, rows_by_corner(run, names)),
     ))
 
@@ -336,17 +338,29 @@ def fit_lines(run):
     return rows
 
 
+def fit_unit(name):
+    """Display scale and unit of a fitted quantity, by its name."""
+    for ending, scale, unit in (("inductance", 1e9, "nH"), ("capacitance", 1e15, "fF"),
+                                ("resistance", 1.0, "ohm"), ("resonance", 1e-9, "GHz"),
+                                ("frequency", 1e-9, "GHz")):
+        if name.endswith(ending):
+            return scale, unit
+    return 1.0, ""
+
+
 def section_fit(run):
     rows = []
     for name, model, typed, frequency in fit_lines(run):
         error = 100.0 * (model - typed) / typed
+        scale, unit = fit_unit(name)
         at = f"{float(frequency) / 1e9:.2f} GHz" if frequency else ""
-        rows.append((name.replace("_", " "), number(typed), number(model), f"{error:+.1f}%", at))
+        rows.append((name.replace("_", " "), f"{number(typed * scale)} {unit}".strip(),
+                     f"{number(model * scale)} {unit}".strip(), f"{error:+.1f}%", at))
     return "\n\n".join((
         "## 9. Load inductor fit",
         "The load is a Yue pi model fitted by inductor/fit.py to the measured figures typed in "
         "inductor/ind2xm1.csv. Every typed figure is given below against the fitted model. The "
-        "rows l_lf, q_peak and srf of section 4 hold the low-frequency inductance, the peak Q "
+        "rows fit_l, fit_q and fit_srf of section 4 hold the low-frequency inductance, the peak Q "
         "and the self-resonance within 5%; the Q peak's frequency is not fitted, and the model "
         "places it well below the measured one.",
         table(("figure", "measured", "model", "error", "at"), rows),

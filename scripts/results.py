@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# results.py  writes the README's table of results from a sign-off run
+# results.py  results table of a sign-off run, for README and datasheet
 # ---------------------------------------------------------------------------
 """Usage: python3 scripts/results.py RUN_FOLDER README.md "RUN NAME"
 
@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "slow_cold", "fast")
 STRETCH = re.compile(r"stretch row (\w+), ([^:]+)")
 SCHEMATIC = re.compile(r"([\w, ]+): simulated from the SPICE netlist, with no layout extracted$")
-START, END = "<!-- results: made by scripts/results.py -->", "<!-- /results -->"
+START, END = "<!-- results: made by scripts/datasheet.py -->", "<!-- /results -->"
 
 
 def config():

@@ -47,7 +47,7 @@ PCells and straight wires, is doc/plots/lna_core_layout.png.
 
 ## 2. Results
 
-<!-- results: made by scripts/results.py -->
+<!-- results: made by scripts/datasheet.py -->
 Figures are from `signoff run signoff/duclna.toml` in the CI job (.ci/run) on a clean clone of commit 4c32c6a, 2026-12-25.
 Each corner shows the worst value, and mismatch rows the worst of their samples.
 'extracted lna_core' means the drawn core's extracted netlist (its RF fingers joined into
@@ -102,11 +102,9 @@ table. 'pending' rows stand in signoff/pending with their reasons.
 | supply_power | <= 14.16 mA | 10.2 |  |  |  | met | extracted lna_core |
 <!-- /results -->
 
-In the same run the noise figure at the slow corner, the worst, is 3.39 dB on the extracted core
-(3.42 dB on the schematic before the core was drawn): the binding 4.5 dB keeps 1.11 dB, and
-0.11 dB of the 3.5 dB stretch is left. The buffer sink's headroom at slow_cold (0.086 V against
-0.1 V) is the one row of the project's own that is not met; it stands in signoff/pending with its
-four recorded attempts.
+The datasheet, doc/datasheet.md, gives the same run in full: the noise and gain budget, every
+trim code's peak, stability, mismatch, the inductor fit, the model's agreement and the plots.
+`make datasheet` writes it, its plots and the table above from the last `make signoff`.
 
 ## 3. Set-up and use
 
@@ -142,7 +140,8 @@ The make targets are these.
 | `make test` | pytest: the fitter, the RF measurements, the benches' structure and the layout scripts |
 | `make signoff` | the core, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make crossings` | every bench once at five crossings of the ranges, outside CI (signoff/extra/crossings.toml) |
-| `make model-check`, `make datasheet` | not built yet; each exits non-zero |
+| `make model-check CORNER=ss VDD=1.08 TEMP=-40` | the model bench at that point: block benches, the model in Icarus, its figures beside the transistors' |
+| `make datasheet` | doc/datasheet.md, its plots in doc/plots and the README's results table, from the last `make signoff` (RUN names the run) |
 
 `make sim`, `make mc` and `make crossings` build the core's netlist first.
 
@@ -174,6 +173,8 @@ device inside the drawn core.
 | kick | current impulses into the bare 250 fF loads, k = 0.6 and 0.3 | ring_ratio_dm, ring_ratio_cm (and _k03) |
 | bias_loop | the bias loop's gain opened at the replica gate, then a power-up | phase_margin_deg, pair_current_ma |
 | gate | command (benches/gate.py): Y11 at the core's gates, signed-off netlist and schematic | cin_ff, rin_ohm, gm_ms, id_ma of each, and their ratios |
+| budget | command (benches/budget.py): .noise's per-device contributions and .ac along the chain at 2.44 GHz | f1_GROUP, share_GROUP_pct, f_minus_1, nf_db, gain_gate_db, gain_tank_db, gain_buffer_db, gain_total_db |
+| model | command (model/bench.py): block benches, then the SystemVerilog model in Icarus | tune_mhz_codeN, tune_step_min_mhz, gain_err_db, iip3_dbm and the model's parameters |
 | fit | `make fit-inductor` into a scratch folder | l_lf_err_pct, q_peak_err_pct, srf_err_pct |
 
 ## 5. Documents
