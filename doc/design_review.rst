@@ -95,7 +95,10 @@ The findings below are numbered as in the review.
      - Inductor fit under-determined where the tank is sensitive
      - medium
      - Table also types the series and shunt branches; no more free parameters than figures
-     - tests/test_fit.py recovers known models from several starts; rows fit_l, fit_q, fit_srf
+     - tests/test_fit.py recovers known models from several starts; rows fit_l, fit_q, fit_srf.
+       A table of notable values alone (L, peak Q, self-resonance) leaves the split free again:
+       the fitter holds it by stated defaults, and two listed misses in tests/test_fit.py show
+       the differential impedance of such a fit 1.4% and 4% off for two of four known models
    * - R13
      - Inductor models did not change with temperature
      - medium

@@ -145,6 +145,13 @@ The make targets are these.
 
 `make sim`, `make mc` and `make crossings` build the core's netlist first.
 
+Another inductor can be fitted from a short table: `python3 inductor/fit.py TABLE.csv OUT.spice`.
+The table needs at least one inductance row (Im(1/Y11)/w) and a Q (the peak Q with its frequency,
+or q rows, -Im(Y11)/Re(Y11), at any frequencies); the self-resonance and the branch figures are
+optional. Where the table leaves the six parameters free, the fitter holds them by defaults taken
+from the measured inductor (the substrate's Rsi Csi and Csi/Cox, Cp/Cox, Cp per nH, the Rs/Rsi
+split) and prints which parameters they held. The quantities are listed in inductor/fit.py.
+
 The extracted netlist that signs off keeps each rfnmos PCell as one instance of its seven
 fingers. Magic extracts the fingers apart, and the kit's RF model then carries a seventh of the
 gate resistance (doc/extraction.md); layout/regroup_rf.py joins them and keeps Magic's
