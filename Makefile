@@ -66,8 +66,18 @@ core: rules netlist
 layout: core
 	signoff run signoff/lna_core.toml
 
-model-check:
-	@echo "$@: not built yet (see signoff/pending)"; exit 1
+# the model's bench at one point of process, supply and temperature: its figures beside the transistors'
+model-check: netlist
+	signoff sim $(CONFIG) model --corner $(corner_name) --samples 0 \
+	    --at vdd=$(VDD) --at temp=$(TEMP)
+
+# the transistors' two-tone intercept at tt beside the model's, outside CI
+# ngspice takes the kit's device models from the .spiceinit that signoff wrote for the run.
+MODEL_RUN := build/signoff/duclna.sim.model
+.PHONY: iip3-check
+iip3-check: netlist
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	SPICE_USERINIT_DIR=$(CURDIR)/$(MODEL_RUN)/spice $(PYTHON) model/iip3_check.py $(MODEL_RUN)/spec/model/tt
 
 # datasheet, its plots and the README's results table from the last `make signoff`
 RUN ?= the sign-off run of $(shell git rev-parse --short HEAD 2>/dev/null || echo "this tree")

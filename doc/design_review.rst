@@ -180,8 +180,12 @@ The findings below are numbered as in the review.
    * - C5
      - The model's third-order term left out the buffer
      - medium
-     - The buffer gets its own cubic from its own block bench
-     - none yet: the model is not built (signoff/pending, model)
+     - The buffer gets its own cubic (b1, b3) from its own block bench, sf_buffer alone from
+       the tank's source resistance into 250 fF; every two-tone run compresses its fundamental
+       by at least 1% or the model bench fails
+     - Model bench (rows model_gain, iip3_stretch) at every corner. Once outside CI, ``make
+       iip3-check`` at tt: the model's IIP3 -7.09 dBm against the transistors' -5.34 dBm at
+       -27 dBm a tone (doc/model.md)
    * - C6
      - The planted noise fault failed nothing that gates
      - medium
@@ -199,8 +203,12 @@ The findings below are numbered as in the review.
    * - C8
      - The trim-weight fault cannot be shown to move a model figure
      - medium
-     - The model bench will print its trim tuning
-     - none yet: the model is not built (signoff/pending, model and fault_circuit_model)
+     - The model bench prints its trim tuning (tune_mhz_code0-7, each code's tank centre from
+       the input-stage bench) and its least step; row model_tune_step_min holds that step at
+       0 MHz or more
+     - Fault entry fault_circuit_model_tuning (the trim-weight fault, row model_tune_step_min).
+       At fast on the extracted core, in a patched copy: code 4 tuned to 2586.4 MHz above code
+       3's 2550.6 MHz, least step -35.8 MHz, against +25.95 MHz without the fault
    * - C9
      - The trim-step row passes a bank whose steps run backwards
      - medium

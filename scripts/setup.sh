@@ -9,8 +9,6 @@ if command -v apt-get >/dev/null 2>&1; then
     export DEBIAN_FRONTEND=noninteractive
     apt-get update -qq
     apt-get install -y -qq make patch >/dev/null
-    # Icarus 13 stands first on this machine's PATH; Debian's release serves where it does not
-    command -v iverilog >/dev/null 2>&1 || apt-get install -y -qq iverilog=12.0-2+b1 >/dev/null
 fi
 
 # python packages, pinned
@@ -22,3 +20,7 @@ python3 -m pip install -q --disable-pip-version-check \
 for tool in ngspice iverilog signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
+
+# Icarus 12, Debian's, cannot read the model's parameters file ($fgets into a string)
+iverilog -V 2>/dev/null | head -n 1 | grep -Eq "version (1[3-9]|[2-9][0-9])\." \
+    || { echo "setup: the model needs Icarus Verilog 13 or newer" >&2; exit 1; }

@@ -118,7 +118,8 @@ make deps test
 
 `make deps` runs scripts/setup.sh: the Debian packages make and patch, and the Python packages
 numpy 2.4.6, scipy 1.17.1, pytest 9.2.0, matplotlib 3.11.2 and klayout 0.30.12, pinned so that a
-fresh machine rebuilds the same load model. ngspice 45, KLayout, Magic, netgen and `signoff` must
+fresh machine rebuilds the same load model. ngspice 45, Icarus Verilog 13 (Debian's 12 cannot read
+the model's parameters file), KLayout, Magic, netgen and `signoff` must
 already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project needs all of them.
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
@@ -141,6 +142,7 @@ The make targets are these.
 | `make signoff` | the core, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make crossings` | every bench once at five crossings of the ranges, outside CI (signoff/extra/crossings.toml) |
 | `make model-check CORNER=ss VDD=1.08 TEMP=-40` | the model bench at that point: block benches, the model in Icarus, its figures beside the transistors' |
+| `make iip3-check` | outside CI: the model bench at tt, then a two-tone transient of the whole circuit at the model's tones and level (model/iip3_check.py) |
 | `make datasheet` | doc/datasheet.md, its plots in doc/plots and the README's results table, from the last `make signoff` (RUN names the run) |
 
 `make sim`, `make mc` and `make crossings` build the core's netlist first.
@@ -186,6 +188,9 @@ device inside the drawn core.
 
 ## 5. Documents
 
+doc/datasheet.md is the datasheet, written by `make datasheet` from a sign-off run.
+doc/model.md describes the real-number SystemVerilog model (model/duclna_model.sv), its parameters,
+the bench that makes them and its check against the transistors' intercept.
 doc/design_review.rst holds the design review table and doc/failures.md the design failures met.
 doc/extraction.md compares the extracted core with its schematic, doc/kit-noise.md records the
 check that the kit's devices make noise in .noise, and doc/crossings.md the benches at five

@@ -123,3 +123,39 @@ Extracted per side, gp carries 33 fF, sp 48 fF, dp 50 fF and outp 46 fF, against
 extracts 7.15 fF from drain to source on its stripes, and the 28-finger cascode 10.0 fF (each PCell
 extracted alone, outside CI). With the bare PCells' share taken off, the joining wires carry about 7, 8, 5 and 21 fF. No fix: every row
 holds with the whole extracted capacitance, and Lg and Cfix were re-centred on it (notes 14, 15).
+
+## 19. Model's third-order product low with an in-phase cubic
+The first cut of the model bench took each cubic from the real part of the third-order products
+referred to the stage's input. At tt the buffer's products lag that position by about 44 degrees
+(the follower's distortion current charges the 250 fF load) and the input stage's by 15 and 33,
+so the model's buffer gave 2.7 dB less product than sf_buffer on transistors. Fix: each cubic
+takes the two products' mean magnitude, signed by their real part; the model's intercept at tt is
+then -7.1 dBm against the transistors' -5.3 dBm (doc/model.md).
+
+## 20. One two-tone level for the input stage at every corner
+A two-tone drive that gives the tank a small-signal swing of 0.5 V a side compressed the input
+stage by 1.6% at tt and 2.8-2.9% at slow and slow_cold, but by 0.2% at fast, under the 1% that the
+model bench demands. Cause: the compression grows about as the fifth power of the drive and sets
+in at different swings over the corners. Fix: outside 1-6% the bench runs the stage once more at a
+drive scaled by (2.5% / compression)^(1/5), within 0.7-1.6 times; fast then reads 3.7%. With the
+trim-weight fault at fast the one retry reached only 0.28% and the bench stopped: with the tank
+50 MHz above the tones the compression grows more slowly. The bench now retries up to three
+times (all three used there, 2.8%).
+
+## 21. Noise over the budget the design started from
+The budget bench on the extracted core at 2.44 GHz reads F - 1 = 0.689 at tt (2.28 dB) against the
+plan's F of at most 1.57 (2.0 dB), and 1.17 at slow (3.36 dB) against 3.0 dB. M1 carries 0.270
+against 0.20 (channel 0.151, induced gate 0.033, gate resistance 0.058, bulk network 0.027), the
+input loop 0.236 against 0.22 (mostly Lg's winding at Q = 10, 0.108 a side), and cascode, bank and
+buffer together 0.077 against 0.05 (the buffer 0.053). Cause: the plan counted neither the
+rfnmos model's bulk network nor the load winding's own loss (0.037), and the buffer's gate
+stoppers and sink add 0.038. No fix: the binding 4.5 dB keeps 1.1 dB at slow, the worst corner,
+and the 3.5 dB stretch holds (3.39 dB over the band); the datasheet gives the budget against the
+plan at tt and slow.
+
+## 22. Intercept under the stretch at slow_cold
+The model's IIP3 is -10.38 dBm at slow_cold against the -10 dBm stretch row (-7.1 dBm at tt,
+-7.0 dBm at slow, -8.4 dBm at fast; model bench, extracted core). Cause: slow_cold has the most
+gain (24.8 dB at 2.44 GHz), and the buffer's sink the least headroom of any corner (note 10), so
+the tank swing and the buffer's compression are largest there. No fix: the row is a stretch row,
+printed and gating nothing; less gain at that corner would buy it back.
