@@ -260,6 +260,8 @@ def section_trim(run):
         "The best code, the steps and the trim-range margin (the lesser of code 0's peak above "
         "2.44 GHz and code 7's below it) follow.",
         table(("figure",) + CORNERS, margin_rows),
+        "Every code's gain curve at each corner follows, from the same trim bench; the shaded "
+        "strip is 2.44 GHz plus or minus 20 MHz, the trim row's window.",
         "![trim codes](plots/trim_codes.png)",
     ))
 
@@ -369,9 +371,18 @@ def section_fit(run):
 
 def section_model(run):
     rows = []
-    for name, label in (("gain_err_db", "gain error over 2.40-2.48 GHz (dB)"),
-                        ("iip3_dbm", "IIP3 (dBm)")):
+    for name, label in (("trim_code", "best code"),
+                        ("gain_err_db", "gain error over 2.40-2.48 GHz (dB)"),
+                        ("gain_244_model_db", "gain at 2.44 GHz, model (dB)"),
+                        ("gain_244_transistor_db", "gain at 2.44 GHz, transistors (dB)"),
+                        ("q_tank", "tank Q at the best code"),
+                        ("p1db_dbm", "input 1 dB compression point (dBm)"),
+                        ("iip3_tone_dbm", "two-tone level, each tone (dBm)"),
+                        ("iip3_dbm", "IIP3 (dBm)"),
+                        ("nf_est_db", "noise figure estimate at 2.44 GHz (dB)")):
         rows.append([label] + [number(run.figure("model", corner, name)) for corner in CORNERS])
+    rows.append(["noise figure, transistors, most over the band (dB)"]
+                + [number(run.figure("noise", corner, "nf_max_db")) for corner in CORNERS])
     tune = []
     for code in range(8):
         cells = [str(code)]
@@ -389,6 +400,10 @@ def section_model(run):
         "figure is an estimate. The model bench compares its gain with the whole circuit's .ac "
         "gain (row model_gain) and runs the model two-tone for IIP3 (row iip3_stretch).",
         table(("figure",) + CORNERS, rows),
+        "The model's noise figure is taken from the input stage's .noise at 2.44 GHz and leaves "
+        "out the buffer, so it reads under the noise bench's figure. A two-tone transient of the "
+        "transistors at tt, run once outside CI (`make iip3-check`), checks the model's intercept; "
+        "both figures are recorded in doc/model.md, section \"IIP3 against the transistors\".",
         "The model's trim tuning, each code's tank centre from the input-stage bench, is given "
         "against the whole circuit's gain peak from the trim bench (GHz, model / circuit).",
         table(("code",) + CORNERS, tune),

@@ -48,7 +48,7 @@ PCells and straight wires, is doc/plots/lna_core_layout.png.
 ## 2. Results
 
 <!-- results: made by scripts/datasheet.py -->
-Figures are from `signoff run signoff/duclna.toml` in the CI job (.ci/run) on a clean clone of commit 4c32c6a, 2026-12-25.
+Figures are from the CI run of commit dcfd93f (.ci/run on a clean clone, empty HOME).
 Each corner shows the worst value, and mismatch rows the worst of their samples.
 'extracted lna_core' means the drawn core's extracted netlist (its RF fingers joined into
 their PCell instances, Magic's capacitances kept) with the other blocks as SPICE netlists;
@@ -72,8 +72,8 @@ table. 'pending' rows stand in signoff/pending with their reasons.
 | mc_gain | >= 12 dB |  | 19.84 | 23.75 |  | met | extracted lna_core |
 | mc_imbalance | <= 0.5 dB |  | 0.021 | 0.01256 |  | met | extracted lna_core |
 | power | <= 17 mW | 12.24 |  |  |  | met | extracted lna_core |
-| model_gain | <= 1 dB |  |  |  |  | pending | not measured |
-| iip3_stretch | >= -10 dBm |  |  |  |  | not measured (stretch) | not measured |
+| model_gain | <= 1 dB | 0.01919 | 0.01928 | 0.02872 | 0.02091 | met | extracted lna_core |
+| iip3_stretch | >= -10 dBm | -7.091 | -6.956 | -10.38 | -8.355 | missed (stretch) | extracted lna_core |
 | fit_l | <= 5 % | 0.148 | 0.148 | 0.148 | 0.148 | met | configured |
 | fit_q | <= 5 % | 0.084 | 0.084 | 0.084 | 0.084 | met | configured |
 | fit_srf | <= 5 % | 0.387 | 0.387 | 0.387 | 0.387 | met | configured |
@@ -84,10 +84,13 @@ table. 'pending' rows stand in signoff/pending with their reasons.
 | pair_current_n | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | extracted lna_core |
 | power_op_agrees | >= -1 and <= 1 % | 0.0009805 | 0.01231 | 0.0168 | 0 | met | extracted lna_core |
 | trim_step | <= 40 MHz | 37.31 | 36.45 | 36.95 | 38.06 | met | extracted lna_core |
+| trim_step_min | >= 0 MHz | 26.01 | 25.76 | 26.12 | 26.06 | met | extracted lna_core |
+| model_tune_step_min | >= 0 MHz | 25.9 | 25.64 | 25.99 | 25.95 | met | extracted lna_core |
 | trim_range_margin | >= 0 MHz | 108.3 | 17.14 | 22.99 | 16.59 | met | extracted lna_core |
 | gate_cin_ratio | >= 0.98 and <= 1.1 | 1.068 | 1.064 | 1.063 | 1.072 | met | configured |
 | gate_rin_ratio | >= 0.85 and <= 1.25 | 1.049 | 1.084 | 1.106 | 1.015 | met | configured |
 | gate_gm_ratio | >= 0.98 and <= 1.02 | 0.998 | 0.9967 | 0.9933 | 0.9987 | met | configured |
+| budget_ungrouped | <= 1 % | 0.0008132 | 0.00152 |  |  | met | extracted lna_core |
 | cascode_headroom | >= 0.15 V | 0.3506 | 0.3675 | 0.4026 | 0.3297 | met | extracted lna_core |
 | sink_headroom | >= 0.1 V | 0.2511 | 0.1221 | 0.08565 | 0.3782 | pending | extracted lna_core |
 | ring_dm | <= 0.5 | 0.0003196 | 0.0002672 | 0.0006199 | 0.0003844 | met | extracted lna_core |
@@ -123,8 +126,8 @@ the model's parameters file), KLayout, Magic, netgen and `signoff` must
 already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project needs all of them.
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
-list after the run. On this 8-core machine a whole CI run on a clean clone of commit 4c32c6a, with
-an empty HOME, took 210 s.
+list after the run. On this 8-core machine a whole CI run on a clean clone of commit dcfd93f, with
+an empty HOME, took 633 s, of which the five planted circuit and model faults took 326 s.
 
 The make targets are these.
 
