@@ -357,31 +357,16 @@ def test_missing_frequency_column_fails_and_keeps_the_old_model(tmp_path):
 
 
 GARBLES = {
-    "value_not_a_number": ("inductance,1.0e9,5.1e-9,", "inductance,1.0e9,5.1 nH,", "not a number"),
-    "negative_frequency": ("q_peak,2.80e9,", "q_peak,-2.80e9,", "positive"),
-    "wrong_unit": ("41.21,ohm,", "41.21,kohm,", "unit of shunt_resistance"),
-    "resonance_off_its_frequency": ("self_resonance,6.84e9,6.84e9", "self_resonance,6.84e9,6.48e9", "differ"),
-    "row_missing": ("q_peak,2.80e9,11.2,1,4.3.1.2,peak of -Im(Y11)/Re(Y11) and its frequency\n", "", "q_peak"),
-    "row_twice": ("series_resonance,", "series_resistance,", "twice"),
-    "extra_field": ("inductance,1.0e9,5.1e-9,H,", "inductance,1.0e9,5.1e-9,H,nH,", "wrong number of fields"),
-    "short_row": ("shunt_resistance,10.0e9,41.21,ohm,4.2.1 Parallel Branch,Re(1/(Y11+Y12)) at high frequency",
+    "value_not_a_number": (TABLE, "inductance,1.0e9,5.1e-9,", "inductance,1.0e9,5.1 nH,", "not a number"),
+    "negative_frequency": (TABLE, "q_peak,2.80e9,", "q_peak,-2.80e9,", "positive"),
+    "wrong_unit": (TABLE, "41.21,ohm,", "41.21,kohm,", "unit of shunt_resistance"),
+    "resonance_off_its_frequency": (TABLE, "self_resonance,6.84e9,6.84e9", "self_resonance,6.84e9,6.48e9", "differ"),
+    "row_missing": (TABLE, "q_peak,2.80e9,11.2,1,4.3.1.2,peak of -Im(Y11)/Re(Y11) and its frequency\n", "", "q_peak"),
+    "row_twice": (TABLE, "series_resonance,", "series_resistance,", "twice"),
+    "extra_field": (TABLE, "inductance,1.0e9,5.1e-9,H,", "inductance,1.0e9,5.1e-9,H,nH,", "wrong number of fields"),
+    "short_row": (TABLE, "shunt_resistance,10.0e9,41.21,ohm,4.2.1 Parallel Branch,Re(1/(Y11+Y12)) at high frequency",
                   "shunt_resistance,10.0e9,41.21", "wrong number of fields"),
 }
-
-
-@pytest.mark.parametrize("name", sorted(GARBLES))
-def test_garbled_table_fails_and_keeps_the_old_model(tmp_path, name):
-    old, new, message = GARBLES[name]
-    text = TABLE.read_text()
-    assert old in text
-    table = tmp_path / "garbled.csv"
-    table.write_text(text.replace(old, new, 1))
-    output, content, mtime = existing_output(tmp_path)
-    result = run_fitter(FITTER, table, output)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert_untouched(output, content, mtime)
-
 
 
 @pytest.mark.parametrize("table, message", [
@@ -412,9 +397,9 @@ SHORT_GARBLES = {
 }
 
 
-@pytest.mark.parametrize("name", sorted(SHORT_GARBLES))
-def test_garbled_short_table_fails_and_keeps_the_old_model(tmp_path, name):
-    source, old, new, message = SHORT_GARBLES[name]
+@pytest.mark.parametrize("name", sorted(GARBLES) + sorted(SHORT_GARBLES))
+def test_garbled_table_fails_and_keeps_the_old_model(tmp_path, name):
+    source, old, new, message = {**GARBLES, **SHORT_GARBLES}[name]
     text = source.read_text()
     assert old in text
     table = tmp_path / "garbled.csv"
