@@ -13,15 +13,16 @@ Exits non-zero when a simulation fails or a figure cannot be read.
 """
 
 import os
-import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rf  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("cin_ff", "rin_ohm", "gm_ms", "id_ma")
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)\s*$")
 VGATE = 0.63
 
 DECK = """\
@@ -61,22 +62,7 @@ def deck(header, netlists, vgate=VGATE):
 
 def figures(log):
     """The figures a deck printed, each exactly once; raises on anything else."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise ValueError(f"gate: {name} printed twice")
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise ValueError(f"gate: {name} is not a number: {text}") from None
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise ValueError(f"gate: no figure {', '.join(missing)}")
-    return found
+    return rf.figures(log, FIGURES, "gate")
 
 
 def simulate(folder, name, text):

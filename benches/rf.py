@@ -9,10 +9,12 @@ referred to the same real impedance (50 ohm in the sparam bench).
 
 import math
 import os
+import re
 
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+_FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (\S+)\s*$")
 
 # Bockelman and Eisenstadt, "Combined differential and common-mode
 # scattering parameters: theory and simulation" (1995): rows are
@@ -113,6 +115,29 @@ def band_min(freq, values, low, high):
 def nf_max_db(freq, inoise_v, low=2.40e9, high=2.48e9, r_source=100.0, t0=290.0):
     """Most noise figure over the band."""
     return band_max(freq, noise_figure_db(inoise_v, r_source, t0), low, high)
+
+
+def figures(log, names, where):
+    """The named figures that a deck echoed as "name = number", each exactly
+    once and finite; raises MeasurementError on anything else."""
+    found = {}
+    for line in log.splitlines():
+        match = _FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise MeasurementError(f"{where}: {name} printed twice")
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise MeasurementError(f"{where}: {name} is not a number: {text}") from None
+        if not math.isfinite(found[name]):
+            raise MeasurementError(f"{where}: {name} is not finite: {text}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{where}: no figure {', '.join(missing)}")
+    return found
 
 
 def read_wrdata(path, count, complex_values=True, names=None):

@@ -10,7 +10,6 @@ fails or a figure cannot be read.
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +19,9 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import parameters  # noqa: E402
+import rf  # noqa: E402
 import tones  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -40,7 +41,6 @@ BUFFER_TONES = 0.30 * 10 ** (np.arange(8) / 20)  # per-tone source peaks, 1 dB a
 MODEL_SETTLE_NS = 20
 MODEL_LEVELS = np.arange(-45.0, 0.5, 1.0)        # dBm, search of the 1 dB point
 MODEL_TONE_DBM = -50.0                           # single tones across the band
-FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -229,49 +229,16 @@ def simulate(folder, jobs):
     return logs
 
 
-def figures(log, names, where):
-    """The named figures that a deck echoed, each exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise BenchError(f"model: {where}: {name} printed twice")
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise BenchError(f"model: {where}: {name} is not a number: {text}") from None
-        if not math.isfinite(found[name]):
-            raise BenchError(f"model: {where}: {name} is not finite: {text}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"model: {where}: no figure {', '.join(missing)}")
-    return found
-
-
-def table(path):
-    """Frequency and values of a wrdata file of one vector, complex or real."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"model: cannot read {path}: {error}") from None
-    if data.shape[1] not in (2, 3) or not np.all(np.isfinite(data)):
-        raise BenchError(f"model: {path}: unexpected columns or values")
-    values = data[:, 1] + 1j * data[:, 2] if data.shape[1] == 3 else data[:, 1]
-    return data[:, 0], values
+def table(path, complex_values=True):
+    """Frequency and values of a wrdata file of one vector."""
+    frequencies, values = rf.read_wrdata(str(path), 1, complex_values)
+    return frequencies, values[:, 0]
 
 
 def waves(path, count):
     """Time and real columns of a wrdata file of count transient vectors."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"model: cannot read {path}: {error}") from None
-    if data.shape[1] != 2 * count or not np.all(np.isfinite(data)):
-        raise BenchError(f"model: {path}: unexpected columns or values")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+    times, values = rf.read_wrdata(str(path), count, complex_values=False)
+    return times, [values[:, k] for k in range(count)]
 
 
 def window(times, *columns):
@@ -403,8 +370,9 @@ def main():
     # small signal: input stage at the tank, whole circuit at the mixer load
     logs = simulate(folder, [("stage_small", STAGE_SMALL.format(preamble=preamble, root=ROOT)),
                              ("whole_small", WHOLE_SMALL.format(preamble=preamble, root=ROOT))])
-    stage = figures(logs["stage_small"], ("trim_code", "source_r_ohm", "source_x_ohm"), "stage_small")
-    whole = figures(logs["whole_small"], ("trim_code",), "whole_small")
+    stage = rf.figures(logs["stage_small"], ("trim_code", "source_r_ohm", "source_x_ohm"),
+                       "model: stage_small")
+    whole = rf.figures(logs["whole_small"], ("trim_code",), "model: whole_small")
     code = int(whole["trim_code"])
     if int(stage["trim_code"]) != code:
         raise BenchError("model: the input stage and the whole circuit chose different codes")
@@ -424,7 +392,7 @@ def main():
     a1 = gain_centre / abs(band_pass(CENTRE, centres[code], qs[code]))
 
     # noise figure estimate at 2.44 GHz, the source term added at 290 K
-    noise_frequencies, inoise = table(folder / "noise_best.dat")
+    noise_frequencies, inoise = table(folder / "noise_best.dat", complex_values=False)
     density = abs(at(noise_frequencies, inoise, CENTRE)) ** 2
     nf_est_db = 10 * math.log10(1 + density / (4 * BOLTZMANN * 290 * 100))
 

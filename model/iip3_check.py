@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 import bench
+import rf
 import tones
 
 DECK = """\
@@ -39,9 +40,9 @@ def main(folder):
     folder = Path(folder).resolve()
     if not (Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit").is_file():
         raise bench.BenchError("iip3_check: SPICE_USERINIT_DIR names no folder with a .spiceinit")
-    model = bench.figures((folder / "figures.txt").read_text(),
-                          ("trim_code", "iip3_tone_dbm", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm"),
-                          "figures.txt")
+    model = rf.figures((folder / "figures.txt").read_text(),
+                       ("trim_code", "iip3_tone_dbm", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm"),
+                       "iip3_check: figures.txt")
     tone_dbm = model["iip3_tone_dbm"]
     preamble = bench.PREAMBLE.format(header=folder / "header.spice", netlist=folder / "cells.spice")
     text = DECK.format(preamble=preamble, root=bench.ROOT, code=int(model["trim_code"]),
