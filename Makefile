@@ -22,11 +22,20 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/ on the core built from source, then the open items
+# the drawn core, then the top level on it, then the open items; last, each run's verdict
+# with the checks that failed (signoff's own lines, repeated so that the end of a log shows them)
+CONFIGS := signoff/lna_core.toml signoff/duclna.toml
+
 signoff: core
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || status=1; done; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    { signoff run $$config; echo $$? > $$log.status; } 2>&1 | tee $$log; \
+	    [ "$$(cat $$log.status)" = 0 ] || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- verdicts"; for config in $(CONFIGS); do \
+	    awk '/^(FAIL|ERROR) /{keep=1; print; next} /^[^ ]/{keep=0} /^SIGNOFF /{print} keep' \
+	        build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # .sp, .noise and .op benches at one point of process, supply and temperature
 sim: netlist

@@ -368,7 +368,7 @@ def simulate(folder, header, netlist):
     (folder / "budget.sp").write_text(DECK.format(header=header, netlist=netlist, root=ROOT,
                                                   frequency=FREQUENCY))
     run = subprocess.run(["ngspice", "-b", "budget.sp"], cwd=folder,
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "budget.log").write_text(log)
     if run.returncode != 0 or "Error" in log:
@@ -388,5 +388,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
         sys.exit(str(error))

@@ -69,7 +69,7 @@ def simulate(folder, name, text):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True)
     (Path(folder) / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "Error" in run.stdout + run.stderr:
         raise RuntimeError(f"gate: ngspice failed on {name}.sp, see {name}.log")
@@ -98,5 +98,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
+    except (KeyError, RuntimeError, ValueError) as error:
         sys.exit(str(error))

@@ -221,7 +221,7 @@ def simulate(folder, jobs):
                 ["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
         for name, process in running:
-            output, _ = process.communicate(timeout=1500)
+            output, _ = process.communicate()
             (Path(folder) / f"{name}.log").write_text(output)
             if process.returncode != 0 or "Error" in output:
                 raise BenchError(f"model: ngspice failed on {name}.sp, see {name}.log")
@@ -339,15 +339,16 @@ def run_model(folder, name, parameter_file, code, segments):
              "-P", f'duclna_model_tb.SAMPLES="{samples}"',
              "-P", f"duclna_model_tb.CODE={code}",
              str(ROOT / "model/duclna_model.sv"), str(ROOT / "model/duclna_model_tb.sv")]
-    compiled = subprocess.run(build, capture_output=True, text=True, timeout=120)
+    compiled = subprocess.run(build, capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
         raise BenchError(f"model: iverilog: {compiled.stdout}{compiled.stderr}")
     run = subprocess.run(["vvp", "-n", str(folder / f"{name}.vvp")], cwd=folder,
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr or "arning" in run.stdout + run.stderr:
         raise BenchError(f"model: vvp failed on {name}, see {name}.log")
     data = np.loadtxt(samples, ndmin=2)
+    samples.unlink()  # up to 16 MB a run, and every figure of it is printed
     result = []
     for index, segment in enumerate(segments):
         rows = data[data[:, 0] == index]
@@ -512,5 +513,5 @@ def print_figures(out, folder=None):
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, ValueError, BenchError, subprocess.TimeoutExpired) as error:
+    except (KeyError, OSError, ValueError, BenchError) as error:
         sys.exit(str(error))

@@ -135,7 +135,7 @@ def test_noisy_100_ohm_at_290_k_reads_f_minus_1_of_1(tmp_path):
     # A slip of the factor 4 in 4 k T R would read F - 1 = 4 or 0.25 here.
     shutil.copy(CASES / "budget_known.sp", tmp_path)
     run = subprocess.run(["ngspice", "-b", "budget_known.sp"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     vectors = budget.read_raw((tmp_path / "noise.raw").read_text())
     figures = budget.noise_budget(vectors, known_cells())
@@ -203,6 +203,6 @@ def test_failed_simulation_exits_non_zero(tmp_path):
                        SIGNOFF_HEADER=str(tmp_path / "no_header.spice"),
                        SIGNOFF_NETLIST=str(CASES / "budget_cells.spice"))
     run = subprocess.run([sys.executable, str(ROOT / "benches/budget.py")], env=environment,
-                         capture_output=True, text=True, timeout=120)
+                         capture_output=True, text=True)
     assert run.returncode != 0
     assert " = " not in run.stdout

@@ -37,7 +37,7 @@ TWO_PI = 2.0 * math.pi
 def run_fitter(script, table, output):
     return subprocess.run(
         [sys.executable, str(script), str(table), str(output)],
-        cwd=ROOT, capture_output=True, text=True, timeout=120,
+        cwd=ROOT, capture_output=True, text=True,
     )
 
 
@@ -55,7 +55,7 @@ def run_ngspice(folder, deck):
     path = Path(folder) / "check.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 
@@ -334,7 +334,7 @@ def test_swapped_q_sign_makes_the_fit_fail(tmp_path):
     assert clean.returncode == 0, clean.stderr
 
     patched = subprocess.run(["patch", "-p1", "-i", str(Q_SIGN_FAULT)], cwd=copy,
-                             capture_output=True, text=True, timeout=30)
+                             capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     assert "return y.imag / y.real" in (copy / "inductor" / "fit.py").read_text()
 

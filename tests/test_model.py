@@ -165,11 +165,11 @@ def run_model(tmp_path, parameter_file, segments, code=3, noise=False):
          "-P", f"duclna_model_tb.CODE={code}",
          "-P", f"duclna_model_tb.NOISE={int(noise)}",
          str(ROOT / "model/duclna_model.sv"), str(ROOT / "model/duclna_model_tb.sv")],
-        capture_output=True, text=True, timeout=60)
+        capture_output=True, text=True)
     assert compiled.returncode == 0 and not (compiled.stdout + compiled.stderr).strip(), \
         compiled.stdout + compiled.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp")], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     data = np.loadtxt(samples, ndmin=2) if run.returncode == 0 else None
     return run.returncode, run.stdout + run.stderr, data
 

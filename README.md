@@ -127,7 +127,8 @@ already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project need
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
 list after the run. On this 8-core machine a whole CI run on a clean clone of commit dcfd93f, with
-an empty HOME, took 633 s, of which the five planted circuit and model faults took 326 s.
+an empty HOME, took 633 s, of which the five planted circuit and model faults took 326 s;
+held to two cores (`taskset -c 0,1`), the CI run of commit ee6c17c took 1506 s.
 
 The make targets are these.
 
@@ -142,7 +143,7 @@ The make targets are these.
 | `make core` | rules and netlist |
 | `make layout` | the core, then `signoff run signoff/lna_core.toml`: DRC, LVS, C-only extraction and the trim row |
 | `make test` | pytest: the fitter, the RF measurements, the benches' structure and the layout scripts |
-| `make signoff` | the core, then `signoff run` on each configuration in signoff/, then the pending list |
+| `make signoff` | the core, then `signoff run` on signoff/lna_core.toml and signoff/duclna.toml, the pending list, and each run's verdict with the checks that failed |
 | `make crossings` | every bench once at five crossings of the ranges, outside CI (signoff/extra/crossings.toml) |
 | `make model-check CORNER=ss VDD=1.08 TEMP=-40` | the model bench at that point: block benches, the model in Icarus, its figures beside the transistors' |
 | `make iip3-check` | outside CI: the model bench at tt, then a two-tone transient of the whole circuit at the model's tones and level (model/iip3_check.py) |
