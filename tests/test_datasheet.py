@@ -35,6 +35,13 @@ def run_folder(tmp_path, records=()):
     return datasheet.Run(folder, core)
 
 
+def bench_file(run, bench, name, text):
+    """Writes a file of one bench's run at tt into the run's folder."""
+    folder = run.folder / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+
+
 def test_printed_reads_only_figures(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Circuit: x\ngain_db = 20.5\nnote: a = b\npeak_ghz_code3 = 2.451e0\n"
@@ -61,9 +68,7 @@ def test_missing_run_fails(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     run = run_folder(tmp_path)
-    folder = run.folder / "spec" / "trim" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("peak_err_mhz = 6.8\n")
+    bench_file(run, "trim", "run.log", "peak_err_mhz = 6.8\n")
     assert run.figure("trim", "tt", "peak_err_mhz") == 6.8
     with pytest.raises(datasheet.DatasheetError, match="no figure step_min_mhz"):
         run.figure("trim", "tt", "step_min_mhz")
@@ -73,18 +78,14 @@ def test_missing_figure_fails(tmp_path):
 
 def test_fit_lines(tmp_path):
     run = run_folder(tmp_path)
-    folder = run.folder / "spec" / "fit" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text(FIT_LOG)
+    bench_file(run, "fit", "command.log", FIT_LOG)
     assert datasheet.fit_lines(run) == [("inductance", 5.0925e-09, 5.1e-09, "1.000e+09"),
                                         ("q_peak_frequency", 2.4885e+09, 2.8e+09, None)]
 
 
 def test_fit_log_without_table_fails(tmp_path):
     run = run_folder(tmp_path)
-    folder = run.folder / "spec" / "fit" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text("l_lf_err_pct = 0.148\n")
+    bench_file(run, "fit", "command.log", "l_lf_err_pct = 0.148\n")
     with pytest.raises(datasheet.DatasheetError, match="no lines"):
         datasheet.fit_lines(run)
 
@@ -100,8 +101,6 @@ def test_worst_by_corner_in_both_orders(tmp_path, order):
 
 def test_curve_garbled_fails(tmp_path):
     run = run_folder(tmp_path)
-    folder = run.folder / "spec" / "ac" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "gain_curve.dat").write_text(" 1e9 20.0\n 2e9 x\n")
+    bench_file(run, "ac", "gain_curve.dat", " 1e9 20.0\n 2e9 x\n")
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
         run.curve("ac", "tt", "gain_curve.dat")

@@ -241,12 +241,18 @@ def test_notable_values_place_the_differential_load_within_1_percent(name):
         assert differential(frequency, params) == pytest.approx(differential(frequency, known), rel=0.01)
 
 
-def test_notable_table_through_the_fitter(tmp_path):
-    output = tmp_path / "load_inductor.spice"
-    result = run_fitter(FITTER, NOTABLE, output)
+def fit_table(table, output, names):
+    """Runs the fitter on table, which must pass and print exactly the figures names."""
+    result = run_fitter(FITTER, table, output)
     assert result.returncode == 0, result.stderr
     figures = printed_figures(result.stdout)
-    assert set(figures) == {"l_lf_err_pct", "q_peak_err_pct", "srf_err_pct"}
+    assert set(figures) == names
+    return result, figures
+
+
+def test_notable_table_through_the_fitter(tmp_path):
+    output = tmp_path / "load_inductor.spice"
+    result, figures = fit_table(NOTABLE, output, {"l_lf_err_pct", "q_peak_err_pct", "srf_err_pct"})
     assert max(figures.values()) < 5.0, figures
     assert "not determined by the table: Rsi, Csi; held by defaults" in result.stdout
     assert "* not determined by the table: Rsi, Csi; held by defaults" in output.read_text()
@@ -261,10 +267,7 @@ def test_notable_table_through_the_fitter(tmp_path):
 
 def test_rows_table_through_the_fitter(tmp_path):
     output = tmp_path / "load_inductor.spice"
-    result = run_fitter(FITTER, ROWS, output)
-    assert result.returncode == 0, result.stderr
-    figures = printed_figures(result.stdout)
-    assert set(figures) == {"l_lf_err_pct", "l_rows_err_pct", "q_rows_err_pct"}
+    result, figures = fit_table(ROWS, output, {"l_lf_err_pct", "l_rows_err_pct", "q_rows_err_pct"})
     assert max(figures.values()) < 2.0, figures
 
     # every row listed against the model
