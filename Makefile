@@ -58,8 +58,11 @@ crossings: netlist
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes each preprocessed PCell to one fixed name in the temporary
+# folder, so KLayout runs at once (signoff builds its faults side by side) get their own.
 gds:
-	klayout -zz -r layout/lna_core.py
+	mkdir -p build/klayout-tmp
+	TMPDIR=$(CURDIR)/build/klayout-tmp klayout -zz -r layout/lna_core.py
 
 rules: gds
 	$(PYTHON) layout/rules.py build/layout/lna_core.gds

@@ -159,3 +159,13 @@ The model's IIP3 is -10.38 dBm at slow_cold against the -10 dBm stretch row (-7.
 gain (24.8 dB at 2.44 GHz), and the buffer's sink the least headroom of any corner (note 10), so
 the tank swing and the buffer's compression are largest there. No fix: the row is a stretch row,
 printed and gating nothing; less gain at that corner would buy it back.
+
+## 23. A planted fault's build failed at random in CI
+One CI run of f586f71 here (and, most likely, the CI run of ee6c17c that did not land) failed with
+fault_circuit_model_step's build: KLayout stopped in the kit's PCell library on
+"No such file or directory: '/tmp/ntap1_code_pre.py'". Cause: the library writes each
+preprocessed PCell to a fixed name in the temporary folder and deletes it after loading, and
+signoff builds the three trim-weight faults side by side, so one KLayout deleted the file another
+was loading. Fix: `make gds` gives KLayout a temporary folder inside the build folder of its own
+checkout (each fault's copy has its own).
+
