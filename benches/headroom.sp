@@ -7,16 +7,30 @@
 .include benches/fixture.inc
 .include benches/source.inc
 
+* stand-ins: saturation voltages, read outside the amplifier
+* One finger of the cascode and one of the sink, each held by unit-gain
+* controlled sources at the node voltages of its device on the p side. Their
+* geometry is here alone: it follows M2 (cells/lna_pair.spice) and M4
+* (cells/sf_buffer.spice).
+* ---- stand-in geometry ----
+Xsat_cascode sat_cd sat_cg sat_cs 0 sg13_lv_nmos w=3.5u l=0.13u ng=1    ; one of M2's 28 fingers (w=98u l=0.13u ng=28)
+Xsat_sink    sat_sd sat_sg 0      0 sg13_lv_nmos w=3.75u l=0.3u ng=1    ; one of M4's 40 fingers (w=150u l=0.3u ng=40)
+* ---- end of stand-in geometry ----
+Esat_cd sat_cd 0 xdut.outp 0 1
+Esat_cg sat_cg 0 xdut.vcas 0 1
+Esat_cs sat_cs 0 xdut.xcore.dp 0 1
+Esat_sd sat_sd 0 mixp 0 1
+Esat_sg sat_sg 0 xdut.vbsf 0 1
+
 .control
 set num_threads=1
 .include benches/trim_select.inc
 
-* saturation voltages at the operating point
-* The cascode's is read on its replica in the bias block, one of its fingers at
-* the same current, because the drawn core's extracted devices are renumbered.
+* saturation voltages at the operating point, on the stand-ins
+* Drawn blocks' devices are renumbered, so no device under xdut is probed.
 op
-let sat_cascode = @n.xdut.xbias.xreplica_cascode.nsg13_lv_nmos[vdss]
-let sat_sink = @n.xdut.xbuf.xm4p.nsg13_lv_nmos[vdss]
+let sat_cascode = @n.xsat_cascode.nsg13_lv_nmos[vdss]
+let sat_sink = @n.xsat_sink.nsg13_lv_nmos[vdss]
 set sat_cascode_text = $&sat_cascode
 set sat_sink_text = $&sat_sink
 

@@ -6,6 +6,30 @@
 .include benches/fixture.inc
 .include benches/source.inc
 
+* stand-ins: branch currents, read outside the amplifier
+* A source inductor held at the voltage of sp (sn) by a unit-gain controlled
+* source carries the pair half's current; one sink finger held at the sink's
+* gate and drain voltages carries one of a buffer branch's sink_fingers parts.
+* Their sizes are here alone: they follow XLsp and XLsn (cells/duclna.spice)
+* and M4 (cells/sf_buffer.spice).
+* ---- stand-in geometry ----
+XLs_p    ls_p  0 source_inductor l=0.75n                                 ; as XLsp
+XLs_n    ls_n  0 source_inductor l=0.75n                                 ; as XLsn
+Xsink_p  sk_p  sk_g 0 0 sg13_lv_nmos w=3.75u l=0.3u ng=1                ; one of M4p's fingers (w=150u l=0.3u ng=40)
+Xsink_n  sk_n  sk_g 0 0 sg13_lv_nmos w=3.75u l=0.3u ng=1                ; one of M4n's fingers
+* M4's finger count, for the control section
+.csparam sink_fingers=40
+* ---- end of stand-in geometry ----
+Els_p    ls_pf 0 xdut.sp 0 1
+Els_n    ls_nf 0 xdut.sn 0 1
+Vls_p    ls_pf ls_p DC 0
+Vls_n    ls_nf ls_n DC 0
+Esink_g  sk_g  0 xdut.vbsf 0 1
+Esink_p  sk_pf 0 mixp 0 1
+Esink_n  sk_nf 0 mixn 0 1
+Vsink_p  sk_pf sk_p DC 0
+Vsink_n  sk_nf sk_n DC 0
+
 .control
 set num_threads=1
 .include benches/trim_select.inc
@@ -14,12 +38,12 @@ set num_threads=1
 * The operating point runs before the transient: run after it, it has
 * settled on a false solution at slow_cold.
 op
-* The pair's currents are read in the source inductors' windings, outside the
-* drawn core, whose extracted devices are renumbered.
-let i_pair_p = @r.xdut.xlsp.r_s[i] * 1000
-let i_pair_n = @r.xdut.xlsn.r_s[i] * 1000
-let i_buffer_p = @n.xdut.xbuf.xm4p.nsg13_lv_nmos[ids] * 1000
-let i_buffer_n = @n.xdut.xbuf.xm4n.nsg13_lv_nmos[ids] * 1000
+* Pair and buffer currents on the stand-ins: drawn blocks' devices are renumbered,
+* so no device under xdut is probed.
+let i_pair_p = i(Vls_p) * 1000
+let i_pair_n = i(Vls_n) * 1000
+let i_buffer_p = i(Vsink_p) * sink_fingers * 1000
+let i_buffer_n = i(Vsink_n) * sink_fingers * 1000
 let i_op = -i(Vdd) * 1000
 let i_bias = i_op - i_pair_p - i_pair_n - i_buffer_p - i_buffer_n
 set op_ma = $&i_op
