@@ -2,6 +2,7 @@
 # test_benches.py  each bench prints each figure once, at the chosen code
 # ---------------------------------------------------------------------------
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = sorted((ROOT / "benches").glob("*.sp"))
 INCLUDE = re.compile(r"^\s*\.include\s+(benches/\S+)", re.IGNORECASE)
 FIGURE = re.compile(r'^\s*echo\s+"([a-z0-9_]+) = ')
+# a device probe under the amplifier, @n.xdut.xbuf.xm4p.nsg13_lv_nmos[vdss]; nets, v(xdut.outp), pass
+DEVICE_PROBE = re.compile(r"@(?:\w+\.)*xdut\.", re.IGNORECASE)
 LOOPS = ("while", "repeat", "dowhile", "foreach")
 BLOCKS = LOOPS + ("if",)
 
@@ -46,6 +49,23 @@ def figures(lines):
     return found
 
 
+def bench_files():
+    """Every file under benches/, and each configured bench's deck and scripts."""
+    files = {path for path in (ROOT / "benches").rglob("*")
+             if path.is_file() and "__pycache__" not in path.parts}
+    config = tomllib.loads((ROOT / "signoff/duclna.toml").read_text())
+    for bench in config["bench"]:
+        for key in ("deck", "command", "post"):
+            files |= {ROOT / word for word in bench.get(key, "").split() if (ROOT / word).is_file()}
+    return sorted(files)
+
+
+def device_probes(text):
+    """Lines that probe a device under xdut, with their numbers."""
+    return [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1)
+            if DEVICE_PROBE.search(line)]
+
+
 def uses_trim(deck):
     return "benches/fixture.inc" in deck.read_text()
 
@@ -79,6 +99,29 @@ def test_trim_search_runs_before_the_figures(deck):
     chosen = max(i for i, line in enumerate(lines) if line.strip() == "alterparam code = $&trim_code")
     first = min(i for i, line in enumerate(lines) if FIGURE.match(line))
     assert chosen < first
+
+
+def test_there_are_bench_files():
+    names = {path.relative_to(ROOT).as_posix() for path in bench_files()}
+    assert {"benches/headroom.sp", "benches/power.sp", "benches/trim_select.inc",
+            "benches/budget.py", "model/bench.py"} <= names
+
+
+@pytest.mark.parametrize("path", bench_files(), ids=lambda path: path.relative_to(ROOT).as_posix())
+def test_no_device_probe_under_the_amplifier(path):
+    # Drawn blocks' devices are renumbered by extraction: such a probe voids the run.
+    assert not device_probes(path.read_bytes().decode(errors="replace"))
+
+
+def test_device_probe_pattern_known_answer():
+    text = """let sat = @n.xdut.xbias.xreplica_cascode.nsg13_lv_nmos[vdss]
+let i_pair = @R.XDUT.xlsp.r_s[i] * 1000
+print {$bias}.@n.xdut.xbuf.xm4p.nsg13_lv_nmos[cgg]
+let cascode = v(xdut.outp) - v(xdut.xcore.dp)
+Esat_cs sat_cs 0 xdut.xcore.dp 0 1
+let sat_sink = @n.xsat_sink.nsg13_lv_nmos[vdss]
+sdd = _MIXED @ s @ _MIXED.T"""
+    assert [number for number, _ in device_probes(text)] == [1, 2, 3]
 
 
 def test_loop_detection_catches_a_figure_in_a_loop():
