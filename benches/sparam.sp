@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * sparam.sp  mixed-mode match and stability
 * ---------------------------------------------------------------------------
-.param code=4 kload=0.6 tup=1n start=1
+.param code=4 kload=0.6 tup=1n start=1 ports=1
 .include benches/fixture.inc
 
 * ports: inputs direct (Cb blocks dc inside), outputs through 1 nF
@@ -10,12 +10,26 @@ Vp1 rfin_p 0 DC 0 AC 1 portnum 1 z0 50
 Vp2 rfin_n 0 DC 0 AC 1 180 portnum 2 z0 50
 Vp3 po3 0 DC 0 portnum 3 z0 50
 Vp4 po4 0 DC 0 portnum 4 z0 50
-XCc3 po3 mixp cap_cmim w=820u l=820u
-XCc4 po4 mixn cap_cmim w=820u l=820u
+XCc3 po3 pc3 cap_cmim w=820u l=820u
+XCc4 po4 pc4 cap_cmim w=820u l=820u
+
+* output ports' switch
+* ports = 1: 1 mohm, the ports in; ports = 0: 1 Tohm, the ports out. The trim
+* search runs with the ports out (alterparam ports = 0 before it, whose reset
+* applies it), so that it sees the mixer loads alone as every other bench does;
+* alterparam ports = 1 and reset put them back at the chosen code. A deck with
+* output ports takes the same switch.
+Rsw3 pc3 mixp r={1m + (1 - ports) * 1T}
+Rsw4 pc4 mixn r={1m + (1 - ports) * 1T}
 
 .control
 set num_threads=1
+
+* trim search on the mixer loads alone, then the ports in at the chosen code
+alterparam ports = 0
 .include benches/trim_select.inc
+alterparam ports = 1
+reset
 
 * supply current with the ports connected
 op
