@@ -22,8 +22,9 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core, then the top level on it, then the open items; last, each run's verdict
-# with the checks that failed (signoff's own lines, repeated so that the end of a log shows them)
+# the drawn core, then the top level on it, then the benches' trim codes compared at each corner,
+# then the open items; last, the trim codes' verdict and each run's verdict with the checks that
+# failed (signoff's own lines, repeated so that the end of a log shows them)
 CONFIGS := signoff/lna_core.toml signoff/duclna.toml
 
 signoff: core
@@ -31,8 +32,13 @@ signoff: core
 	    log=build/$$(basename $$config .toml).signoff.log; \
 	    { signoff run $$config; echo $$? > $$log.status; } 2>&1 | tee $$log; \
 	    [ "$$(cat $$log.status)" = 0 ] || status=1; done; \
+	echo "--- trim codes"; \
+	$(PYTHON) scripts/trim_codes.py build/signoff/duclna > build/trim_codes.log 2>&1 || status=1; \
+	cat build/trim_codes.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	echo "--- verdicts"; for config in $(CONFIGS); do \
+	echo "--- verdicts"; \
+	grep -h '^trim_codes:' build/trim_codes.log || echo "trim_codes: FAIL: it printed no verdict"; \
+	for config in $(CONFIGS); do \
 	    awk '/^(FAIL|ERROR) /{keep=1; print; next} /^[^ ]/{keep=0} /^SIGNOFF /{print} keep' \
 	        build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
