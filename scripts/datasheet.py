@@ -25,6 +25,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import results  # noqa: E402
 import rf  # noqa: E402
+import trim_codes  # noqa: E402
 
 CORNERS = results.CORNERS
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -242,6 +243,16 @@ def section_budget(run):
     ))
 
 
+def bench_codes(run):
+    """Each searching bench's trim code at each corner, as rows of the datasheet's table."""
+    try:
+        found = trim_codes.codes(run.folder, trim_codes.wanted())
+    except trim_codes.TrimCodeError as error:
+        raise DatasheetError(str(error)) from None
+    head, *rows = trim_codes.table(found)
+    return head, rows
+
+
 def section_trim(run):
     rows, margin_rows = [], []
     for code in range(8):
@@ -260,6 +271,10 @@ def section_trim(run):
         "The best code, the steps and the trim-range margin (the lesser of code 0's peak above "
         "2.44 GHz and code 7's below it) follow.",
         table(("figure",) + CORNERS, margin_rows),
+        "Every bench runs the same search on the mixer load alone (the s-parameter bench with its "
+        "output ports taken off) and prints the code it chose; `make signoff` fails where two "
+        "benches differ at a corner. The codes follow, blank where a bench does not run.",
+        table(*bench_codes(run)),
         "Every code's gain curve at each corner follows, from the same trim bench; the shaded "
         "strip is 2.44 GHz plus or minus 20 MHz, the trim row's window.",
         "![trim codes](plots/trim_codes.png)",

@@ -104,3 +104,19 @@ def test_curve_garbled_fails(tmp_path):
     bench_file(run, "ac", "gain_curve.dat", " 1e9 20.0\n 2e9 x\n")
     with pytest.raises(datasheet.DatasheetError, match="not a number"):
         run.curve("ac", "tt", "gain_curve.dat")
+
+
+def test_bench_codes_side_by_side(tmp_path, monkeypatch):
+    run = run_folder(tmp_path)
+    monkeypatch.setattr(datasheet.trim_codes, "wanted", lambda: {"tt": ["ac", "sparam"]})
+    bench_file(run, "ac", "run.log", "trim_code = 3\n")
+    bench_file(run, "sparam", "run.log", "trim_code = 3\n")
+    assert datasheet.bench_codes(run) == (["bench", "tt"], [["ac", "3"], ["sparam", "3"]])
+
+
+def test_bench_codes_missing_fails(tmp_path, monkeypatch):
+    run = run_folder(tmp_path)
+    monkeypatch.setattr(datasheet.trim_codes, "wanted", lambda: {"tt": ["ac", "sparam"]})
+    bench_file(run, "ac", "run.log", "trim_code = 3\n")
+    with pytest.raises(datasheet.DatasheetError, match="sparam at tt: no log"):
+        datasheet.bench_codes(run)
