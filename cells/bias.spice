@@ -45,6 +45,6 @@ Xbuffer_input    buffer_mirror gate          vss      vss sg13_lv_nmos w=3.5u l=
 Xbuffer_diode    buffer_mirror buffer_mirror vdd      vdd sg13_lv_pmos w=48u l=2u ng=8      ; Vsg near Vgs2, so this drain sits near the replica's
 Xbuffer_out      vbsf          buffer_mirror vdd      vdd sg13_lv_pmos w=24u l=2u ng=4      ; half, 50 uA; long L against its drain-voltage spread
 Xsink_drop       vbsf          sink_drain    vss      rppd w=0.5u l=4u b=0                  ; 2 kohm: replica Vds 0.1 V under Vgs, mid-range of the sinks' Vds
-Xsink_replica    sink_drain    vbsf          vss      vss sg13_lv_nmos w=3.75u l=0.3u ng=1  ; one finger of M4, 1:40
+Xsink_replica    sink_drain    vbsf          vss      vss sg13_lv_nmos w=2.5u l=0.2u ng=1  ; one finger of M4, 1:40
 
 .ends bias

@@ -26,8 +26,10 @@ Xbuf outp outn mixp mixn vbsf vdd vss sf_buffer
 Xload outp outn vdd load_inductor k={kload}
 
 * tank shunt
-* sets the gain near 22 dB; 1.38 kohm differential (5.2 squares of rppd and its heads)
-XRshunt outp outn vss rppd w=2u l=10.4u b=0
+* 1.20 kohm differential at 27 C; sets the gain near 22 dB at tt
+* rsil's +3100 ppm/K offsets the load's Q, which is highest cold: 0.6 dB less gain at
+* slow_cold and 0.8 dB more at slow than an rppd shunt of the same value (ac bench)
+XRshunt outp outn vss rsil w=1u l=174u b=0
 
 * wire loads
 * Wires from the core's edge to the inductors, the buffer and the mixer; the core's own

@@ -14,11 +14,13 @@ XRgn        outn   gate_n vss  rppd w=4u l=0.8u b=0                 ; as XRgp
 * rows still hold with a wide margin.
 
 * followers
-XM3p        vdd    gate_p mixp vss sg13_lv_nmos w=84u l=0.13u ng=24  ; wide for a low Vgs, so the sink keeps headroom at 1.08 V
-XM3n        vdd    gate_n mixn vss sg13_lv_nmos w=84u l=0.13u ng=24  ; as XM3p
+XM3p        vdd    gate_p mixp vss sg13_lv_nmos w=168u l=0.13u ng=48  ; wide for a low Vgs: mixp rests at 0.41 V at slow_cold (0.36 V at 84 um)
+XM3n        vdd    gate_n mixn vss sg13_lv_nmos w=168u l=0.13u ng=48  ; as XM3p
 
 * sinks
-XM4p        mixp   vbsf   vss  vss sg13_lv_nmos w=150u l=0.3u ng=40   ; 40 replica fingers, 2 mA; wide for a low Vdsat, L 0.3 for output resistance
-XM4n        mixn   vbsf   vss  vss sg13_lv_nmos w=150u l=0.3u ng=40   ; as XM4p
+* 2 mA is what the 250 fF load draws at the negative slope of a -18 dBm tone at
+* slow_cold; at 1.6 mA the buffer slews and the gain compresses 1.3 dB there.
+XM4p        mixp   vbsf   vss  vss sg13_lv_nmos w=100u l=0.2u ng=40   ; 40 replica fingers, 2 mA; L 0.2 for less drain capacitance than at L 0.3
+XM4n        mixn   vbsf   vss  vss sg13_lv_nmos w=100u l=0.2u ng=40   ; as XM4p
 
 .ends sf_buffer
