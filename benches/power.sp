@@ -15,8 +15,8 @@
 * ---- stand-in geometry ----
 XLs_p    ls_p  0 source_inductor l=0.75n                                 ; as XLsp
 XLs_n    ls_n  0 source_inductor l=0.75n                                 ; as XLsn
-Xsink_p  sk_p  sk_g 0 0 sg13_lv_nmos w=3.75u l=0.3u ng=1                ; one of M4p's fingers (w=150u l=0.3u ng=40)
-Xsink_n  sk_n  sk_g 0 0 sg13_lv_nmos w=3.75u l=0.3u ng=1                ; one of M4n's fingers
+Xsink_p  sk_p  sk_g 0 0 sg13_lv_nmos w=2.5u l=0.2u ng=1                 ; one of M4p's fingers (w=100u l=0.2u ng=40)
+Xsink_n  sk_n  sk_g 0 0 sg13_lv_nmos w=2.5u l=0.2u ng=1                 ; one of M4n's fingers
 * M4's finger count, for the control section
 .csparam sink_fingers=40
 * ---- end of stand-in geometry ----

@@ -132,3 +132,40 @@ def test_loop_detection_catches_a_figure_in_a_loop():
 def test_unbalanced_block_fails():
     with pytest.raises(AssertionError):
         figures(["while k < 2", '  echo "gain_db = 1"'])
+
+
+# stand-ins: each bench's finger is one finger of the device it copies
+SIZE = re.compile(r"\b(w|l|ng)=([0-9.]+)u?\b")
+
+
+def device_sizes(path, name):
+    for line in path.read_text().splitlines():
+        if line.split() and line.split()[0] == name:
+            sizes = dict(SIZE.findall(line.split(";")[0]))
+            return float(sizes["w"]) / float(sizes.get("ng", 1)), float(sizes["l"])
+    raise AssertionError(f"{name} not found in {path.name}")
+
+
+@pytest.mark.parametrize("deck, stand_in, cell, device", [
+    ("headroom.sp", "Xsat_cascode", "lna_pair.spice", "XM2p"),
+    ("headroom.sp", "Xsat_sink", "sf_buffer.spice", "XM4p"),
+    ("power.sp", "Xsink_p", "sf_buffer.spice", "XM4p"),
+    ("power.sp", "Xsink_n", "sf_buffer.spice", "XM4n"),
+])
+def test_stand_in_is_one_finger_of_its_device(deck, stand_in, cell, device):
+    assert device_sizes(ROOT / "benches" / deck, stand_in) == device_sizes(ROOT / "cells" / cell, device)
+
+
+def test_device_sizes_reads_width_per_finger(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("XM4p mixp vbsf vss vss sg13_lv_nmos w=100u l=0.2u ng=40 ; w=1u in a comment\n")
+    assert device_sizes(netlist, "XM4p") == (2.5, 0.2)
+    with pytest.raises(AssertionError):
+        device_sizes(netlist, "XM4n")
+
+
+def test_power_bench_counts_the_sink_fingers():
+    fingers = re.search(r"^\.csparam sink_fingers=(\d+)", (ROOT / "benches" / "power.sp").read_text(), re.M)
+    line = next(line for line in (ROOT / "cells" / "sf_buffer.spice").read_text().splitlines()
+                if line.startswith("XM4p "))
+    assert fingers and int(fingers.group(1)) == int(dict(SIZE.findall(line.split(";")[0]))["ng"])
