@@ -123,7 +123,7 @@ def top_group(found):
         return "input_loop"
     if found.model == "load_inductor":
         return "tank"
-    if found.model == "rppd" and {"outp", "outn"} <= nets:
+    if found.model in ("rppd", "rsil") and {"outp", "outn"} <= nets:
         return "tank"
     return "other"
 
