@@ -89,13 +89,15 @@ model-check: netlist
 	signoff sim $(CONFIG) model --corner $(corner_name) --samples 0 \
 	    --at vdd=$(VDD) --at temp=$(TEMP)
 
-# the transistors' two-tone intercept at tt beside the model's, outside CI
+# the transistors' two-tone intercept beside the model's at one corner (tt unless
+# CORNER names another of the configuration's), outside CI
 # ngspice takes the kit's device models from the .spiceinit that signoff wrote for the run.
 MODEL_RUN := build/signoff/duclna.sim.model
 .PHONY: iip3-check
 iip3-check: netlist
-	signoff sim $(CONFIG) model --corner tt --samples 0
-	SPICE_USERINIT_DIR=$(CURDIR)/$(MODEL_RUN)/spice $(PYTHON) model/iip3_check.py $(MODEL_RUN)/spec/model/tt
+	signoff sim $(CONFIG) model --corner $(corner_name) --samples 0
+	SPICE_USERINIT_DIR=$(CURDIR)/$(MODEL_RUN)/spice $(PYTHON) model/iip3_check.py \
+	    $(MODEL_RUN)/spec/model/$(corner_name)
 
 # datasheet, its plots and the README's results table from the last `make signoff`
 RUN ?= the sign-off run of $(shell git rev-parse --short HEAD 2>/dev/null || echo "this tree")
