@@ -4,27 +4,7 @@
 * Every deck defines code, kload, tup and start before including this file.
 * start = 1 begins a transient already powered; start = 0 ramps from zero.
 
-* trim code bits
-.param bit0={code - 2*floor(code/2)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit2={floor(code/4)}
-
-* supply and reference current
+* supply on the IP's pins
 Vdd vdd 0 DC {vdd} PWL(0 {start*vdd} {tup} {vdd})
-Iref vdd iref DC 100u PWL(0 {start*100u} {tup} 100u)
 
-* static trim levels through a driver's resistance
-Et0 t0d 0 vdd 0 {bit0}
-Et1 t1d 0 vdd 0 {bit1}
-Et2 t2d 0 vdd 0 {bit2}
-Rt0 t0d t0 1k
-Rt1 t1d t1 1k
-Rt2 t2d t2 1k
-
-* passive mixer input, 250 fF a side
-XCmixp mixp 0 cap_cmim w=12.9u l=12.9u
-XCmixn mixn 0 cap_cmim w=12.9u l=12.9u
-
-* amplifier
-.include cells/duclna.spice
-Xdut rfin_p rfin_n mixp mixn iref t0 t1 t2 vdd 0 duclna kload={kload}
+.include benches/fixture_ip.inc
