@@ -213,12 +213,12 @@ def sweep(low=0.1e9, high=10e9):
     return freq, rf._MIXED.T @ modes @ rf._MIXED
 
 
-def post(folder, environment=True):
+def post(folder, environment=True, files=()):
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
     if environment:
         env["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "benches/sparam_post.py"], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, "benches/sparam_post.py", *files], cwd=ROOT, env=env,
                           capture_output=True, text=True)
 
 
@@ -238,6 +238,24 @@ def test_post_prints_each_figure_once(tmp_path):
     for name, value in expected.items():
         assert abs(figures[name] - value) < 1e-4 * max(1, abs(value)), name
         assert abs(figures[name + "_k03"] - value) < 1e-4 * max(1, abs(value)), name
+
+
+def test_post_names_figures_after_the_files(tmp_path):
+    write_wrdata(tmp_path / "sparam_pkg.dat", *sweep())
+    write_wrdata(tmp_path / "sparam_pkg_k03.dat", *sweep())
+    run = post(tmp_path, files=("sparam_pkg.dat", "sparam_pkg_k03.dat"))
+    assert run.returncode == 0, run.stderr
+    names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
+    assert len(names) == 10
+    assert {"k_min_cm_pkg", "delta_max_cm_pkg", "k_min_cm_pkg_k03", "delta_max_dm_pkg"} <= set(names)
+
+
+@pytest.mark.parametrize("files", [("sparam_pkg.dat", "sparam_pkg.dat"), ("pkg.dat",)])
+def test_post_fails_on_a_repeated_or_unnamed_file(tmp_path, files):
+    write_wrdata(tmp_path / "sparam_pkg.dat", *sweep())
+    write_wrdata(tmp_path / "pkg.dat", *sweep())
+    run = post(tmp_path, files=files)
+    assert run.returncode != 0 and " = " not in run.stdout
 
 
 @pytest.mark.parametrize("how", ["missing", "garbled", "short", "nan", "band", "stability band",
