@@ -20,6 +20,7 @@ XLsn sn vss source_inductor l=0.75n
 Xbias iref gp gn vcas vbsf vdd vss bias
 Xcore gp gn sp sn outp outn vcas t0 t1 t2 vss lna_core
 Xbuf outp outn mixp mixn vbsf vdd vss sf_buffer
+Xdecap vdd vss decap
 
 * load
 * fitted measured inductor, centre tap to the supply

@@ -81,8 +81,8 @@ def test_stretch_row_takes_its_note(tmp_path):
 
 
 @pytest.mark.parametrize("note, label", [
-    ("bias, sf_buffer", "extracted lna_core"),
-    ("bias, lna_core, sf_buffer", "schematic"),
+    ("bias, decap, sf_buffer", "extracted lna_core"),
+    ("bias, decap, lna_core, sf_buffer", "schematic"),
 ])
 def test_netlist_names_the_extracted_core(tmp_path, note, label):
     readme = tmp_path / "README.md"
