@@ -47,7 +47,7 @@ def figures(lines):
 
 
 def uses_trim(deck):
-    return "benches/fixture.inc" in deck.read_text()
+    return "benches/fixture" in deck.read_text()
 
 
 def test_there_are_decks():
