@@ -81,7 +81,7 @@ def test_stretch_row_takes_its_note(tmp_path):
 
 
 @pytest.mark.parametrize("note, label", [
-    ("bias, decap, sf_buffer", "extracted lna_core"),
+    ("bias, sf_buffer, decap", "extracted lna_core"),
     ("bias, decap, lna_core, sf_buffer", "schematic"),
 ])
 def test_netlist_names_the_extracted_core(tmp_path, note, label):
