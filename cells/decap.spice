@@ -4,7 +4,7 @@
 .subckt decap vdd vss
 
 * The package puts 1.5 nH of bond wire in the supply loop (1 nH in vdd, 0.5 nH
-* in vss). Bare decoupling resonates with it near 0.85 GHz and, since the pair
+* in vss). Bare decoupling resonates with it at 0.8-0.9 GHz and, since the pair
 * has no tail, pulls common-mode K below zero there. The series resistor sets
 * that resonance's Q near 1: R = sqrt(L/C).
 
