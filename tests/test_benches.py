@@ -67,7 +67,7 @@ def device_probes(text):
 
 
 def uses_trim(deck):
-    return "benches/fixture.inc" in deck.read_text()
+    return "benches/fixture" in deck.read_text()
 
 
 def test_there_are_decks():
