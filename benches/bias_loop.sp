@@ -16,7 +16,7 @@ xloadn mixn 0 cap_cmim w=12.9u l=12.9u
 
 * input pair, sources grounded, drains straight to the supply, bank shorted
 Vpair  vdd pair_supply 0
-xcore  gp gn 0 0 pair_supply pair_supply vcas 0 0 0 0 lna_core
+xcore  gp gn 0 0 pair_supply pair_supply vcas 0 0 0 vdd 0 lna_core
 
 * loop opener: with 1 F the replica gate is held at AC and the
 * reference node sees its open-loop impedance, so T = Zopen/Zclosed - 1

@@ -18,7 +18,7 @@ XLsn sn vss source_inductor l=0.75n
 
 * blocks
 Xbias iref gp gn vcas vbsf vdd vss bias
-Xcore gp gn sp sn outp outn vcas t0 t1 t2 vss lna_core
+Xcore gp gn sp sn outp outn vcas t0 t1 t2 vdd vss lna_core
 Xbuf outp outn mixp mixn vbsf vdd vss sf_buffer
 
 * load

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * trim_bank.spice  fixed tank capacitor and 3-bit switched bank
 * ---------------------------------------------------------------------------
-.subckt trim_bank outp outn t0 t1 t2 vss
+.subckt trim_bank outp outn t0 t1 t2 vdd vss
 
 * fixed part
 * 0.57 pF differential in all; sized on the extracted core so that 2.44 GHz lies between codes 3
@@ -13,12 +13,14 @@ XCfixn outn outp cap_cmim w=13.75u l=13.75u
 * bit 0
 * one 52 fF unit a side, 26 fF differential in series: steps of 26-38 MHz on the extracted core
 * switch Ron 130-190 ohm, far below the 2.5 kohm of the branch
-* 20 kohm bias to vss holds the switch nodes at 0 V, 15 times the branch reactance
+* 20 kohm returns to the bit's complement, 15 times the branch reactance: an on switch's nodes
+* sit at 0 V, an off switch's at vdd, where a side would have to swing by vdd plus a threshold
+* before the channel conducts
 XC0a outp x0a cap_cmim w=5.9u l=5.9u
 XC0b outn x0b cap_cmim w=5.9u l=5.9u
 XS0 x0a t0 x0b vss sg13_lv_nmos w=5u l=0.13u ng=2
-XR0a x0a vss vss rppd w=0.5u l=38u b=0
-XR0b x0b vss vss rppd w=0.5u l=38u b=0
+XR0a x0a b0 vss rppd w=0.5u l=38u b=0
+XR0b x0b b0 vss rppd w=0.5u l=38u b=0
 
 * bit 1
 * two units a side, switch twice as wide
@@ -27,8 +29,8 @@ XC1a2 outp x1a cap_cmim w=5.9u l=5.9u
 XC1b1 outn x1b cap_cmim w=5.9u l=5.9u
 XC1b2 outn x1b cap_cmim w=5.9u l=5.9u
 XS1 x1a t1 x1b vss sg13_lv_nmos w=10u l=0.13u ng=4
-XR1a x1a vss vss rppd w=0.5u l=38u b=0
-XR1b x1b vss vss rppd w=0.5u l=38u b=0
+XR1a x1a b1 vss rppd w=0.5u l=38u b=0
+XR1b x1b b1 vss rppd w=0.5u l=38u b=0
 
 * bit 2
 * four units a side, switch four times as wide
@@ -41,6 +43,16 @@ XC2b2 outn x2b cap_cmim w=5.9u l=5.9u
 XC2b3 outn x2b cap_cmim w=5.9u l=5.9u
 XC2b4 outn x2b cap_cmim w=5.9u l=5.9u
 XS2 x2a t2 x2b vss sg13_lv_nmos w=20u l=0.13u ng=8
-XR2a x2a vss vss rppd w=0.5u l=38u b=0
-XR2b x2b vss vss rppd w=0.5u l=38u b=0
+XR2a x2a b2 vss rppd w=0.5u l=38u b=0
+XR2b x2b b2 vss rppd w=0.5u l=38u b=0
+
+* complements of the bits
+* Static, and each output feeds only two 20 kohm returns: near-minimum devices, about 2 kohm on
+* at 1.08 V (tt), the pmos twice the nmos for like pull-up and pull-down.
+XN0 b0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP0 b0 t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN1 b1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP1 b1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XN2 b2 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP2 b2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends trim_bank

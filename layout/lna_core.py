@@ -41,6 +41,14 @@ BAND_PITCH    = 8.0
 CFIX_Y        = BAND_Y + 2.0
 UNIT_PITCH    = 7.6
 RESISTOR_X    = -BANK_X - 0.4
+FAR_X         = RESISTOR_X - 38.28
+
+# bit complements
+# Each bit's inverter sits on the axis above its switch; its output runs the
+# width of the band on Metal2 to the far ends of the bit's two resistors.
+RETURN_DY     = 4.75
+INVERTER_DY   = 5.6
+GATE_RISER_X  = 4.6
 
 # substrate ring
 RING_X        = 57.0
@@ -56,7 +64,8 @@ top = layout.create_cell("lna_core")
 layers = {name: layout.layer(number, datatype) for name, (number, datatype) in {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Via1": (19, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "Metal1 text": (8, 25), "Metal2 text": (10, 25)}.items()}
+    "TopMetal1": (126, 0), "NWell": (31, 0), "Metal1 text": (8, 25),
+    "Metal2 text": (10, 25)}.items()}
 P_SIDE = pya.DTrans()
 N_SIDE = pya.DTrans(pya.DTrans.M90)
 pcells = {}
@@ -231,11 +240,12 @@ def units(side, origins, band_y, comb_y, strap_end):
     # bottom plates to the switch
     via("Metal2", "Metal5", outer + 0.7, comb_y, side=side)
     box("Metal2", outer + 0.35, comb_y - 0.25, 0.0, comb_y + 0.25, side)
-    # bias resistor, inner end under the comb, outer end to the ring
+    # bias resistor, inner end under the comb, outer end up to the bit's return line
     resistor = pcell("rppd", w="0.5u", l="38u", b="0")
     place(resistor, pya.DTrans(pya.DTrans.R90, RESISTOR_X, comb_y - 0.25), side)
     box("Via1", RESISTOR_X + 0.185, comb_y - 0.095, RESISTOR_X + 0.375, comb_y + 0.095, side)
-    box("Metal1", -RING_X + 0.5, comb_y - 0.23, RESISTOR_X - 38.13, comb_y + 0.23, side)
+    box("Via1", FAR_X - 0.095, comb_y - 0.095, FAR_X + 0.095, comb_y + 0.095, side)
+    box("Metal2", FAR_X - 0.25, comb_y - 0.25, FAR_X + 0.25, band_y + RETURN_DY + 0.15, side)
 
 
 # one bit: switch on the axis, units both sides
@@ -256,6 +266,38 @@ def bit(origins, fingers, width, band_y, name, strap_end=-TRUNK_X):
     via("Metal1", "Metal2", pad_x, switch_y - 0.39, 1, 1)
     box("Metal2", pad_x - 0.1, switch_y - 0.52, RING_X - 0.5, switch_y - 0.26)
     label(name, "Metal2 text", RING_X - 1.0, switch_y - 0.39)
+    inverter(band_y, switch_y - 0.39)
+
+
+# complement of one bit: ntap on the axis, pmos, nmos
+def inverter(band_y, gate_y):
+    y = band_y + INVERTER_DY
+    rail = band_y + BAND_PITCH if band_y < BAND_Y + 2 * BAND_PITCH else RING_TOP - 1.0
+    place(pcell("ntap1", w="1u", l="1u"), pya.DTrans(-0.5, y))
+    place(pcell("pmos", w="1u", l="0.13u", ng="1"), pya.DTrans(1.3, y))
+    place(pcell("nmos", w="0.5u", l="0.13u", ng="1"), pya.DTrans(2.9, y))
+    box("NWell", -0.74, y - 0.31, 2.42, y + 1.31)
+    # pmos source on the tap, tap up to vdd
+    box("Metal1", 0.3, y + 0.2, 1.53, y + 0.8)
+    via("Metal1", "Metal3", 0.0, y + 0.5, 1, 1)
+    box("Metal2", -0.2, y + 0.3, 0.2, y + 0.7)
+    # nmos source up to the substrate strip above, the ring's for the top band
+    box("Metal1", 3.48, y, 3.68, rail)
+    # drains joined, down to the return line across the band
+    box("Metal1", 1.88, y, 3.13, y + 0.3)
+    box("Metal1", 2.35, band_y + RETURN_DY - 0.15, 2.65, y + 0.3)
+    box("Via1", 2.405, band_y + RETURN_DY - 0.095, 2.595, band_y + RETURN_DY + 0.095)
+    box("Metal2", FAR_X - 0.25, band_y + RETURN_DY - 0.15, -FAR_X + 0.25, band_y + RETURN_DY + 0.15)
+    # gates joined above the devices, contact, riser from the bit's gate line
+    box("GatPoly", 3.24, y + 0.68, 3.37, y + 1.18)
+    box("GatPoly", 1.64, y + 1.18, 3.37, y + 1.50)
+    box("Cont", 2.42, y + 1.26, 2.58, y + 1.42)
+    box("Metal1", 2.3, y + 1.19, 2.7, y + 1.49)
+    via("Metal1", "Metal3", 2.5, y + 1.34, 1, 1)
+    box("Metal2", 2.3, y + 1.14, 2.7, y + 1.54)
+    box("Metal3", 2.35, y + 1.19, GATE_RISER_X + 0.15, y + 1.49)
+    box("Metal3", GATE_RISER_X - 0.15, gate_y - 0.1, GATE_RISER_X + 0.15, y + 1.49)
+    via("Metal2", "Metal3", GATE_RISER_X, gate_y, 1, 1)
 
 
 # pair, both halves
@@ -280,6 +322,10 @@ bit(outer, 4, "10u", BAND_Y, "t1", -BANK_X - 2.0)
 bit(outer[:1], 2, "5u", BAND_Y + BAND_PITCH, "t0", -BANK_X - 2.0)
 bit(inner, 8, "20u", BAND_Y + 2 * BAND_PITCH, "t2")
 
+# vdd down the axis to the inverters
+box("Metal3", -0.15, BAND_Y + INVERTER_DY + 0.35, 0.15, RING_TOP - 0.5)
+via("Metal2", "Metal3", 0.0, RING_TOP - 0.5)
+
 # substrate ring
 tie(-RING_X, RING_BOTTOM, RING_X, RING_BOTTOM + 1.0)
 tie(-RING_X, RING_TOP - 1.0, RING_X, RING_TOP)
@@ -301,6 +347,7 @@ label("sn", "Metal2 text", -SP_X, RING_BOTTOM + 0.5)
 label("outp", "Metal2 text", -TRUNK_X, RING_TOP - 0.5)
 label("outn", "Metal2 text", TRUNK_X, RING_TOP - 0.5)
 label("vcas", "Metal2 text", 0.0, RING_BOTTOM + 0.5)
+label("vdd", "Metal2 text", 0.0, RING_TOP - 0.5)
 label("vss", "Metal1 text", -40.0, RING_BOTTOM + 0.5)
 
 os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)

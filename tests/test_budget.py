@@ -36,6 +36,8 @@ KNOWN_GROUPS = {
     "onoise_n.xdut.xcore.x0.nsg13_lv_nmos":               "bank",
     "onoise_r.xdut.xcore.x1.r1":                          "bank",
     "onoise_n.xdut.xcore.x14.nr1":                        "bank",
+    "onoise_n.xdut.xcore.x21.nsg13_lv_nmos":              "bank",
+    "onoise_n.xdut.xcore.x61.nsg13_lv_pmos":              "bank",
     "onoise_r.xdut.xcore.x40.r1":                         "bank",
     "onoise_n.xdut.xbuf.xrgp.nr1":                        "buffer",
     "onoise_n.xdut.xbuf.xm3p.nsg13_lv_nmos":              "buffer",
@@ -55,6 +57,8 @@ SCHEMATIC_GROUPS = {
     "onoise_r.xdut.xcore.xpair.xcexp.r1":                 "input_loop",
     "onoise_n.xdut.xcore.xtrim.xs0.nsg13_lv_nmos":        "bank",
     "onoise_n.xdut.xcore.xtrim.xr2b.nr1":                 "bank",
+    "onoise_n.xdut.xcore.xtrim.xp1.nsg13_lv_pmos":        "bank",
+    "onoise_n.xdut.xcore.xtrim.xn2.nsg13_lv_nmos":        "bank",
     "onoise_r.xdut.xcore.xtrim.xcfixp.r1":                "bank",
 }
 
