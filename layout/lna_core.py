@@ -46,9 +46,11 @@ FAR_X         = RESISTOR_X - 38.28
 # bit complements
 # Each bit's inverter sits on the axis above its switch; its output runs the
 # width of the band on Metal2 to the far ends of the bit's two resistors.
+# Its gate and supply rise on Metal3 4.6 um either side of the axis, clear of
+# the trunks' Metal3-TopMetal1 even where a trunk slip moves them inwards.
 RETURN_DY     = 4.75
 INVERTER_DY   = 5.6
-GATE_RISER_X  = 4.6
+RISER_X       = 4.6
 
 # substrate ring
 RING_X        = 57.0
@@ -277,10 +279,11 @@ def inverter(band_y, gate_y):
     place(pcell("pmos", w="1u", l="0.13u", ng="1"), pya.DTrans(1.3, y))
     place(pcell("nmos", w="0.5u", l="0.13u", ng="1"), pya.DTrans(2.9, y))
     box("NWell", -0.74, y - 0.31, 2.42, y + 1.31)
-    # pmos source on the tap, tap up to vdd
+    # pmos source on the tap, tap to the vdd riser
     box("Metal1", 0.3, y + 0.2, 1.53, y + 0.8)
-    via("Metal1", "Metal3", 0.0, y + 0.5, 1, 1)
-    box("Metal2", -0.2, y + 0.3, 0.2, y + 0.7)
+    via("Metal1", "Metal2", 0.0, y + 0.5, 1, 1)
+    box("Metal2", -RISER_X - 0.15, y + 0.35, 0.2, y + 0.65)
+    via("Metal2", "Metal3", -RISER_X, y + 0.5, 1, 1)
     # nmos source up to the substrate strip above, the ring's for the top band
     box("Metal1", 3.48, y, 3.68, rail)
     # drains joined, down to the return line across the band
@@ -293,11 +296,11 @@ def inverter(band_y, gate_y):
     box("GatPoly", 1.64, y + 1.18, 3.37, y + 1.50)
     box("Cont", 2.42, y + 1.26, 2.58, y + 1.42)
     box("Metal1", 2.3, y + 1.19, 2.7, y + 1.49)
-    via("Metal1", "Metal3", 2.5, y + 1.34, 1, 1)
-    box("Metal2", 2.3, y + 1.14, 2.7, y + 1.54)
-    box("Metal3", 2.35, y + 1.19, GATE_RISER_X + 0.15, y + 1.49)
-    box("Metal3", GATE_RISER_X - 0.15, gate_y - 0.1, GATE_RISER_X + 0.15, y + 1.49)
-    via("Metal2", "Metal3", GATE_RISER_X, gate_y, 1, 1)
+    via("Metal1", "Metal2", 2.5, y + 1.34, 1, 1)
+    box("Metal2", 2.3, y + 1.19, RISER_X + 0.15, y + 1.49)
+    via("Metal2", "Metal3", RISER_X, y + 1.34, 1, 1)
+    box("Metal3", RISER_X - 0.15, gate_y - 0.1, RISER_X + 0.15, y + 1.44)
+    via("Metal2", "Metal3", RISER_X, gate_y, 1, 1)
 
 
 # pair, both halves
@@ -322,9 +325,9 @@ bit(outer, 4, "10u", BAND_Y, "t1", -BANK_X - 2.0)
 bit(outer[:1], 2, "5u", BAND_Y + BAND_PITCH, "t0", -BANK_X - 2.0)
 bit(inner, 8, "20u", BAND_Y + 2 * BAND_PITCH, "t2")
 
-# vdd down the axis to the inverters
-box("Metal3", -0.15, BAND_Y + INVERTER_DY + 0.35, 0.15, RING_TOP - 0.5)
-via("Metal2", "Metal3", 0.0, RING_TOP - 0.5)
+# vdd riser from the top edge to the inverters
+box("Metal3", -RISER_X - 0.15, BAND_Y + INVERTER_DY + 0.4, -RISER_X + 0.15, RING_TOP - 0.5)
+via("Metal2", "Metal3", -RISER_X, RING_TOP - 0.5)
 
 # substrate ring
 tie(-RING_X, RING_BOTTOM, RING_X, RING_BOTTOM + 1.0)
@@ -347,7 +350,7 @@ label("sn", "Metal2 text", -SP_X, RING_BOTTOM + 0.5)
 label("outp", "Metal2 text", -TRUNK_X, RING_TOP - 0.5)
 label("outn", "Metal2 text", TRUNK_X, RING_TOP - 0.5)
 label("vcas", "Metal2 text", 0.0, RING_BOTTOM + 0.5)
-label("vdd", "Metal2 text", 0.0, RING_TOP - 0.5)
+label("vdd", "Metal2 text", -RISER_X, RING_TOP - 0.5)
 label("vss", "Metal1 text", -40.0, RING_BOTTOM + 0.5)
 
 os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
