@@ -33,7 +33,7 @@ CEX_X         = ROW_X - 17.5
 CEX_Y         = -4.0
 
 # trim bank
-CFIX_SIDE     = 13.75
+CFIX_SIDE     = 13.76
 UNIT_SIDE     = 5.9
 BANK_X        = 11.6
 BAND_Y        = 12.6
@@ -45,10 +45,11 @@ FAR_X         = RESISTOR_X - 38.28
 
 # bit complements
 # Each bit's inverter sits on the axis above its switch; its output runs the
-# width of the band on Metal2 to the far ends of the bit's two resistors.
+# width of the band on Metal2, above the inverter and well clear of both
+# combs, to the far ends of the bit's two resistors.
 # Its gate and supply rise on Metal3 4.6 um either side of the axis, clear of
 # the trunks' Metal3-TopMetal1 even where a trunk slip moves them inwards.
-RETURN_DY     = 4.75
+RETURN_DY     = 7.5
 INVERTER_DY   = 5.6
 RISER_X       = 4.6
 
@@ -286,10 +287,11 @@ def inverter(band_y, gate_y):
     via("Metal2", "Metal3", -RISER_X, y + 0.5, 1, 1)
     # nmos source up to the substrate strip above, the ring's for the top band
     box("Metal1", 3.48, y, 3.68, rail)
-    # drains joined, down to the return line across the band
+    # drains joined, up to the return line across the band
     box("Metal1", 1.88, y, 3.13, y + 0.3)
-    box("Metal1", 2.35, band_y + RETURN_DY - 0.15, 2.65, y + 0.3)
-    box("Via1", 2.405, band_y + RETURN_DY - 0.095, 2.595, band_y + RETURN_DY + 0.095)
+    box("Metal1", 1.855, y + 0.6, 2.065, y + 0.9)
+    box("Via1", 1.865, y + 0.655, 2.055, y + 0.845)
+    box("Metal2", 1.81, y + 0.6, 2.11, band_y + RETURN_DY + 0.15)
     box("Metal2", FAR_X - 0.25, band_y + RETURN_DY - 0.15, -FAR_X + 0.25, band_y + RETURN_DY + 0.15)
     # gates joined above the devices, contact, riser from the bit's gate line
     box("GatPoly", 3.24, y + 0.68, 3.37, y + 1.18)
@@ -297,7 +299,7 @@ def inverter(band_y, gate_y):
     box("Cont", 2.42, y + 1.26, 2.58, y + 1.42)
     box("Metal1", 2.3, y + 1.19, 2.7, y + 1.49)
     via("Metal1", "Metal2", 2.5, y + 1.34, 1, 1)
-    box("Metal2", 2.3, y + 1.19, RISER_X + 0.15, y + 1.49)
+    box("Metal2", 2.35, y + 1.19, RISER_X + 0.15, y + 1.49)
     via("Metal2", "Metal3", RISER_X, y + 1.34, 1, 1)
     box("Metal3", RISER_X - 0.15, gate_y - 0.1, RISER_X + 0.15, y + 1.44)
     via("Metal2", "Metal3", RISER_X, gate_y, 1, 1)
