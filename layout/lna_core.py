@@ -47,8 +47,8 @@ FAR_X         = RESISTOR_X - 38.28
 # Each bit's inverter sits on the axis above its switch; its output runs the
 # width of the band on Metal2, above the inverter and well clear of both
 # combs, to the far ends of the bit's two resistors.
-# Its gate and supply rise on Metal3 4.6 um either side of the axis, clear of
-# the trunks' Metal3-TopMetal1 even where a trunk slip moves them inwards.
+# Its gate and supply rise on Metal3 4.6 um either side of the axis, so that
+# near the axis the trunks stay the only wiring on Metal3 and above.
 RETURN_DY     = 7.5
 INVERTER_DY   = 5.6
 RISER_X       = 4.6
