@@ -4,11 +4,11 @@
 .subckt trim_bank outp outn t0 t1 t2 vdd vss
 
 * fixed part
-* 0.57 pF differential in all; sized on the extracted core so that 2.44 GHz lies between codes 3
+* 0.54 pF differential in all; sized on the extracted core so that 2.44 GHz lies between codes 3
 * and 4 at tt, the middle of the range, with equal reach left at the slow and fast corners
 * Two plates facing opposite ways, so each side carries half the bottom-plate load.
-XCfixp outp outn cap_cmim w=13.76u l=13.76u
-XCfixn outn outp cap_cmim w=13.76u l=13.76u
+XCfixp outp outn cap_cmim w=13.4u l=13.4u
+XCfixn outn outp cap_cmim w=13.4u l=13.4u
 
 * bit 0
 * one 52 fF unit a side, 26 fF differential in series: steps of 26-38 MHz on the extracted core
