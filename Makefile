@@ -56,7 +56,7 @@ mc: netlist
 CROSSINGS := fast_hot_low slow_mos_fast_passives fast_mos_slow_passives fs_cold_low sf_hot_high
 crossings: netlist
 	@for corner in $(CROSSINGS); do \
-	    signoff sim signoff/extra/crossings.toml tran ac noise trim headroom bias_loop sparam kick power gate \
+	    signoff sim signoff/extra/crossings.toml tran ac noise trim headroom bias_loop sparam sparam_pkg kick power gate compression \
 	        --corner $$corner --samples 0 || exit 1; done
 
 # drawn core: the script's GDS, the own wide-line spacing check, the netlist that signs off
