@@ -3,7 +3,8 @@ duclna design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation. A second
 reading of the plan and the specification added two cases (S1, S2), and a review of the first
-circuit, with scratch simulations, added C1-C9. Each row keeps the failing case, its severity,
+circuit, with scratch simulations, added C1-C9, and a review of the built amplifier and of the
+next steps added A1-A4 and P1-P5. Each row keeps the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "Row X" names a row of
 ``signoff run signoff/duclna.toml``, judged at the four corners tt, slow, slow_cold and fast on
 the extracted core unless the row says otherwise. No requirement was eased.
@@ -40,7 +41,7 @@ The findings below are numbered as in the review.
      - Gain set by a differential rppd across the tank (Rshunt in the top level)
      - ac bench, row gain; headroom bench (least Vds over saturation of the cascode and the
        buffer sink during a -30 dBm tone), rows cascode_headroom and sink_headroom; the sink row
-       is not met at slow_cold and stands in signoff/pending
+       is met since the buffer change of design failures, note 24 (0.143 V at slow_cold)
    * - R4
      - Input match left out the loop resistance and Cb
      - high
@@ -166,7 +167,8 @@ The findings below are numbered as in the review.
      - power.sp and headroom.sp probed devices inside the core, which the extraction renumbers
      - high
      - Pair currents read in the source inductors' windings; the cascode's saturation voltage
-       read on its replica in the bias block, its Vds from node voltages
+       read on its replica in the bias block, its Vds from node voltages (both since read on
+       stand-ins in the benches, P2)
      - power and headroom benches at every corner on the extracted core; rows pair_current_p,
        pair_current_n, power_op_agrees, cascode_headroom, sink_headroom
    * - C4
@@ -219,3 +221,90 @@ The findings below are numbered as in the review.
        trim --corner fast,tt`` on its extracted core: least step -36.0 MHz at fast and -35.7 MHz
        at tt, trim 53.9 MHz at fast, largest step 36.6 MHz (trim_step still met). Fault entries
        fault_circuit_model (row trim) and fault_circuit_model_step (row trim_step_min)
+
+4. Review of the built amplifier
+--------------------------------
+
+Held once the specification was built, on the extracted amplifier (A1-A4) and on the plan's next
+steps (P1-P5). P1, P3 and P5 belong to the modes (power-down and low gain), which are not built
+yet: no test or run covers them, and signoff/pending lists the modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - A1
+     - The buffer set the compression point at the low end of the supply: 1.53 dB of compression
+       at -18 dBm at slow_cold, the follower's output resting at 0.36 V, the sink 0.086 V over
+       saturation at -30 dBm
+     - high
+     - Tank shunt of rsil (positive temperature coefficient: less gain cold), follower 168 um,
+       sink at L 0.2 um, Cfix re-centred; the buffer's output DC level printed at every corner
+       (design failures, notes 24 and 26)
+     - Compression bench, row compression_18dbm (0.66 dB at slow_cold, the most); row
+       sink_headroom (0.143 V at slow_cold); row iip3_stretch met at every corner (-7.8 dBm at
+       slow_cold, model); ``make iip3-check`` at tt and slow_cold (doc/model.md); ``make
+       crossings`` (doc/crossings.md)
+   * - A2
+     - Common-mode stability rested on ideal supplies: through 1 nH and 0.5 nH of bond wire K cm
+       fell to 0.71 at fast (0.32 at k = 0.3), and bare decoupling made it negative
+     - high
+     - Damped decoupling block, cells/decap.spice: 33.7 pF of cap_cmim behind 6.6 ohm of rppd
+       (design failures, note 27)
+     - Package bench benches/sparam_pkg.sp, rows k_dm_pkg, delta_dm_pkg, k_cm_pkg, delta_cm_pkg,
+       k_cm_pkg_k03, delta_cm_pkg_k03 at every corner; fault entry fault_circuit_decap (the
+       damping resistor shorted) fails k_cm_pkg
+   * - A3
+     - The trim bank's off switches conducted at large swing (off nodes at -0.47 V at -18 dBm,
+       fast, code 6)
+     - medium
+     - Each branch's resistors return to the complement of its bit, from an inverter per bit in
+       trim_bank, so an off switch's nodes sit at vdd; the core redrawn, DRC, LVS and
+       extraction passed, Cfix re-centred (design failures, notes 25 and 26)
+     - Row compression_18dbm at fast (0.11 dB); trim rows at every corner; ``signoff run
+       signoff/lna_core.toml``
+   * - A4
+     - The trim code depended on the bench: the s-parameter bench chose code 0 at slow_cold
+       where every other bench chose code 1
+     - medium
+     - The s-parameter benches search with their output ports switched out, on the mixer load
+       alone, and run at that code (design failures, note 28)
+     - scripts/trim_codes.py, run by ``make signoff`` after the sign-off, fails where two
+       benches chose different codes at a corner (tests/test_trim_codes.py); the datasheet's
+       trim section shows the codes side by side
+   * - P1
+     - Power-down would leave the reference current flowing and lift iref past the thin oxide's
+       rating
+     - high
+     - Belongs to the power-down mode, not built yet
+     - None yet
+   * - P2
+     - Drawing the bias and buffer would void the headroom bench, which probed their devices
+     - high
+     - Saturation voltages from one cascode finger and one sink finger in the bench, held at
+       their devices' node voltages; branch currents from stand-ins too (design failures,
+       note 29)
+     - tests/test_benches.py fails on any device probe under xdut in the benches and checks
+       that each stand-in is one finger of its device; headroom and power benches at every
+       corner
+   * - P3
+     - The low-gain intercept row asked for more than cutting the gain after M1 can give
+     - medium
+     - Belongs to the low-gain mode, not built yet
+     - None yet
+   * - P4
+     - An isolated p-well follower would fail LVS and lose its junction
+     - medium
+     - No isolated well: the follower stays in the substrate and was made wider instead (A1)
+     - sf_buffer.spice has no isolbox device; LVS of the buffer comes with its layout, not
+       built yet
+   * - P5
+     - A wake-up bench at a 5 ps step over 2 us would outrun signoff's 30 minutes
+     - medium
+     - Belongs to the power-down mode, not built yet
+     - None yet

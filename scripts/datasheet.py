@@ -149,8 +149,8 @@ input of 250 fF per side. Each half is an inductively degenerated cascode common
 whose input device carries an explicit gate-source cap_cmim, so that noise and input match are
 met together at a current set by noise. The load is the measured centre-tapped inductor, fitted
 to a Yue pi model and tuned by a 3-bit capacitor bank on static trim pins; a source-follower
-buffer drives the mixer. The input pair, its cascodes and the bank form the drawn core,
-lna_core.
+buffer drives the mixer, and a damped decoupling block holds the supply against the package's
+bond wires. The input pair, its cascodes and the bank form the drawn core, lna_core.
 
 ```
  rfin_p --Cb-- Lg --+-- gp --+--Cex--+                 drawn core lna_core
@@ -162,6 +162,7 @@ lna_core.
                              sf_buffer: outp -> mixp, outn -> mixn (250 fF each)
  rfin_n  (mirror image)
  iref --> bias: replica stack and loop -> gp, gn (rppd feeds), vcas, vbsf
+ vdd --> decap: 33.7 pF behind 6.6 ohm -> vss
 ```"""
 
 PORTS = (
@@ -308,6 +309,10 @@ def section_stability(run):
              ("ring_cm", "ring ratio, common-mode kick, k = 0.6"),
              ("ring_dm_k03", "ring ratio, differential kick, k = 0.3"),
              ("ring_cm_k03", "ring ratio, common-mode kick, k = 0.3"))
+    package = (("k_dm_pkg", "K, differential, k = 0.6"), ("delta_dm_pkg", "|Delta|, differential, k = 0.6"),
+               ("k_cm_pkg", "K, common mode, k = 0.6"), ("delta_cm_pkg", "|Delta|, common mode, k = 0.6"),
+               ("k_cm_pkg_k03", "K, common mode, k = 0.3"),
+               ("delta_cm_pkg_k03", "|Delta|, common mode, k = 0.3"))
     return "\n\n".join((
         "## 7. Stability",
         "Rollett K (least) and |Delta| (most) from 0.1 to 10 GHz with a 100 ohm port beside the "
@@ -316,6 +321,36 @@ def section_stability(run):
         "fitted load keeps the measured inductance between its ends for any k, so k moves only "
         "the common-mode figures.",
         table(("figure",) + CORNERS, rows_by_corner(run, names)),
+        "Through a package, with 1 nH of bond wire in vdd and 0.5 nH in vss (lossless), the input "
+        "ports on the board's ground and the mixer loads and output ports on the IP's vss, the "
+        "package bench (benches/sparam_pkg.sp) gives the following. The pair has no tail, so its "
+        "common-mode current returns through the bond wires; the decoupling block's series "
+        "resistor damps the resonance of its capacitance with them.",
+        table(("figure",) + CORNERS, rows_by_corner(run, package)),
+    ))
+
+
+def section_large_signal(run):
+    rows = []
+    for name, label in (("mixp_dc_v", "output DC level, mixp (V)"),
+                        ("mixn_dc_v", "output DC level, mixn (V)"),
+                        ("gain_40dbm_db", "gain at a -40 dBm tone (dB)"),
+                        ("gain_18dbm_db", "gain at a -18 dBm tone (dB)"),
+                        ("compression_18dbm_db", "compression at -18 dBm (dB)")):
+        rows.append([label] + [number(run.figure("compression", corner, name))
+                               for corner in CORNERS])
+    rows.append(["sink headroom at a -30 dBm tone (V)"]
+                + [number(run.figure("headroom", corner, "sink_margin_v")) for corner in CORNERS])
+    rows.append(["input 1 dB compression point, model (dBm)"]
+                + [number(run.figure("model", corner, "p1db_dbm")) for corner in CORNERS])
+    return "\n\n".join((
+        "## 8. Large signals",
+        "The buffer's outputs rest at the DC levels below, which the passive mixer's switches "
+        "see. The compression bench (benches/compression.sp) drives a 2.44 GHz tone from the "
+        "operating point at the best code and reads the gain at the mixer load by a DFT over "
+        "16 whole periods, at -40 dBm and at -18 dBm available from the port. The headroom "
+        "bench gives the buffer sink's least Vds over saturation during a -30 dBm tone.",
+        table(("figure",) + CORNERS, rows),
     ))
 
 
@@ -332,7 +367,7 @@ def section_mismatch(run):
             cells += [number(pick(values)), str(len(values))]
         rows.append([label] + cells)
     return "\n\n".join((
-        "## 8. Mismatch",
+        "## 9. Mismatch",
         "Fixed-seed mismatch samples at 1.08 V and the slow process, at 105 C (slow) and -40 C "
         "(slow_cold), give the following worst values.",
         table(("figure", "slow", "samples", "slow_cold", "samples"), rows),
@@ -374,7 +409,7 @@ def section_fit(run):
         rows.append((name.replace("_", " "), f"{number(typed * scale)} {unit}".strip(),
                      f"{number(model * scale)} {unit}".strip(), f"{error:+.1f}%", at))
     return "\n\n".join((
-        "## 9. Load inductor fit",
+        "## 10. Load inductor fit",
         "The load is a Yue pi model fitted by inductor/fit.py to the measured figures typed in "
         "inductor/ind2xm1.csv. Every typed figure is given below against the fitted model. The "
         "rows fit_l, fit_q and fit_srf of section 4 hold the low-frequency inductance, the peak Q "
@@ -407,7 +442,7 @@ def section_model(run):
             cells.append(f"{model:.4f} / {circuit:.4f}")
         tune.append(cells)
     return "\n\n".join((
-        "## 10. Model",
+        "## 11. Model",
         "model/duclna_model.sv is a real-number SystemVerilog model of the amplifier for the "
         "chip's simulations (doc/model.md). Its parameters come from block benches at each "
         "corner: the input stage's gain, tank centre and Q at each code and third-order term, "
@@ -416,9 +451,10 @@ def section_model(run):
         "gain (row model_gain) and runs the model two-tone for IIP3 (row iip3_stretch).",
         table(("figure",) + CORNERS, rows),
         "The model's noise figure is taken from the input stage's .noise at 2.44 GHz and leaves "
-        "out the buffer, so it reads under the noise bench's figure. A two-tone transient of the "
-        "transistors at tt, run once outside CI (`make iip3-check`), checks the model's intercept; "
-        "both figures are recorded in doc/model.md, section \"IIP3 against the transistors\".",
+        "out the buffer, so it reads under the noise bench's figure. Two-tone transients of the "
+        "transistors at tt and slow_cold, run once outside CI (`make iip3-check`), check the "
+        "model's intercept; the figures are recorded in doc/model.md, section \"IIP3 against the "
+        "transistors\".",
         "The model's trim tuning, each code's tank centre from the input-stage bench, is given "
         "against the whole circuit's gain peak from the trim bench (GHz, model / circuit).",
         table(("code",) + CORNERS, tune),
@@ -442,7 +478,7 @@ def section_caveats(run):
     notes = run.report["checks"]["spec"].get("notes", [])
     schematic = sorted(set(results.config()["library"]["cells"]) - set(results.drawn_cells(notes)))
     named = " and ".join(schematic) if schematic else "No blocks"
-    return "## 11. Caveats\n\n" + CAVEATS.format(schematic=named)
+    return "## 12. Caveats\n\n" + CAVEATS.format(schematic=named)
 
 
 def section_layout(run):
@@ -458,7 +494,7 @@ def section_layout(run):
     if "lna_core.area_um2" not in figures:
         raise DatasheetError("the core's run has no area figure")
     return "\n\n".join((
-        "## 12. Layout",
+        "## 13. Layout",
         f"The drawn core, written by layout/lna_core.py, covers {figures['lna_core.area_um2']:.0f} "
         f"um2. The same run's sign-off of the core (signoff/lna_core.toml, verdict "
         f"{run.core_report['verdict']}) gave the following.",
@@ -551,6 +587,7 @@ def document(run, run_name):
         section_budget(run),
         section_trim(run),
         section_stability(run),
+        section_large_signal(run),
         section_mismatch(run),
         section_fit(run),
         section_model(run),

@@ -1,10 +1,11 @@
 # duclna drawn core, extracted
 
-The drawn core, lna_core, holds the input pair, its cascodes and the trim bank in one cell of
-114 x 44.6 um (5094 um2), drawn by layout/lna_core.py with the kit's PCells and straight wires.
-`signoff run signoff/lna_core.toml` finds no DRC error, matches its LVS (37 devices and 11 ports)
+The drawn core, lna_core, holds the input pair, its cascodes and the trim bank with its bit
+inverters in one cell of 114 x 44.6 um (5094 um2), drawn by layout/lna_core.py with the kit's
+PCells and straight wires.
+`signoff run signoff/lna_core.toml` finds no DRC error, matches its LVS (43 devices and 12 ports)
 and extracts capacitance only. Every row of signoff/duclna.toml is judged on the netlist described
-here, with the bias and the buffer as schematics.
+here, with the bias, the buffer and the decoupling as schematics.
 
 ## 1. The netlist that signs off
 
@@ -48,7 +49,8 @@ apart reads a gate_rin_ratio of 0.52 at tt and fails that row.
 
 ## 3. Wiring capacitance
 
-signoff prints the whole extracted wiring as lna_core.wiring_fF, 332 fF. The table gives each net's
+signoff prints the whole extracted wiring as lna_core.wiring_fF: 366 fF with the bank's inverters
+and their return lines (332 fF before them). The table gives each net's
 sum, every coupling counted on both of its nets (`python3 layout/net_caps.py
 build/extracted/lna_core_rf.spice`, commit e69d3f3), against the wiring budget per side.
 

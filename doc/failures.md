@@ -169,3 +169,65 @@ signoff builds the three trim-weight faults side by side, so one KLayout deleted
 was loading. Fix: `make gds` gives KLayout a temporary folder inside the build folder of its own
 checkout (each fault's copy has its own).
 
+
+## 24. Gain compression at the low end of the supply
+A tone stepped at the mixer load's input showed 1.53 dB of compression at -18 dBm at slow_cold
+(compression bench, extracted core), against 0.37-0.48 dB at the other corners; the sink kept
+0.086 V over saturation at -30 dBm (note 10). Of the 1.53 dB the tank gave 0.41 dB and the buffer
+the rest. Cause: at 1.08 V the follower's output rests at 0.36 V, and slow_cold carries 4.2 dB
+more gain than slow, so the output swings 0.46 V a side at -18 dBm: below vss at the negative
+peak, and at 2 mA the sink just carries the 250 fF load's current on the falling slope.
+Attempts, each with the compression and headroom benches at slow_cold (tank shunt rsil unless
+named):
+1. Tank shunt of rsil instead of rppd, 1.38 kohm: its +3100 ppm/K takes 0.6 dB from slow_cold
+   and gives 0.8 dB to slow. 1.16 dB; sink 0.095 V.
+2. The same at 1.20 kohm: 0.90 dB; sink 0.103 V. At 1.05 kohm the noise figure at slow rose to
+   3.40 dB, over the 3.39 dB the design had; not kept.
+3. Follower at 126 and 168 um (84 um before): the output rests 31 and 53 mV higher; 0.83 and
+   0.77 dB, sink 0.131 and 0.151 V.
+4. Buffer current 0.8 times, follower 126 um: 1.32 dB. The output rests higher, but the sink
+   no longer carries the load's current on the falling slope; not kept.
+5. Sink fingers 1.5 and 2 times wider at the same current: 0.92 and 1.12 dB, the sink's drain
+   capacitance adding to the load; not kept.
+6. Sink at L 0.2 um and 100 um (150 um at L 0.3 before), follower 168 um, 1.20 kohm (kept):
+   0.70 dB; sink 0.143 V.
+Fix: attempt 6, then Cfix re-centred (note 26): 0.66 dB at slow_cold and 0.11-0.29 dB at the
+other corners, sink 0.143 V at slow_cold, the model's IIP3 -7.8 dBm there. Row compression_18dbm
+holds it; sink_headroom is met. The supply current at tt fell from 10.20 to 10.17 mA.
+
+## 25. Trim switches conducting at large swing
+At fast with code 6 the off bit-0 nodes, held at 0 V by their 20 kohm, swung to -0.47 V at
+-18 dBm with the gate at 0 V, so the channel conducted on every negative half-cycle and the tank
+compressed 0.12 dB there. Fix: each branch's resistors return to the complement of its bit, made
+by an inverter per bit inside trim_bank, so an off switch's nodes sit at vdd and swing 0.87 to
+1.77 V at -18 dBm; the tank's compression at fast fell to 0.05 dB, the rest not from the bank.
+Drawing it met three slips: the first return line ran 0.6 um beside the n-side comb and loaded
+those nodes 2-3 fF more than the p side (the line now runs above the inverter, 0.4-1.0 fF each
+side); that wiring at first hid the codes' upward shift, which then flipped slow's code; and DRC
+found M1.d and M2.d (pad areas) and NBL.e (the n-tap's buried layer beside a switch), mended by
+larger pads and a 0.2 um move.
+
+## 26. Trim range after the buffer change
+The larger follower and the rsil shunt loaded the tank: every code fell about 55 MHz, and at
+slow_cold code 0 peaked at 2.420 GHz (trim 19.9 MHz, trim range margin -19.9 MHz). Fix: Cfix
+from 13.76 to 13.4 um a side; the reach left is 24.1 MHz at slow and 24.2 MHz at fast.
+
+## 27. Common-mode instability through the package
+With 1 nH of bond wire in vdd and 0.5 nH in vss, and ideal on-chip supplies, the common-mode K
+fell to 0.71 at fast (0.32 at k = 0.3), under 1 from 3.5 to 7.2 GHz. Cause: the pair has no
+tail, so every common-mode return runs through the bond wires. 33.75 pF of bare decoupling made
+it worse, -1.25 at 0.84 GHz, a high-Q resonance with the 1.5 nH. Fix: the decap block, 33.7 pF
+of cap_cmim behind 6.6 ohm of rppd (about sqrt(L/C)); K cm through the package is 6.2 or more
+at every corner (5.4 at k = 0.3).
+
+## 28. Trim code chosen by the s-parameter bench
+At slow_cold the sparam bench chose code 0 where every other bench chose code 1: its 50 ohm
+output ports beside the mixer loads pulled every peak down about 15 MHz. Fix: the bench runs the
+search with its output ports switched out by a parameter and puts them back for the analyses;
+scripts/trim_codes.py compares every bench's code at each corner after `make signoff`.
+
+## 29. Cascode headroom read on the replica
+The headroom bench read the cascode's saturation voltage on its replica in the bias block, whose
+source sits 23 mV below dp at tt, so the margin read 12.5 mV low. Fix: one cascode finger and
+one sink finger in the bench, held at their devices' node voltages, now give both saturation
+voltages (the cascode's equals the real M2's, probed on a scratch copy).

@@ -110,63 +110,63 @@ gain at 2.44 GHz of the model and of the transistors, and the figures above, eac
 
 ## Results
 
-Each row is one run of `signoff sim signoff/duclna.toml model --corner C --samples 0` on
-build/extracted/lna_core_rf.spice (the extracted core) with the schematic bias and sf_buffer.
-Time is the run's wall time on this machine (two ngspice processes at a time). buffer_source_ohm
-was added to the printed figures after these runs; its values are from the same runs' logs
-(source_r_ohm / 2; the tank's reactance there is 29, 56, -52 and 44 ohm).
+Each column is one run of `signoff sim signoff/duclna.toml model budget ac noise trim --corner
+tt,slow,slow_cold,fast --samples 0` on the sources of commit 7e308fb, on
+build/extracted/lna_core_rf.spice (the extracted core) with the schematic bias, sf_buffer and
+decap.
 
 | figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| trim_code (transistors' best, benches/trim_select.inc) | 3 | 0 | 1 | 6 |
-| gain_err_db (row model_gain, at most 1 dB) | 0.019 | 0.019 | 0.029 | 0.021 |
-| gain_244_model_db | 22.854 | 20.600 | 24.788 | 24.521 |
-| gain_244_transistor_db | 22.853 | 20.597 | 24.788 | 24.521 |
-| p1db_dbm (model) | -16.44 | -16.27 | -19.71 | -17.73 |
-| iip3_tone_dbm | -27 | -27 | -30 | -28 |
-| iip3_dbm (row iip3_stretch, at least -10 dBm) | -7.09 | -6.96 | -10.38 | -8.36 |
-| tune_step_min_mhz | 25.90 | 25.64 | 25.99 | 25.95 |
-| a1 | 17.09 | 13.63 | 21.42 | 20.27 |
-| a3 (1/V^2) | -308.5 | -229.4 | -680.7 | -612.8 |
-| b1 | 0.8133 | 0.7899 | 0.8152 | 0.8317 |
-| b3 (1/V^2) | -0.0463 | -0.0713 | -0.0756 | -0.0325 |
-| q_tank (best code) | 7.75 | 7.28 | 9.37 | 8.23 |
-| nf_est_db (estimate from .noise) | 2.14 | 3.13 | 1.51 | 1.46 |
-| stage_tone_dbm, stage_compression_pct | -23.68, 1.60 | -21.68, 2.80 | -23.74, 2.95 | -21.07, 3.69 (second run) |
-| buffer_source_ohm (a side; tank's Re Z / 2 at 2.44 GHz) | 293 | 273 | 353 | 310 |
-| buffer_tone_v, buffer_compression_pct | 0.381, 1.24 | 0.304, 1.37 | 0.303, 1.27 | 0.477, 1.30 |
-| wall time | 55 s | 43 s | 61 s | 66 s |
+| trim_code (transistors' best, benches/trim_select.inc) | 3 | 1 | 1 | 6 |
+| gain_err_db (row model_gain, at most 1 dB) | 0.020 | 0.017 | 0.023 | 0.014 |
+| gain_244_model_db | 22.341 | 20.905 | 23.515 | 22.593 |
+| gain_244_transistor_db | 22.341 | 20.904 | 23.515 | 22.593 |
+| p1db_dbm (model) | -15.10 | -14.04 | -17.09 | -14.61 |
+| iip3_tone_dbm | -26 | -25 | -28 | -25 |
+| iip3_dbm (row iip3_stretch, at least -10 dBm) | -5.76 | -4.73 | -7.77 | -5.22 |
+| tune_step_min_mhz | 26.12 | 26.11 | 26.23 | 25.75 |
+| a1 | 15.89 | 13.81 | 17.97 | 16.00 |
+| a3 (1/V^2) | -242.7 | -109.8 | -321.5 | -243.7 |
+| b1 | 0.8243 | 0.8060 | 0.8360 | 0.8424 |
+| b3 (1/V^2) | -0.0332 | -0.0512 | -0.0586 | -0.0237 |
+| q_tank (best code) | 7.23 | 7.37 | 7.87 | 6.53 |
+| nf_est_db (estimate from .noise) | 2.17 | 3.14 | 1.55 | 1.51 |
+| stage_tone_dbm, stage_compression_pct | -19.35, 2.15 | -21.81, 1.33 | -21.96, 1.69 | -19.03, 2.04 |
+| buffer_source_ohm (a side; tank's Re Z / 2 at 2.44 GHz) | 273 | 278 | 298 | 246 |
+| buffer_tone_v, buffer_compression_pct | 0.446, 1.22 | 0.356, 1.27 | 0.315, 1.03 | 0.504, 1.10 |
 
 The trim tuning, each code's fitted tank centre in MHz (tune_mhz_code0..7), and the steps
 between neighbours:
 
 | corner | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | steps, code 1 to 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2546.5 | 2512.0 | 2476.5 | 2445.5 | 2408.3 | 2379.9 | 2349.3 | 2323.4 | 34.5 35.5 31.0 37.1 28.5 30.6 25.9 |
-| slow | 2455.7 | 2421.4 | 2386.2 | 2355.4 | 2319.1 | 2290.9 | 2260.8 | 2235.2 | 34.4 35.2 30.8 36.3 28.2 30.1 25.7 |
-| slow_cold | 2461.0 | 2426.2 | 2390.6 | 2359.3 | 2322.6 | 2294.0 | 2263.5 | 2237.5 | 34.8 35.6 31.3 36.8 28.6 30.5 26.0 |
-| fast | 2646.7 | 2612.4 | 2576.7 | 2545.7 | 2507.8 | 2479.4 | 2448.4 | 2422.4 | 34.3 35.7 31.0 37.9 28.5 31.0 25.9 |
+| tt | 2546.5 | 2511.9 | 2476.2 | 2445.0 | 2407.6 | 2379.0 | 2348.3 | 2322.2 | 34.6 35.7 31.2 37.4 28.6 30.7 26.1 |
+| slow | 2462.3 | 2427.4 | 2391.7 | 2360.3 | 2323.5 | 2294.8 | 2264.4 | 2238.2 | 34.9 35.8 31.4 36.8 28.7 30.4 26.1 |
+| slow_cold | 2464.7 | 2429.8 | 2393.9 | 2362.5 | 2325.5 | 2296.7 | 2266.1 | 2239.9 | 34.9 35.9 31.5 37.0 28.8 30.5 26.2 |
+| fast | 2636.0 | 2602.4 | 2567.2 | 2536.7 | 2499.2 | 2471.1 | 2440.5 | 2414.8 | 33.7 35.2 30.5 37.5 28.1 30.5 25.8 |
 
-The model meets model_gain with a wide margin at every corner; iip3_stretch is missed at
-slow_cold (-10.38 dBm), where the gain is highest and the buffer's sink has least headroom.
+The model meets model_gain with a wide margin at every corner, and iip3_stretch at every corner
+(-7.77 dBm least, at slow_cold, where the gain is highest).
 
 ## IIP3 against the transistors
 
-`make iip3-check` runs the bench at tt, then model/iip3_check.py on its folder: a two-tone
-transient of the whole circuit (benches/fixture.inc, the port with two tones), at the model's
-tones, level and code, read at the mixer load over 6-56 ns with 5 ps steps.
+`make iip3-check` runs the bench at one corner (tt unless CORNER names another), then
+model/iip3_check.py on its folder: a two-tone transient of the whole circuit (the benches'
+fixture, the port with two tones), at the model's tones, level and code, read at the mixer load
+over 6-56 ns with 5 ps steps.
 
 | corner, code | tones | IIP3, lower product | IIP3, upper product | IIP3, lesser |
 |---|---|---|---|---|
-| tt, 3, model (bench) | 2.43 and 2.45 GHz, -27 dBm each | -7.07 dBm | -7.09 dBm | -7.09 dBm |
-| tt, 3, transistors (iip3_check.py) | the same | -5.20 dBm | -5.34 dBm | -5.34 dBm |
+| tt, 3, model (bench) | 2.43 and 2.45 GHz, -26 dBm each | -5.74 dBm | -5.76 dBm | -5.76 dBm |
+| tt, 3, transistors (iip3_check.py) | the same | -3.14 dBm | -3.35 dBm | -3.35 dBm |
+| slow_cold, 1, model (bench) | 2.43 and 2.45 GHz, -28 dBm each | -7.77 dBm | -7.74 dBm | -7.77 dBm |
+| slow_cold, 1, transistors (iip3_check.py) | the same | -6.89 dBm | -7.07 dBm | -7.07 dBm |
 
-Made by `signoff sim signoff/duclna.toml model --corner tt --samples 0` followed by
-`SPICE_USERINIT_DIR=$PWD/build/signoff/duclna.sim.model/spice python3 model/iip3_check.py
-build/signoff/duclna.sim.model/spec/model/tt` (the recipe of `make iip3-check` after its netlist),
-on build/extracted/lna_core_rf.spice; the transistor run took 31 s. The model reads its intercept
-1.75 dB low, on the safe side. Its input cubic is taken at -23.7 dBm a tone (1.6% compression),
-where the input stage's products are larger, against its drive cubed, than at -27 dBm.
+Made by `make iip3-check` and `make iip3-check CORNER=slow_cold` on the sources of commit
+7e308fb, on build/extracted/lna_core_rf.spice; each took about a minute. The model reads its
+intercept 2.4 dB low at tt and 0.7 dB low at slow_cold, on the safe side. Its input cubic is
+taken where the input stage compresses 1-6%, above the two-tone level, where the stage's
+products are larger, against its drive cubed, than at the two-tone level.
 
 ## The planted fault
 
