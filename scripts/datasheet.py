@@ -330,19 +330,21 @@ def section_stability(run):
     ))
 
 
+def figure_rows(run, entries):
+    """One row a figure, (bench, name, label) each: its label, then its value at each corner."""
+    return [[label] + [number(run.figure(bench, corner, name)) for corner in CORNERS]
+            for bench, name, label in entries]
+
+
 def section_large_signal(run):
-    rows = []
-    for name, label in (("mixp_dc_v", "output DC level, mixp (V)"),
-                        ("mixn_dc_v", "output DC level, mixn (V)"),
-                        ("gain_40dbm_db", "gain at a -40 dBm tone (dB)"),
-                        ("gain_18dbm_db", "gain at a -18 dBm tone (dB)"),
-                        ("compression_18dbm_db", "compression at -18 dBm (dB)")):
-        rows.append([label] + [number(run.figure("compression", corner, name))
-                               for corner in CORNERS])
-    rows.append(["sink headroom at a -30 dBm tone (V)"]
-                + [number(run.figure("headroom", corner, "sink_margin_v")) for corner in CORNERS])
-    rows.append(["input 1 dB compression point, model (dBm)"]
-                + [number(run.figure("model", corner, "p1db_dbm")) for corner in CORNERS])
+    rows = figure_rows(run, (
+        ("compression", "mixp_dc_v", "output DC level, mixp (V)"),
+        ("compression", "mixn_dc_v", "output DC level, mixn (V)"),
+        ("compression", "gain_40dbm_db", "gain at a -40 dBm tone (dB)"),
+        ("compression", "gain_18dbm_db", "gain at a -18 dBm tone (dB)"),
+        ("compression", "compression_18dbm_db", "compression at -18 dBm (dB)"),
+        ("headroom", "sink_margin_v", "sink headroom at a -30 dBm tone (V)"),
+        ("model", "p1db_dbm", "input 1 dB compression point, model (dBm)")))
     return "\n\n".join((
         "## 8. Large signals",
         "The buffer's outputs rest at the DC levels below, which the passive mixer's switches "
@@ -420,19 +422,17 @@ def section_fit(run):
 
 
 def section_model(run):
-    rows = []
-    for name, label in (("trim_code", "best code"),
-                        ("gain_err_db", "gain error over 2.40-2.48 GHz (dB)"),
-                        ("gain_244_model_db", "gain at 2.44 GHz, model (dB)"),
-                        ("gain_244_transistor_db", "gain at 2.44 GHz, transistors (dB)"),
-                        ("q_tank", "tank Q at the best code"),
-                        ("p1db_dbm", "input 1 dB compression point (dBm)"),
-                        ("iip3_tone_dbm", "two-tone level, each tone (dBm)"),
-                        ("iip3_dbm", "IIP3 (dBm)"),
-                        ("nf_est_db", "noise figure estimate at 2.44 GHz (dB)")):
-        rows.append([label] + [number(run.figure("model", corner, name)) for corner in CORNERS])
-    rows.append(["noise figure, transistors, most over the band (dB)"]
-                + [number(run.figure("noise", corner, "nf_max_db")) for corner in CORNERS])
+    rows = figure_rows(run, (
+        ("model", "trim_code", "best code"),
+        ("model", "gain_err_db", "gain error over 2.40-2.48 GHz (dB)"),
+        ("model", "gain_244_model_db", "gain at 2.44 GHz, model (dB)"),
+        ("model", "gain_244_transistor_db", "gain at 2.44 GHz, transistors (dB)"),
+        ("model", "q_tank", "tank Q at the best code"),
+        ("model", "p1db_dbm", "input 1 dB compression point (dBm)"),
+        ("model", "iip3_tone_dbm", "two-tone level, each tone (dBm)"),
+        ("model", "iip3_dbm", "IIP3 (dBm)"),
+        ("model", "nf_est_db", "noise figure estimate at 2.44 GHz (dB)"),
+        ("noise", "nf_max_db", "noise figure, transistors, most over the band (dB)")))
     tune = []
     for code in range(8):
         cells = [str(code)]

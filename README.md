@@ -53,7 +53,7 @@ PCells and straight wires, is doc/plots/lna_core_layout.png.
 ## 2. Results
 
 <!-- results: made by scripts/datasheet.py -->
-Figures are from the CI run of commit dcfd93f (.ci/run on a clean clone, empty HOME).
+Figures are from the CI run of commit 65296a4 (.ci/run on a clean clone, empty HOME).
 Each corner shows the worst value, and mismatch rows the worst of their samples.
 'extracted lna_core' means the drawn core's extracted netlist (its RF fingers joined into
 their PCell instances, Magic's capacitances kept) with the other blocks as SPICE netlists;
@@ -63,22 +63,22 @@ table. 'pending' rows stand in signoff/pending with their reasons.
 
 | row | limit | tt | slow | slow_cold | fast | status | netlist |
 |---|---|---|---|---|---|---|---|
-| main_tt | >= 12 dB | 22.73 |  |  |  | met | extracted lna_core |
-| main | >= 12 dB | 22.73 | 20.23 | 24.27 | 24.49 | met | extracted lna_core |
-| gain | >= 12 dB | 22.5 | 20.18 | 24.17 | 24.09 | met | extracted lna_core |
-| nf | <= 4.5 dB | 2.292 | 3.392 | 1.618 | 1.552 | met | extracted lna_core |
-| nf_stretch | <= 3.5 dB | 2.292 | 3.392 | 1.618 | 1.552 | met (stretch) | extracted lna_core |
-| s11 | <= -8 dB | -16.48 | -16.68 | -14.68 | -14.54 | met | extracted lna_core |
-| k_dm | >= 1 | 102 | 146.1 | 86.89 | 76.54 | met | extracted lna_core |
-| delta_dm | <= 1 | 0.4448 | 0.505 | 0.4728 | 0.397 | met | extracted lna_core |
-| k_cm | >= 1 | 212.8 | 264.7 | 226.6 | 178.8 | met | extracted lna_core |
-| delta_cm | <= 1 | 0.3118 | 0.3563 | 0.3304 | 0.3023 | met | extracted lna_core |
-| trim | <= 20 MHz | 6.78 | 17.14 | 11.97 | 9.471 | met | extracted lna_core |
-| mc_gain | >= 12 dB |  | 19.84 | 23.75 |  | met | extracted lna_core |
-| mc_imbalance | <= 0.5 dB |  | 0.021 | 0.01256 |  | met | extracted lna_core |
-| power | <= 17 mW | 12.24 |  |  |  | met | extracted lna_core |
-| model_gain | <= 1 dB | 0.01919 | 0.01928 | 0.02872 | 0.02091 | met | extracted lna_core |
-| iip3_stretch | >= -10 dBm | -7.091 | -6.956 | -10.38 | -8.355 | missed (stretch) | extracted lna_core |
+| main_tt | >= 12 dB | 22.22 |  |  |  | met | extracted lna_core |
+| main | >= 12 dB | 22.22 | 20.54 | 23 | 22.56 | met | extracted lna_core |
+| gain | >= 12 dB | 22.04 | 20.52 | 23.12 | 22.38 | met | extracted lna_core |
+| nf | <= 4.5 dB | 2.324 | 3.386 | 1.674 | 1.63 | met | extracted lna_core |
+| nf_stretch | <= 3.5 dB | 2.324 | 3.386 | 1.674 | 1.63 | met (stretch) | extracted lna_core |
+| s11 | <= -8 dB | -16.61 | -17.06 | -15.14 | -14.61 | met | extracted lna_core |
+| k_dm | >= 1 | 70.43 | 89.29 | 74.22 | 70.27 | met | extracted lna_core |
+| delta_dm | <= 1 | 0.4136 | 0.4673 | 0.4396 | 0.37 | met | extracted lna_core |
+| k_cm | >= 1 | 128.7 | 167.6 | 136.8 | 102.8 | met | extracted lna_core |
+| delta_cm | <= 1 | 0.2677 | 0.3111 | 0.2685 | 0.3039 | met | extracted lna_core |
+| trim | <= 20 MHz | 6.433 | 10.93 | 8.239 | 1.636 | met | extracted lna_core |
+| mc_gain | >= 12 dB |  | 20.15 | 22.72 |  | met | extracted lna_core |
+| mc_imbalance | <= 0.5 dB |  | 0.0228 | 0.01293 |  | met | extracted lna_core |
+| power | <= 17 mW | 12.2 |  |  |  | met | extracted lna_core |
+| model_gain | <= 1 dB | 0.01983 | 0.01746 | 0.02268 | 0.01421 | met | extracted lna_core |
+| iip3_stretch | >= -10 dBm | -5.758 | -4.728 | -7.771 | -5.22 | met (stretch) | extracted lna_core |
 | fit_l | <= 5 % | 0.148 | 0.148 | 0.148 | 0.148 | met | configured |
 | fit_q | <= 5 % | 0.084 | 0.084 | 0.084 | 0.084 | met | configured |
 | fit_srf | <= 5 % | 0.387 | 0.387 | 0.387 | 0.387 | met | configured |
@@ -87,31 +87,45 @@ table. 'pending' rows stand in signoff/pending with their reasons.
 | nf_known_answer | >= 3 and <= 3.02 dB | 3.01 | 3.01 | 3.01 | 3.01 | met | extracted lna_core |
 | pair_current_p | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | extracted lna_core |
 | pair_current_n | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | extracted lna_core |
-| power_op_agrees | >= -1 and <= 1 % | 0.0009805 | 0.01231 | 0.0168 | 0 | met | extracted lna_core |
-| trim_step | <= 40 MHz | 37.31 | 36.45 | 36.95 | 38.06 | met | extracted lna_core |
-| trim_step_min | >= 0 MHz | 26.01 | 25.76 | 26.12 | 26.06 | met | extracted lna_core |
-| model_tune_step_min | >= 0 MHz | 25.9 | 25.64 | 25.99 | 25.95 | met | extracted lna_core |
-| trim_range_margin | >= 0 MHz | 108.3 | 17.14 | 22.99 | 16.59 | met | extracted lna_core |
+| power_op_agrees | >= -1 and <= 1 % | 0.0009836 | 0.01234 | 0.01698 | 0 | met | extracted lna_core |
+| trim_step | <= 40 MHz | 37.53 | 37.03 | 37.21 | 37.64 | met | extracted lna_core |
+| trim_step_min | >= 0 MHz | 26.24 | 26.24 | 26.36 | 25.86 | met | extracted lna_core |
+| model_tune_step_min | >= 0 MHz | 26.12 | 26.11 | 26.23 | 25.75 | met | extracted lna_core |
+| trim_range_margin | >= 0 MHz | 108.4 | 24.09 | 26.85 | 24.22 | met | extracted lna_core |
 | gate_cin_ratio | >= 0.98 and <= 1.1 | 1.068 | 1.064 | 1.063 | 1.072 | met | configured |
 | gate_rin_ratio | >= 0.85 and <= 1.25 | 1.049 | 1.084 | 1.106 | 1.015 | met | configured |
 | gate_gm_ratio | >= 0.98 and <= 1.02 | 0.998 | 0.9967 | 0.9933 | 0.9987 | met | configured |
-| budget_ungrouped | <= 1 % | 0.0008132 | 0.00152 |  |  | met | extracted lna_core |
-| cascode_headroom | >= 0.15 V | 0.3506 | 0.3675 | 0.4026 | 0.3297 | met | extracted lna_core |
-| sink_headroom | >= 0.1 V | 0.2511 | 0.1221 | 0.08565 | 0.3782 | pending | extracted lna_core |
-| ring_dm | <= 0.5 | 0.0003196 | 0.0002672 | 0.0006199 | 0.0003844 | met | extracted lna_core |
-| ring_cm | <= 0.5 | 0.0002269 | 0.0002894 | 0.0002194 | 0.0001689 | met | extracted lna_core |
-| ring_dm_k03 | <= 0.5 | 0.0003196 | 0.0002672 | 0.0006199 | 0.0003844 | met | extracted lna_core |
-| ring_cm_k03 | <= 0.5 | 0.0002865 | 0.0003401 | 0.0003221 | 0.0002379 | met | extracted lna_core |
-| k_dm_k03 | >= 1 | 102 | 146.1 | 86.89 | 76.54 | met | extracted lna_core |
-| delta_dm_k03 | <= 1 | 0.4448 | 0.505 | 0.4728 | 0.397 | met | extracted lna_core |
-| k_cm_k03 | >= 1 | 18.48 | 23.36 | 16.42 | 15.22 | met | extracted lna_core |
-| delta_cm_k03 | <= 1 | 0.4807 | 0.5476 | 0.5214 | 0.4228 | met | extracted lna_core |
-| supply_sparam | <= 14.16 mA | 10.2 |  |  |  | met | extracted lna_core |
-| supply_power | <= 14.16 mA | 10.2 |  |  |  | met | extracted lna_core |
+| budget_ungrouped | <= 1 % | 0.001028 | 0.00109 |  |  | met | extracted lna_core |
+| cascode_headroom | >= 0.15 V | 0.3714 | 0.3776 | 0.438 | 0.3713 | met | extracted lna_core |
+| sink_headroom | >= 0.1 V | 0.3081 | 0.1802 | 0.1431 | 0.4467 | met | extracted lna_core |
+| compression_18dbm | <= 1 dB | 0.1884 | 0.2863 | 0.6599 | 0.1124 | met | extracted lna_core |
+| ring_dm | <= 0.5 | 0.0003925 | 0.0004268 | 0.0005843 | 0.0002551 | met | extracted lna_core |
+| ring_cm | <= 0.5 | 5.099e-05 | 8.441e-05 | 4.085e-05 | 3.052e-05 | met | extracted lna_core |
+| ring_dm_k03 | <= 0.5 | 0.0003925 | 0.0004268 | 0.0005844 | 0.0002552 | met | extracted lna_core |
+| ring_cm_k03 | <= 0.5 | 4.117e-05 | 4.591e-05 | 7.974e-05 | 6.853e-05 | met | extracted lna_core |
+| k_dm_k03 | >= 1 | 70.43 | 89.29 | 74.22 | 70.27 | met | extracted lna_core |
+| delta_dm_k03 | <= 1 | 0.4136 | 0.4673 | 0.4396 | 0.37 | met | extracted lna_core |
+| k_cm_k03 | >= 1 | 41.21 | 51.64 | 40.38 | 34.61 | met | extracted lna_core |
+| delta_cm_k03 | <= 1 | 0.4699 | 0.5227 | 0.5073 | 0.4262 | met | extracted lna_core |
+| k_dm_pkg | >= 1 | 70.43 | 89.29 | 74.22 | 70.27 | met | extracted lna_core |
+| delta_dm_pkg | <= 1 | 0.4136 | 0.4673 | 0.4396 | 0.37 | met | extracted lna_core |
+| k_cm_pkg | >= 1 | 7.902 | 10.32 | 8.287 | 6.233 | met | extracted lna_core |
+| delta_cm_pkg | <= 1 | 0.4068 | 0.4669 | 0.4432 | 0.3528 | met | extracted lna_core |
+| k_cm_pkg_k03 | >= 1 | 6.667 | 8.409 | 5.956 | 5.39 | met | extracted lna_core |
+| delta_cm_pkg_k03 | <= 1 | 0.4628 | 0.5095 | 0.4923 | 0.425 | met | extracted lna_core |
+| supply_sparam | <= 14.16 mA | 10.17 |  |  |  | met | extracted lna_core |
+| supply_power | <= 14.16 mA | 10.17 |  |  |  | met | extracted lna_core |
 <!-- /results -->
 
+In the same run the buffer's outputs rest at 0.414 V (slow_cold) to 0.714 V (fast), 0.591 V at
+tt, the DC level that the passive mixer's switches see; a -18 dBm tone compresses the gain by
+0.66 dB at slow_cold and by 0.29 dB or less at the other corners (row compression_18dbm). Through
+a package of 1 nH in vdd and 0.5 nH in vss, the common-mode K is 6.2 or more at k = 0.6 and 5.4 or
+more at k = 0.3 (the _pkg rows).
+
 The datasheet, doc/datasheet.md, gives the same run in full: the noise and gain budget, every
-trim code's peak, stability, mismatch, the inductor fit, the model's agreement and the plots.
+trim code's peak and each bench's chosen code, stability with and without the package, the
+output level and compression, mismatch, the inductor fit, the model's agreement and the plots.
 `make datasheet` writes it, its plots and the table above from the last `make signoff`.
 
 ## 3. Set-up and use
@@ -131,9 +145,9 @@ the model's parameters file), KLayout, Magic, netgen and `signoff` must
 already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project needs all of them.
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
-list after the run. On this 8-core machine a whole CI run on a clean clone of commit dcfd93f, with
-an empty HOME, took 633 s, of which the five planted circuit and model faults took 326 s;
-held to two cores (`taskset -c 0,1`), the CI run of commit ee6c17c took 1506 s.
+list after the run. On this 8-core machine a whole CI run on a clean clone of commit 65296a4, with
+an empty HOME, took 458 s, of which the six planted circuit and model faults took 218 s;
+held to two cores (`taskset -c 0,1`), the CI run of an earlier commit, ee6c17c, took 1506 s.
 
 The make targets are these.
 

@@ -68,6 +68,7 @@ Attempts, each with the headroom bench at the four corners:
    was re-centred with a smaller Cfix. The row sink_headroom stays pending.
 
 On the extracted core the sink keeps 0.088 V at slow_cold (the buffer itself is not drawn).
+The buffer change of note 24 closed the row: 0.143 V at slow_cold.
 
 ## 11. Operating point after a transient
 In the power bench an operating point computed after the power-up transient settled on a false
@@ -159,6 +160,7 @@ The model's IIP3 is -10.38 dBm at slow_cold against the -10 dBm stretch row (-7.
 gain (24.8 dB at 2.44 GHz), and the buffer's sink the least headroom of any corner (note 10), so
 the tank swing and the buffer's compression are largest there. No fix: the row is a stretch row,
 printed and gating nothing; less gain at that corner would buy it back.
+The change of note 24 took 1.4 dB of gain from slow_cold: -7.8 dBm there, met at every corner.
 
 ## 23. A planted fault's build failed at random in CI
 One CI run of f586f71 here (and, most likely, the CI run of ee6c17c that did not land) failed with
