@@ -160,7 +160,7 @@ The model's IIP3 is -10.38 dBm at slow_cold against the -10 dBm stretch row (-7.
 gain (24.8 dB at 2.44 GHz), and the buffer's sink the least headroom of any corner (note 10), so
 the tank swing and the buffer's compression are largest there. No fix: the row is a stretch row,
 printed and gating nothing; less gain at that corner would buy it back.
-The change of note 24 took 1.4 dB of gain from slow_cold: -7.8 dBm there, met at every corner.
+The change of note 24 took 1.3 dB of gain at 2.44 GHz from slow_cold: -7.8 dBm there, met at every corner.
 
 ## 23. A planted fault's build failed at random in CI
 One CI run of f586f71 here (and, most likely, the CI run of ee6c17c that did not land) failed with
