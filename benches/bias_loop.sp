@@ -6,20 +6,22 @@ bias_loop: replica bias loop gain and start-up with the input pair
 * supply and reference, ramped from zero
 Vdd    vdd        0    DC {vdd} PWL(0 0 100n {vdd})
 Vbias  vdd        bias_supply 0
-Iref   bias_supply iref DC 100u PWL(0 0 100n 100u) AC 1
+Iref   bias_supply iref DC 100u PWL(0 0 100n 100u)
+* test current into the loop's dominant node, the replica drain
+Iloop  bias_supply xbias.replica DC 0 AC 1
 
 * device under test and its loads
-xbias  iref gp gn vcas vbsf bias_supply 0 bias
-xbuf   vdd vdd mixp mixn vbsf vdd 0 sf_buffer
+xbias  iref gp gn vcas ibsf vmid bias_supply 0 bias
+xbuf   vdd vdd mixp mixn ibsf vdd 0 sf_buffer
 xloadp mixp 0 cap_cmim w=12.9u l=12.9u
 xloadn mixn 0 cap_cmim w=12.9u l=12.9u
 
 * input pair, sources grounded, drains straight to the supply, bank shorted
 Vpair  vdd pair_supply 0
-xcore  gp gn 0 0 pair_supply pair_supply vcas 0 0 0 vdd 0 lna_core
+xcore  gp gn 0 0 pair_supply pair_supply vcas 0 0 0 vmid 0 lna_core
 
 * loop opener: with 1 F the replica gate is held at AC and the
-* reference node sees its open-loop impedance, so T = Zopen/Zclosed - 1
+* replica drain sees its open-loop impedance, so T = Zopen/Zclosed - 1
 Chold  xbias.gate 0 1e-18
 
 .options method=gear reltol=1e-4
@@ -29,10 +31,10 @@ set num_threads=1
 
 * loop gain
 ac dec 40 1k 10g
-let closed = v(iref)
+let closed = v(xbias.replica)
 alter Chold c=1
 ac dec 40 1k 10g
-let loop = v(iref) / ac1.closed - 1
+let loop = v(xbias.replica) / ac1.closed - 1
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 

@@ -20,7 +20,7 @@ Esat_cd sat_cd 0 xdut.outp 0 1
 Esat_cg sat_cg 0 xdut.vcas 0 1
 Esat_cs sat_cs 0 xdut.xcore.dp 0 1
 Esat_sd sat_sd 0 mixp 0 1
-Esat_sg sat_sg 0 xdut.vbsf 0 1
+Esat_sg sat_sg 0 xdut.ibsf 0 1
 
 .control
 set num_threads=1

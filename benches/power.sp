@@ -24,7 +24,7 @@ Els_p    ls_pf 0 xdut.sp 0 1
 Els_n    ls_nf 0 xdut.sn 0 1
 Vls_p    ls_pf ls_p DC 0
 Vls_n    ls_nf ls_n DC 0
-Esink_g  sk_g  0 xdut.vbsf 0 1
+Esink_g  sk_g  0 xdut.ibsf 0 1
 Esink_p  sk_pf 0 mixp 0 1
 Esink_n  sk_nf 0 mixn 0 1
 Vsink_p  sk_pf sk_p DC 0

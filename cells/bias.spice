@@ -1,30 +1,39 @@
 * ---------------------------------------------------------------------------
-* bias.spice  replica-stack bias for input pair and buffer
+* bias.spice  replica-stack bias for input pair and buffer, mid-supply level
 * ---------------------------------------------------------------------------
-.subckt bias iref gp gn vcas vbsf vdd vss
+.subckt bias iref gp gn vcas ibsf vmid vdd vss
+
+* The chip's 100 uA enters a diode and leaves as currents: 700 uA into the
+* replica stack and 400 uA into the buffer's sink diode, which sits in
+* sf_buffer beside the sinks it sets. Each reference is sized by area, so
+* that mismatch moves the pair and sink currents by a few percent.
+
+* reference input
+Xref_diode       iref          iref          vss      vss sg13_lv_nmos w=32u l=2u ng=4     ; 100 uA; 64 um2 against mismatch, holds iref at a Vgs
+Xref_copy        pmirror       iref          vss      vss sg13_lv_nmos w=32u l=2u ng=4     ; 1:1 copy into the pmos diode
+
+* pmos mirror: one 100 uA unit, seven for the replica, four for the sink diode
+Xp_diode         pmirror       pmirror       vdd      vdd sg13_lv_pmos w=60u l=1u ng=12    ; unit, 60 um2: Vsd over saturation near 0.3 V leaves the outputs 0.4 V
+Xp_replica       replica       pmirror       vdd      vdd sg13_lv_pmos w=420u l=1u ng=84   ; seven units, 700 uA
+Xp_sink          ibsf          pmirror       vdd      vdd sg13_lv_pmos w=240u l=1u ng=48   ; four units, 400 uA to the sink diode in sf_buffer
 
 * replica stack
-Xreplica_cascode iref          vcas          gate_tap vss sg13_lv_nmos w=3.5u l=0.13u ng=1  ; one finger of M2, so the M1 replica drain sits at vdd - Vgs2 like M1's
-Xreplica_input   gate_tap      gate          vss      vss sg13_lv_nmos w=3.5u l=0.13u ng=1  ; one finger of M1, 1:28
+Xreplica_cascode replica       vcas          gate_tap vss sg13_lv_nmos w=24.5u l=0.13u ng=7 ; seven fingers of M2, so the M1 replica drain sits at vdd - Vgs2 like M1's
+Xreplica_input   gate_tap      gate          vss      vss sg13_lv_nmos w=24.5u l=0.13u ng=7 ; seven fingers of M1, 1:4 of each side's 28
 
 * loop compensation
-Xcompensation1   iref vdd cap_cmim w=30u l=30u                                              ; 8.1 pF in six: dominant pole on the replica drain, 65 deg or more
-Xcompensation2   iref vdd cap_cmim w=30u l=30u                                              ; one of six
-Xcompensation3   iref vdd cap_cmim w=30u l=30u                                              ; one of six
-Xcompensation4   iref vdd cap_cmim w=30u l=30u                                              ; one of six
-Xcompensation5   iref vdd cap_cmim w=30u l=30u                                              ; one of six
-Xcompensation6   iref vdd cap_cmim w=30u l=30u                                              ; one of six
+Xcompensation1   replica vdd cap_cmim w=30u l=30u                                           ; 8.1 pF in six: dominant pole on the replica drain
+Xcompensation2   replica vdd cap_cmim w=30u l=30u                                           ; one of six
+Xcompensation3   replica vdd cap_cmim w=30u l=30u                                           ; one of six
+Xcompensation4   replica vdd cap_cmim w=30u l=30u                                           ; one of six
+Xcompensation5   replica vdd cap_cmim w=30u l=30u                                           ; one of six
+Xcompensation6   replica vdd cap_cmim w=30u l=30u                                           ; one of six
 
 * sense and drive, two inversions
-Xsense           mirror        iref          vdd      vdd sg13_lv_pmos w=64u l=0.3u ng=16   ; wide, weakly inverted: Vsg under 0.44 V keeps the replica cascode saturated
+Xsense           mirror        replica       vdd      vdd sg13_lv_pmos w=64u l=0.3u ng=16   ; wide, weakly inverted: Vsg under 0.44 V keeps the replica cascode saturated
 Xdiode           mirror        mirror        vss      vss sg13_lv_nmos w=2u l=0.5u ng=1     ; low-impedance load, its pole far above crossover
 Xdriver          gate          mirror        vss      vss sg13_lv_nmos w=4u l=0.5u ng=2     ; 1:2 copy of the sense current
 Xpullup          vdd           gate          vss      rppd w=0.5u l=46u b=0                 ; 24 kohm: 15 to 30 uA over the corners
-Xclamp           iref          iref          vdd      vss sg13_lv_nmos w=1u l=0.5u ng=1     ; off in operation, see below
-
-* The ideal reference can lift iref far above vdd, where the sense gate's
-* tunnelling current sinks it and the operating point latches with the pair
-* off. The clamp diode holds iref within a threshold of vdd.
 
 * gate filter and feeds
 Xfilter_series   gate          filtered      vss      rppd w=0.5u l=9.5u b=0                ; 5 kohm, keeps the filter capacitance off the loop node
@@ -40,11 +49,9 @@ Xcascode_bypass2 vcas          vss           cap_cmim w=30u l=30u               
 Xcascode_bypass3 vcas          vss           cap_cmim w=30u l=30u                           ; one of four
 Xcascode_bypass4 vcas          vss           cap_cmim w=30u l=30u                           ; one of four
 
-* buffer sink reference
-Xbuffer_input    buffer_mirror gate          vss      vss sg13_lv_nmos w=3.5u l=0.13u ng=1  ; one finger of M1, 100 uA
-Xbuffer_diode    buffer_mirror buffer_mirror vdd      vdd sg13_lv_pmos w=48u l=2u ng=8      ; Vsg near Vgs2, so this drain sits near the replica's
-Xbuffer_out      vbsf          buffer_mirror vdd      vdd sg13_lv_pmos w=24u l=2u ng=4      ; half, 50 uA; long L against its drain-voltage spread
-Xsink_drop       vbsf          sink_drain    vss      rppd w=0.5u l=4u b=0                  ; 2 kohm: replica Vds 0.1 V under Vgs, mid-range of the sinks' Vds
-Xsink_replica    sink_drain    vbsf          vss      vss sg13_lv_nmos w=2.5u l=0.2u ng=1  ; one finger of M4, 1:40
+* mid-supply level for the trim bank's off switches
+Xmid_upper       vdd           vmid          vss      rppd w=0.5u l=192u b=0                ; 100 kohm: 6-7 uA through the divider
+Xmid_lower       vmid          vss           vss      rppd w=0.5u l=192u b=0                ; 100 kohm, vmid = vdd/2 by ratio
+Xmid_bypass      vmid          vss           cap_cmim w=26u l=26u                           ; 1 pF: 50 kohm source to a 3 MHz corner
 
 .ends bias

@@ -17,9 +17,9 @@ XLsp sp vss source_inductor l=0.75n
 XLsn sn vss source_inductor l=0.75n
 
 * blocks
-Xbias iref gp gn vcas vbsf vdd vss bias
-Xcore gp gn sp sn outp outn vcas t0 t1 t2 vdd vss lna_core
-Xbuf outp outn mixp mixn vbsf vdd vss sf_buffer
+Xbias iref gp gn vcas ibsf vmid vdd vss bias
+Xcore gp gn sp sn outp outn vcas t0 t1 t2 vmid vss lna_core
+Xbuf outp outn mixp mixn ibsf vdd vss sf_buffer
 Xdecap vdd vss decap
 
 * load

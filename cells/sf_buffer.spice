@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * sf_buffer.spice  source-follower buffer into the mixer load
 * ---------------------------------------------------------------------------
-.subckt sf_buffer outp outn mixp mixn vbsf vdd vss
+.subckt sf_buffer outp outn mixp mixn ibsf vdd vss
 
 * gate stoppers
 XRgp        outp   gate_p vss  rppd w=4u l=0.8u b=0                 ; about 70 ohm, see below
@@ -20,7 +20,13 @@ XM3n        vdd    gate_n mixn vss sg13_lv_nmos w=168u l=0.13u ng=48  ; as XM3p
 * sinks
 * 2 mA is what the 250 fF load draws at the negative slope of a -18 dBm tone at
 * slow_cold; at 1.6 mA the buffer slews and the gain compresses 1.3 dB there.
-XM4p        mixp   vbsf   vss  vss sg13_lv_nmos w=100u l=0.2u ng=40   ; 40 replica fingers, 2 mA; L 0.2 for less drain capacitance than at L 0.3
-XM4n        mixn   vbsf   vss  vss sg13_lv_nmos w=100u l=0.2u ng=40   ; as XM4p
+XM4p        mixp   ibsf   vss  vss sg13_lv_nmos w=100u l=0.2u ng=40   ; 40 fingers, 2 mA; L 0.2 for less drain capacitance than at L 0.3
+XM4n        mixn   ibsf   vss  vss sg13_lv_nmos w=100u l=0.2u ng=40   ; as XM4p
+
+* sink diode
+* The bias block passes 400 uA in, not a gate voltage: the diode is eight fingers
+* of M4 beside the sinks, 1:10 to the 80 of both sides.
+XRdrop      ibsf   diode  vss  rppd w=4u l=3.8u b=0                   ; 250 ohm: the diode's Vds 0.1 V under its Vgs, mid-range of the sinks' Vds
+XM4d        diode  ibsf   vss  vss sg13_lv_nmos w=20u l=0.2u ng=8     ; eight fingers of M4, 400 uA
 
 .ends sf_buffer

@@ -1,7 +1,9 @@
 * ---------------------------------------------------------------------------
 * trim_bank.spice  fixed tank capacitor and 3-bit switched bank
 * ---------------------------------------------------------------------------
-.subckt trim_bank outp outn t0 t1 t2 vdd vss
+.subckt trim_bank outp outn t0 t1 t2 x0a x0b x1a x1b x2a x2b vmid vss
+* The switches' nodes x0a-x2b are ports, so that they are nets of lna_core and the
+* compression bench finds them under the same names in the extracted netlist.
 
 * fixed part
 * 0.54 pF differential in all; sized on the extracted core so that 2.44 GHz lies between codes 3
@@ -14,8 +16,9 @@ XCfixn outn outp cap_cmim w=13.4u l=13.4u
 * one 52 fF unit a side, 26 fF differential in series: steps of 26-38 MHz on the extracted core
 * switch Ron 130-190 ohm, far below the 2.5 kohm of the branch
 * 20 kohm returns to the bit's complement, 15 times the branch reactance: an on switch's nodes
-* sit at 0 V, an off switch's at vdd, where a side would have to swing by vdd plus a threshold
-* before the channel conducts
+* sit at 0 V, an off switch's at vmid, about vdd/2: a side must swing vmid plus a threshold
+* below 0 V before the channel conducts, and vmid plus the swing stays under the gate oxide's
+* 1.65 V (at vdd the off gate saw 1.67 V at -18 dBm, fast)
 XC0a outp x0a cap_cmim w=5.9u l=5.9u
 XC0b outn x0b cap_cmim w=5.9u l=5.9u
 XS0 x0a t0 x0b vss sg13_lv_nmos w=5u l=0.13u ng=2
@@ -46,13 +49,15 @@ XS2 x2a t2 x2b vss sg13_lv_nmos w=20u l=0.13u ng=8
 XR2a x2a b2 vss rppd w=0.5u l=38u b=0
 XR2b x2b b2 vss rppd w=0.5u l=38u b=0
 
-* complements of the bits
-* Static, and each output feeds only two 20 kohm returns: near-minimum devices, about 2 kohm on
-* at 1.08 V (tt), the pmos twice the nmos for like pull-up and pull-down.
+* complements of the bits, between vmid and vss
+* Static, and each output feeds only two 20 kohm returns, which carry no DC current:
+* near-minimum devices. The pmos sits on vmid, source and well, so an off bit's return rests
+* at vmid; its Vsg of vdd/2 is near threshold at slow_cold, enough for a node with nothing
+* but leakage to carry.
 XN0 b0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP0 b0 t0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XP0 b0 t0 vmid vmid sg13_lv_pmos w=1u l=0.13u ng=1
 XN1 b1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP1 b1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XP1 b1 t1 vmid vmid sg13_lv_pmos w=1u l=0.13u ng=1
 XN2 b2 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XP2 b2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XP2 b2 t2 vmid vmid sg13_lv_pmos w=1u l=0.13u ng=1
 .ends trim_bank

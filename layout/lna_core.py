@@ -47,7 +47,7 @@ FAR_X         = RESISTOR_X - 38.28
 # Each bit's inverter sits on the axis above its switch; its output runs the
 # width of the band on Metal2, above the inverter and well clear of both
 # combs, to the far ends of the bit's two resistors.
-# Its gate and supply rise on Metal3 4.6 um either side of the axis, so that
+# Its gate and supply (vmid) rise on Metal3 4.6 um either side of the axis, so that
 # near the axis the trunks stay the only wiring on Metal3 and above.
 RETURN_DY     = 7.5
 INVERTER_DY   = 5.6
@@ -280,7 +280,7 @@ def inverter(band_y, gate_y):
     place(pcell("pmos", w="1u", l="0.13u", ng="1"), pya.DTrans(1.3, y))
     place(pcell("nmos", w="0.5u", l="0.13u", ng="1"), pya.DTrans(2.9, y))
     box("NWell", -0.74, y - 0.31, 2.42, y + 1.31)
-    # pmos source on the tap, tap to the vdd riser
+    # pmos source on the tap, tap to the vmid riser
     box("Metal1", 0.3, y + 0.2, 1.53, y + 0.8)
     via("Metal1", "Metal2", 0.0, y + 0.5, 1, 1)
     box("Metal2", -RISER_X - 0.15, y + 0.35, 0.2, y + 0.65)
@@ -327,7 +327,7 @@ bit(outer, 4, "10u", BAND_Y, "t1", -BANK_X - 2.0)
 bit(outer[:1], 2, "5u", BAND_Y + BAND_PITCH, "t0", -BANK_X - 2.0)
 bit(inner, 8, "20u", BAND_Y + 2 * BAND_PITCH, "t2")
 
-# vdd riser from the top edge to the inverters
+# vmid riser from the top edge to the inverters: their pmos and its well sit on the mid-supply level
 box("Metal3", -RISER_X - 0.15, BAND_Y + INVERTER_DY + 0.4, -RISER_X + 0.15, RING_TOP - 0.5)
 via("Metal2", "Metal3", -RISER_X, RING_TOP - 0.5)
 
@@ -352,7 +352,7 @@ label("sn", "Metal2 text", -SP_X, RING_BOTTOM + 0.5)
 label("outp", "Metal2 text", -TRUNK_X, RING_TOP - 0.5)
 label("outn", "Metal2 text", TRUNK_X, RING_TOP - 0.5)
 label("vcas", "Metal2 text", 0.0, RING_BOTTOM + 0.5)
-label("vdd", "Metal2 text", -RISER_X, RING_TOP - 0.5)
+label("vmid", "Metal2 text", -RISER_X, RING_TOP - 0.5)
 label("vss", "Metal1 text", -40.0, RING_BOTTOM + 0.5)
 
 os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
