@@ -48,9 +48,11 @@ sim: netlist
 	signoff sim $(CONFIG) sparam noise power --corner $(corner_name) --samples 0 \
 	    --at vdd=$(VDD) --at temp=$(TEMP)
 
-# 40 fixed-seed mismatch samples at the slow process and low supply
+# 40 fixed-seed mismatch samples at the slow process and low supply; the bias currents and
+# compression at slow_cold
 mc: netlist
 	signoff sim $(CONFIG) ac --corner slow,slow_cold --samples 40 --at vdd=$(VDD)
+	signoff sim $(CONFIG) power compression --corner slow_cold --samples 40 --at vdd=$(VDD)
 
 # every bench once at the crossings of the ranges, outside CI
 CROSSINGS := fast_hot_low slow_mos_fast_passives fast_mos_slow_passives fs_cold_low sf_hot_high

@@ -128,6 +128,10 @@ def top_group(found):
     return "other"
 
 
+# the bank's nets at the core's level: the switches' nodes and the mid-supply level
+BANK_NETS = {"x0a", "x0b", "x1a", "x1b", "x2a", "x2b", "vmid"}
+
+
 def core_group(found):
     """Core devices by model and terminal nets, since extraction renumbers them."""
     nets = set(found.nets)
@@ -139,7 +143,7 @@ def core_group(found):
             return "cascode"
         if gate in ("t0", "t1", "t2"):
             return "bank"
-    if any(net.startswith("xtrim_") for net in nets):
+    if any(net.startswith("xtrim_") or net in BANK_NETS for net in nets):
         return "bank"
     if found.model == "cap_cmim":
         if nets == {"outp", "outn"}:
@@ -151,12 +155,15 @@ def core_group(found):
 
 
 def bias_group(found):
-    """Bias devices by the gate they feed: the pair's, the cascode's or the sinks'."""
+    """Bias devices by what they feed: the cascode's gate, the sinks' current, the
+    bank's mid-supply level, or else the pair's gate (the reference and the loop)."""
     nets = set(found.nets) - {"vdd", "vss"}
     if nets == {"vcas"}:
         return "cascode"
-    if nets & {"vbsf", "buffer_mirror", "sink_drain"}:
+    if "ibsf" in nets:
         return "buffer"
+    if "vmid" in nets:
+        return "bank"
     return "gate_feeds"
 
 

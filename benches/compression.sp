@@ -1,12 +1,15 @@
 * duclna compression bench: gain at a -18 dBm tone against a -40 dBm tone
 * ---------------------------------------------------------------------------
-* compression.sp  gain compression at -18 dBm, buffer output level
+* compression.sp  gain compression at -18 dBm, buffer output level, oxide stress
 * ---------------------------------------------------------------------------
 * Available power from 100 ohm: Vs = 2 sqrt(2 R P) peak, 8.94 mV at -40 dBm
 * and 112.6 mV at -18 dBm; the incident voltage is Vs/2.
 .param code=4 kload=0.6 tup=1n start=1 vs_peak=8.94m tone_start=0
 .include benches/fixture.inc
 .include benches/source.inc
+
+* ground as a saved node: the sinks' sources
+Vground ground 0 DC 0
 
 .control
 set num_threads=1
@@ -20,6 +23,22 @@ let tone_stop = 2 * tone_read
 let tone_level = 0
 let tone_gain = vector(2)
 
+* Thin-oxide stress during the -18 dBm tone: each signal device's gate against its
+* drain and its source, from node voltages (no device under xdut is probed).
+* Devices: the trim switches, the input devices, the cascodes, the followers and
+* the sinks, gate, drain and source nets in that order.
+set stress_device = ( "bit 0 switch" "bit 1 switch" "bit 2 switch" M1p M1n M2p M2n M3p M3n M4p M4n )
+set stress_gate = ( t0 t1 t2 xdut.gp xdut.gn xdut.vcas xdut.vcas )
+set stress_gate = ( $stress_gate xdut.xbuf.gate_p xdut.xbuf.gate_n xdut.ibsf xdut.ibsf )
+set stress_drain = ( xdut.xcore.x0a xdut.xcore.x1a xdut.xcore.x2a xdut.xcore.dp xdut.xcore.dn )
+set stress_drain = ( $stress_drain xdut.outp xdut.outn vdd vdd mixp mixn )
+set stress_source = ( xdut.xcore.x0b xdut.xcore.x1b xdut.xcore.x2b xdut.sp xdut.sn )
+set stress_source = ( $stress_source xdut.xcore.dp xdut.xcore.dn mixp mixn ground ground )
+set stress_nodes = ( t0 t1 t2 xdut.gp xdut.gn xdut.vcas xdut.xbuf.gate_p xdut.xbuf.gate_n xdut.ibsf )
+set stress_nodes = ( $stress_nodes xdut.xcore.x0a xdut.xcore.x1a xdut.xcore.x2a xdut.xcore.x0b )
+set stress_nodes = ( $stress_nodes xdut.xcore.x1b xdut.xcore.x2b xdut.xcore.dp xdut.xcore.dn )
+set stress_nodes = ( $stress_nodes xdut.outp xdut.outn xdut.sp xdut.sn vdd mixp mixn ground )
+
 * buffer output level at the operating point
 op
 set mixp_dc = $&v(mixp)
@@ -32,7 +51,13 @@ while tone_level < 2
     reset
   end
   save v(vs) v(mixp) v(mixn)
+  if tone_level = 1
+    save $stress_nodes
+  end
   tran $&tone_step $&tone_stop $&tone_read $&tone_step
+  if tone_level = 1
+.include benches/stress.inc
+  end
   linearize v(vs) v(mixp) v(mixn)
   let points = 16 * 64
   let phase = 2 * pi * 2.44e9 * time[0, points - 1]
@@ -53,5 +78,12 @@ echo "mixn_dc_v = $mixn_dc"
 echo "gain_40dbm_db = $&gain_small"
 echo "gain_18dbm_db = $&gain_large"
 echo "compression_18dbm_db = $&compression"
+echo "stress_switch_v = $&stress_switch"
+echo "stress_input_v = $&stress_input"
+echo "stress_cascode_v = $&stress_cascode"
+echo "stress_follower_v = $&stress_follower"
+echo "stress_sink_v = $&stress_sink"
+echo "stress_18dbm_v = $&stress_most"
+echo "stress_18dbm set by $stress_by"
 .endc
 .end

@@ -110,6 +110,28 @@ class Run:
             raise DatasheetError(f"{bench} at {corner}: no figure {name}")
         return found[name]
 
+    def said(self, bench, corner, prefix):
+        """The rest of the one line of a bench's log that starts with prefix."""
+        log = self.bench_folder(bench, corner) / "run.log"
+        found = [line.strip()[len(prefix):] for line in log.read_text(errors="replace").splitlines()
+                 if line.strip().startswith(prefix)]
+        if len(found) != 1:
+            raise DatasheetError(f"{log}: {len(found)} lines start with '{prefix.strip()}'")
+        return found[0]
+
+    def sample_figures(self, bench, corner, name):
+        """One figure from every mismatch sample of a bench at a corner."""
+        folders = sorted((self.folder / "spec" / bench).glob(f"{corner}_sample_*"))
+        if not folders:
+            raise DatasheetError(f"the run has no samples of {bench} at {corner}")
+        values = []
+        for folder in folders:
+            found = printed(folder / "run.log")
+            if name not in found:
+                raise DatasheetError(f"{folder}: no figure {name}")
+            values.append(found[name])
+        return values
+
     def curve(self, bench, corner, name):
         path = self.bench_folder(bench, corner) / name
         try:
@@ -161,14 +183,16 @@ bond wires. The input pair, its cascodes and the bank form the drawn core, lna_c
                                     Rshunt across the tank
                              sf_buffer: outp -> mixp, outn -> mixn (250 fF each)
  rfin_n  (mirror image)
- iref --> bias: replica stack and loop -> gp, gn (rppd feeds), vcas, vbsf
+ iref --> bias: 100 uA diode, pmos mirror -> replica stack and loop -> gp, gn (rppd feeds), vcas
+                pmos mirror -> ibsf, 400 uA into the sink diode in sf_buffer
+                divider -> vmid, vdd/2, where the bank's off switches rest
  vdd --> decap: 33.7 pF behind 6.6 ohm -> vss
 ```"""
 
 PORTS = (
     ("rfin_p, rfin_n", "in", "100 ohm differential RF input, AC-coupled through 10 pF"),
     ("mixp, mixn", "out", "RF output into the passive mixer, 250 fF a side"),
-    ("iref", "in", "bias reference, 100 uA sourced from vdd"),
+    ("iref", "in", "bias reference, 100 uA sourced from vdd into a diode (about 0.6 V)"),
     ("t0, t1, t2", "in", "static trim code, binary, t2 the most significant bit; 1 = vdd"),
     ("vdd", "supply", "1.08 to 1.32 V"),
     ("vss", "ground", ""),
@@ -345,6 +369,15 @@ def section_large_signal(run):
         ("compression", "compression_18dbm_db", "compression at -18 dBm (dB)"),
         ("headroom", "sink_margin_v", "sink headroom at a -30 dBm tone (V)"),
         ("model", "p1db_dbm", "input 1 dB compression point, model (dBm)")))
+    stress = figure_rows(run, (
+        ("compression", "stress_switch_v", "trim switches (V)"),
+        ("compression", "stress_input_v", "input devices M1 (V)"),
+        ("compression", "stress_cascode_v", "cascodes M2 (V)"),
+        ("compression", "stress_follower_v", "followers M3 (V)"),
+        ("compression", "stress_sink_v", "sinks M4 (V)"),
+        ("compression", "stress_18dbm_v", "largest, row stress_18dbm (V)")))
+    stress.append(["set by"] + [run.said("compression", corner, "stress_18dbm set by ")
+                                for corner in CORNERS])
     return "\n\n".join((
         "## 8. Large signals",
         "The buffer's outputs rest at the DC levels below, which the passive mixer's switches "
@@ -353,6 +386,13 @@ def section_large_signal(run):
         "16 whole periods, at -40 dBm and at -18 dBm available from the port. The headroom "
         "bench gives the buffer sink's least Vds over saturation during a -30 dBm tone.",
         table(("figure",) + CORNERS, rows),
+        "During the same bench's -18 dBm tone, the largest voltage across each group's thin gate "
+        "oxide, gate to drain or gate to source of either sign, read from node voltages over the "
+        "whole transient, is as follows; the kit rates the thin-oxide MOS at 1.65 V (SG13G2 "
+        "Process Specification, sections 2.1 and 2.2). An off trim switch's nodes rest at vmid, "
+        "half the supply from a divider in the bias block, so its gate (at 0 V) sees vmid plus "
+        "the tank's swing; an on switch's gate sees the supply.",
+        table(("thin oxide, most |Vgs| or |Vgd|",) + CORNERS, stress),
     ))
 
 
@@ -368,11 +408,29 @@ def section_mismatch(run):
                 raise DatasheetError(f"the run has no samples of {name} at {corner}")
             cells += [number(pick(values)), str(len(values))]
         rows.append([label] + cells)
+    spread = []
+    for label, values in (
+            ("pair current, p half (mA)", run.row_values("pair_current_mc").get("slow_cold")),
+            ("pair current, n half (mA)", run.row_values("pair_current_mc_n").get("slow_cold")),
+            ("sink current, p side (mA)", run.sample_figures("power", "slow_cold", "i_buffer_p_ma")),
+            ("sink current, n side (mA)", run.sample_figures("power", "slow_cold", "i_buffer_n_ma")),
+            ("compression at -18 dBm (dB)", run.row_values("compression_18dbm_mc").get("slow_cold"))):
+        if not values:
+            raise DatasheetError(f"the run has no samples of {label} at slow_cold")
+        spread.append([label, number(min(values)), number(max(values)), number(np.mean(values)),
+                       number(np.std(values, ddof=1), 3), str(len(values))])
     return "\n\n".join((
         "## 9. Mismatch",
         "Fixed-seed mismatch samples at 1.08 V and the slow process, at 105 C (slow) and -40 C "
         "(slow_cold), give the following worst values.",
         table(("figure", "slow", "samples", "slow_cold", "samples"), rows),
+        "The bias currents are passed between blocks as currents from references sized by area: "
+        "the 100 uA reference enters a diode and a pmos mirror gives 700 uA to a replica of seven "
+        "fingers of the input device (1:4 to each side's 28) and 400 uA to a diode of eight sink "
+        "fingers beside the sinks (1:10). At slow_cold the power bench and the compression bench, "
+        "each over the same fixed-seed samples, give the following spread (rows pair_current_mc, "
+        "pair_current_mc_n and compression_18dbm_mc; the sink currents are the power bench's).",
+        table(("figure", "least", "most", "mean", "sigma", "samples"), spread),
     ))
 
 

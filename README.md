@@ -20,7 +20,9 @@ drawn core, lna_core, which every row is judged on as extracted.
                                     outp --+-- trim_bank (t0 t1 t2) --+ outn    sf_buffer
                                            load inductor, centre tap to vdd     outp -> mixp (250 fF)
  rfin_n    (mirror image)                  Rshunt across the tank               outn -> mixn (250 fF)
- iref --> bias: replica stack and loop -> gp, gn (rppd feeds), vcas, vbsf
+ iref --> bias: 100 uA diode, pmos mirror -> replica stack and loop -> gp, gn (rppd feeds), vcas
+                pmos mirror -> ibsf, 400 uA into the sink diode in sf_buffer
+                divider -> vmid, vdd/2, where the bank's off switches rest
  vdd  --> decap: 33.7 pF behind 6.6 ohm -> vss
 ```
 
@@ -28,11 +30,11 @@ The blocks and their ports are as follows.
 
 | block | file | ports | drawn |
 |---|---|---|---|
-| lna_core | cells/lna_core.spice, layout/lna_core.py | gp gn sp sn outp outn vcas t0 t1 t2 vdd vss | yes |
+| lna_core | cells/lna_core.spice, layout/lna_core.py | gp gn sp sn outp outn vcas t0 t1 t2 vmid vss | yes |
 | lna_pair | cells/lna_pair.spice | gp gn sp sn dp dn outp outn vcas vss | in lna_core |
-| trim_bank | cells/trim_bank.spice | outp outn t0 t1 t2 vdd vss | in lna_core |
-| bias | cells/bias.spice | iref gp gn vcas vbsf vdd vss | no |
-| sf_buffer | cells/sf_buffer.spice | outp outn mixp mixn vbsf vdd vss | no |
+| trim_bank | cells/trim_bank.spice | outp outn t0 t1 t2 x0a x0b x1a x1b x2a x2b vmid vss | in lna_core |
+| bias | cells/bias.spice | iref gp gn vcas ibsf vmid vdd vss | no |
+| sf_buffer | cells/sf_buffer.spice | outp outn mixp mixn ibsf vdd vss | no |
 | decap | cells/decap.spice | vdd vss | no |
 | top level | cells/duclna.spice | rfin_p rfin_n mixp mixn iref t0 t1 t2 vdd vss | - |
 
@@ -42,8 +44,14 @@ The top level adds the 10 pF input blocks, the gate (6.8 nH) and source (0.75 nH
 takes gain from the cold corners) and the wire loads of the undrawn nets. The reference current,
 100 uA sourced from vdd, and the static trim levels come from the chip. The trim search picks the
 code whose gain peak lies nearest 2.44 GHz, on the mixer load alone; at tt the band centre lies
-between codes 3 and 4, the middle of the range. Each bit's inverter in the bank holds an off
-switch's nodes at vdd, so its channel stays off at any swing of the tank.
+between codes 3 and 4, the middle of the range. Each bit's inverter in the bank sits on vmid,
+half the supply from a 200 kohm divider in the bias block, and holds an off switch's nodes there:
+its channel stays off until a side swings a threshold below 0 V, and its gate oxide (gate at
+0 V) stays under the kit's 1.65 V rating (row stress_18dbm). The bias block passes currents, not
+gate voltages: the 100 uA reference enters a diode, and a pmos mirror feeds a replica of seven
+input-device fingers (1:4 to each side) and a diode of eight sink fingers that sits in sf_buffer
+beside the sinks (1:10), so that mismatch moves the pair and sink currents by a few percent
+(rows pair_current_mc and compression_18dbm_mc).
 
 The core measures 114 x 44.6 um (5094 um2). Its layout, drawn by layout/lna_core.py with the kit's
 PCells and straight wires, is doc/plots/lna_core_layout.png.
@@ -155,7 +163,7 @@ The make targets are these.
 |---|---|
 | `make fit-inductor` | fits the Yue pi model to inductor/ind2xm1.csv and writes models/load_inductor.spice |
 | `make sim CORNER=ss VDD=1.08 TEMP=-40` | runs the .sp, .noise and .op benches (sparam, noise, power) at that point |
-| `make mc VDD=1.08` | 40 fixed-seed mismatch samples of the ac bench at the slow corner, 105 and -40 C |
+| `make mc VDD=1.08` | 40 fixed-seed mismatch samples: the ac bench at the slow corner, 105 and -40 C, then the power and compression benches at slow_cold |
 | `make gds` | draws the core into build/layout/lna_core.gds (layout/lna_core.py, under `klayout -zz`) |
 | `make rules` | the GDS, then the project's own wide-line spacing check (layout/rules.py) |
 | `make netlist` | the GDS, then Magic's extraction and build/extracted/lna_core_rf.spice, the netlist that signs off |
@@ -203,7 +211,7 @@ currents come from stand-in devices in the benches, held at their devices' node 
 | trim | the trim search's peaks | peak_ghz_codeN, step_mhz_codeN, step_min_mhz, step_max_mhz, trim_range_margin_mhz, peak_err_mhz |
 | power | operating point, then a power-up transient; pair currents in the source inductors | p_total_mw, i_supply_ma, branch currents, op_error_pct |
 | headroom | a -30 dBm tone at full gain | cascode_margin_v, sink_margin_v |
-| compression | a 2.44 GHz tone at -40 and -18 dBm from the operating point, each read by a DFT over 16 periods | mixp_dc_v, mixn_dc_v, gain_40dbm_db, gain_18dbm_db, compression_18dbm_db |
+| compression | a 2.44 GHz tone at -40 and -18 dBm from the operating point, each read by a DFT over 16 periods; thin-oxide voltages from node voltages during the -18 dBm tone (benches/stress.inc) | mixp_dc_v, mixn_dc_v, gain_40dbm_db, gain_18dbm_db, compression_18dbm_db, stress_GROUP_v, stress_18dbm_v and the device that set it |
 | sparam_pkg | .sp as sparam, through 1 nH in vdd and 0.5 nH in vss | k_min_dm_pkg, delta_max_dm_pkg, k_min_cm_pkg, delta_max_cm_pkg (and _k03) |
 | kick | current impulses into the bare 250 fF loads, k = 0.6 and 0.3 | ring_ratio_dm, ring_ratio_cm (and _k03) |
 | bias_loop | the bias loop's gain opened at the replica gate, then a power-up | phase_margin_deg, pair_current_ma |
