@@ -25,8 +25,15 @@ XM4n        mixn   ibsf   vss  vss sg13_lv_nmos w=100u l=0.2u ng=40   ; as XM4p
 
 * sink diode
 * The bias block passes 400 uA in, not a gate voltage: the diode is eight fingers
-* of M4 beside the sinks, 1:10 to the 80 of both sides.
-XRdrop      ibsf   diode  vss  rppd w=4u l=3.8u b=0                   ; 250 ohm: the diode's Vds 0.1 V under its Vgs, mid-range of the sinks' Vds
+* of M4 beside the sinks, 1:10 to the 80 of both sides. The sinks' Vds is mixp,
+* vdd less the follower's Vgs, 0.42 V at slow_cold and 0.59 V at tt; at L = 0.2 um
+* M4's current moves about 5 % per 0.1 V of Vds, so the diode's drain is held
+* the same way: XM3d, a follower finger set at M3's current density with its
+* gate on vdd as M3's is (the tank's centre tap), puts the diode's drain at
+* mixp's level wherever the diode's Vgs leaves room (slow and cold, where the
+* 2 mA binds); at tt and fast it runs in triode and the drain sits near the
+* diode's Vgs, a little under mixp, so the sinks carry a little more there.
+XM3d        ibsf   vdd    diode vss sg13_lv_nmos w=35u l=0.13u ng=10   ; ten fingers of M3 at 400 uA: 40 uA a finger, M3's 2 mA over 48
 XM4d        diode  ibsf   vss  vss sg13_lv_nmos w=20u l=0.2u ng=8     ; eight fingers of M4, 400 uA
 
 .ends sf_buffer
