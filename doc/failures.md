@@ -233,3 +233,43 @@ The headroom bench read the cascode's saturation voltage on its replica in the b
 source sits 23 mV below dp at tt, so the margin read 12.5 mV low. Fix: one cascode finger and
 one sink finger in the bench, held at their devices' node voltages, now give both saturation
 voltages (the cascode's equals the real M2's, probed on a scratch copy).
+
+## 30. Trim switches past the oxide's rating
+With each off branch returned to vdd (note 25), an off switch's gate at 0 V saw vdd plus the
+tank's swing: the compression bench's new stress figure, read from node voltages during its
+-18 dBm tone, gave 1.67 V at fast (bit 0 off, code 6) and 1.59 V at tt (bit 2 off, code 3) on the
+old design, against the thin oxide's 1.65 V (design review D1). Fix: the inverters' pmos, source
+and well, sit on vmid, half the supply from a 2 x 100 kohm rppd divider with 1 pF in the bias
+block (6-7 uA); an off switch's nodes rest there. The largest thin-oxide voltage at -18 dBm is now
+1.12-1.34 V, set by an on switch's gate at vdd (row stress_18dbm); the trim rows moved by under
+1 MHz. The core's vdd pin became vmid; DRC, LVS and extraction passed.
+
+## 31. One-finger bias references
+At slow_cold, 40 fixed-seed samples spread the pair current over 2.465-3.076 mA and the sink
+current over 1.61-2.36 mA (design review D2): the replica and the sink reference were single
+fingers, and only gate voltages reached M1 and M4. Fix: the 100 uA reference enters a diode and
+a pmos mirror passes 700 uA to a replica of seven fingers of M1 and M2 (1:4 to each side) and
+400 uA to a diode of eight M4 fingers inside sf_buffer (1:10). The first cut met notes 32-35.
+
+## 32. Reference copy 7-13 % high
+The nmos copy of the reference diode gave 106.8 uA at tt and 113 uA at fast: its drain sat at the
+pmos diode's gate, 0.3-0.45 V above the diode's Vds, and this kit's nmos moves about 1.3 % per
+0.1 V of Vds even at L = 8 um. The pair current read 3.04 mA at fast. Fix: a low-voltage cascode
+mirror, with iref shifted 0.15 V by 1.5 kohm so that both bottom devices see the same Vds; the
+copy is 100.0-100.8 uA at every corner. The pmos diode's drain sits 0.15 V above its gate the same
+way, so its Vsd matches the replica output's (the replica lost 2 % at L = 1 um without it).
+
+## 33. Bias loop's phase margin with the larger replica
+With seven replica fingers the loop's gain rose seven times: crossover at 185-380 MHz, near the
+sense stage's diode pole, and 22-35 deg of phase margin at tt, slow_cold and fast. A 96 kohm
+pull-up with a half-size driver cut the gain but charged the pair's gates and dc blocks (about
+27 pF) through 4-9 uA, so at slow_cold the power bench's transient had not settled by 2.7 us
+(its operating point 30 % away); 5-10 kohm of sense degeneration drove the replica cascode into
+triode at fast. Fix: 4 kohm in the sense's source and the gate filter at 2.5 kohm with 5.4 pF (the
+same 12 MHz zero): crossover 40-89 MHz, 66-69 deg.
+
+## 34. Sink current low at slow_cold
+The sink diode's drain, 250 ohm under its gate, sat at 0.51 V at slow_cold where the sinks sit at
+mixp's 0.42 V; at L = 0.2 um the current moves about 5 % per 0.1 V of Vds, so the sinks carried
+1.90 mA. Fix: ten follower fingers (gate on vdd, as the followers' gates sit at the tank's centre
+tap) hold the diode's drain at mixp's level: 2.03 mA at slow_cold, 2.16 mA at tt (2.32 before).
