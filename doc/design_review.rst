@@ -3,8 +3,8 @@ duclna design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation. A second
 reading of the plan and the specification added two cases (S1, S2), and a review of the first
-circuit, with scratch simulations, added C1-C9, and a review of the built amplifier and of the
-next steps added A1-A4 and P1-P5. Each row keeps the failing case, its severity,
+circuit, with scratch simulations, added C1-C9, a review of the built amplifier and of the
+next steps added A1-A4 and P1-P5, and a review of the low-supply amplifier added D1-D3. Each row keeps the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it. "Row X" names a row of
 ``signoff run signoff/duclna.toml``, judged at the four corners tt, slow, slow_cold and fast on
 the extracted core unless the row says otherwise. No requirement was eased.
@@ -306,5 +306,54 @@ yet: no test or run covers them, and signoff/pending lists the modes.
    * - P5
      - A wake-up bench at a 5 ps step over 2 us would outrun signoff's 30 minutes
      - medium
+     - Belongs to the power-down mode, not built yet
+     - None yet
+
+5. Review of the low-supply amplifier
+-------------------------------------
+
+Held once the low-supply work had landed, on the extracted amplifier at the four corners: the
+thin oxide's rating (SG13G2 Process Specification, sections 2.1 and 2.2: VGS at most 1.65 V)
+against the voltages at a -18 dBm tone, and the bias currents under mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - With the bank's off nodes at vdd (A3), an off switch's gate at 0 V saw vdd plus the
+       tank's swing: 1.67 V at fast and 1.59 V at tt during a -18 dBm tone, past the rating
+       about 8 dB before the cascode
+     - high
+     - The bank's inverters sit on vmid, half the supply from a 200 kohm rppd divider with 1 pF
+       in the bias block, 6-7 uA; an off switch's nodes rest there. The core's vdd pin became
+       vmid, redrawn, DRC, LVS and extraction passed (design failures, note 30)
+     - Row stress_18dbm at every corner: the compression bench reads every signal device's
+       gate-to-drain and gate-to-source voltage from node voltages during its -18 dBm tone and
+       prints the device that set the largest. The same bench on the old design read 1.673 V
+       at fast and 1.594 V at tt, as the review found. Fault entry fault_circuit_stress (the
+       divider's lower resistor taken out, vmid at vdd) fails it at fast (1.69 V)
+   * - D2
+     - One-finger references spoilt the low-supply yield: at slow_cold over 40 samples the
+       pair current spread over 2.465-3.076 mA and the sink current over 1.61-2.36 mA, and
+       only gate voltages reached M1 and M4
+     - high
+     - The 100 uA reference enters a low-voltage cascode diode; a pmos mirror passes 700 uA to
+       a seven-finger replica (1:4 to each side) and 400 uA to an eight-finger sink diode
+       inside sf_buffer (1:10), whose drain a follower finger set holds at mixp's level
+       (design failures, notes 31-34)
+     - Rows pair_current_mc, pair_current_mc_n and compression_18dbm_mc at slow_cold with 40
+       fixed-seed samples; the power bench prints each sample's sink currents (datasheet,
+       section 9); rows pair_current_p, pair_current_n, bias_phase_margin and bias_start_up at
+       every corner
+   * - D3
+     - Power-down as planned misses its 1 uA row about 100 times: the rppd feeds from vdd
+       and the followers, whose gates the load holds at vdd
+     - high
      - Belongs to the power-down mode, not built yet
      - None yet
