@@ -20,6 +20,11 @@ xloadn mixn 0 cap_cmim w=12.9u l=12.9u
 Vpair  vdd pair_supply 0
 xcore  gp gn 0 0 pair_supply pair_supply vcas 0 0 0 vmid 0 lna_core
 
+* the 10 pF dc blocks as the gates see them at start-up, the port's 50 ohm shorted:
+* the pull-up charges them with the gates
+xcbp   gp 0 cap_cmim w=82u l=82u
+xcbn   gn 0 cap_cmim w=82u l=82u
+
 * loop opener: with 1 F the replica gate is held at AC and the
 * replica drain sees its open-loop impedance, so T = Zopen/Zclosed - 1
 Chold  xbias.gate 0 1e-18
