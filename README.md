@@ -61,7 +61,7 @@ PCells and straight wires, is doc/plots/lna_core_layout.png.
 ## 2. Results
 
 <!-- results: made by scripts/datasheet.py -->
-Figures are from the CI run of commit 65296a4 (.ci/run on a clean clone, empty HOME).
+Figures are from the CI run of commit 41a5b8c (.ci/run on a clean clone, empty HOME).
 Each corner shows the worst value, and mismatch rows the worst of their samples.
 'extracted lna_core' means the drawn core's extracted netlist (its RF fingers joined into
 their PCell instances, Magic's capacitances kept) with the other blocks as SPICE netlists;
@@ -71,65 +71,74 @@ table. 'pending' rows stand in signoff/pending with their reasons.
 
 | row | limit | tt | slow | slow_cold | fast | status | netlist |
 |---|---|---|---|---|---|---|---|
-| main_tt | >= 12 dB | 22.22 |  |  |  | met | extracted lna_core |
-| main | >= 12 dB | 22.22 | 20.54 | 23 | 22.56 | met | extracted lna_core |
-| gain | >= 12 dB | 22.04 | 20.52 | 23.12 | 22.38 | met | extracted lna_core |
-| nf | <= 4.5 dB | 2.324 | 3.386 | 1.674 | 1.63 | met | extracted lna_core |
-| nf_stretch | <= 3.5 dB | 2.324 | 3.386 | 1.674 | 1.63 | met (stretch) | extracted lna_core |
-| s11 | <= -8 dB | -16.61 | -17.06 | -15.14 | -14.61 | met | extracted lna_core |
-| k_dm | >= 1 | 70.43 | 89.29 | 74.22 | 70.27 | met | extracted lna_core |
-| delta_dm | <= 1 | 0.4136 | 0.4673 | 0.4396 | 0.37 | met | extracted lna_core |
-| k_cm | >= 1 | 128.7 | 167.6 | 136.8 | 102.8 | met | extracted lna_core |
-| delta_cm | <= 1 | 0.2677 | 0.3111 | 0.2685 | 0.3039 | met | extracted lna_core |
-| trim | <= 20 MHz | 6.433 | 10.93 | 8.239 | 1.636 | met | extracted lna_core |
-| mc_gain | >= 12 dB |  | 20.15 | 22.72 |  | met | extracted lna_core |
-| mc_imbalance | <= 0.5 dB |  | 0.0228 | 0.01293 |  | met | extracted lna_core |
-| power | <= 17 mW | 12.2 |  |  |  | met | extracted lna_core |
-| model_gain | <= 1 dB | 0.01983 | 0.01746 | 0.02268 | 0.01421 | met | extracted lna_core |
-| iip3_stretch | >= -10 dBm | -5.758 | -4.728 | -7.771 | -5.22 | met (stretch) | extracted lna_core |
+| main_tt | >= 12 dB | 22.32 |  |  |  | met | extracted lna_core |
+| main | >= 12 dB | 22.32 | 20.57 | 22.96 | 22.65 | met | extracted lna_core |
+| gain | >= 12 dB | 22.08 | 20.51 | 23.12 | 22.46 | met | extracted lna_core |
+| nf | <= 4.5 dB | 2.318 | 3.384 | 1.669 | 1.621 | met | extracted lna_core |
+| nf_stretch | <= 3.5 dB | 2.318 | 3.384 | 1.669 | 1.621 | met (stretch) | extracted lna_core |
+| s11 | <= -8 dB | -16.71 | -17.06 | -15.19 | -14.72 | met | extracted lna_core |
+| k_dm | >= 1 | 70.49 | 88.88 | 73.75 | 70.27 | met | extracted lna_core |
+| delta_dm | <= 1 | 0.4158 | 0.4626 | 0.4333 | 0.3724 | met | extracted lna_core |
+| k_cm | >= 1 | 120.3 | 157.4 | 127.5 | 95.07 | met | extracted lna_core |
+| delta_cm | <= 1 | 0.2563 | 0.3186 | 0.2676 | 0.2693 | met | extracted lna_core |
+| trim | <= 20 MHz | 5.818 | 11.58 | 8.821 | 1.383 | met | extracted lna_core |
+| mc_gain | >= 12 dB |  | 20.31 | 22.9 |  | met | extracted lna_core |
+| mc_imbalance | <= 0.5 dB |  | 0.02404 | 0.01424 |  | met | extracted lna_core |
+| power | <= 17 mW | 13.46 |  |  |  | met | extracted lna_core |
+| model_gain | <= 1 dB | 0.01993 | 0.01791 | 0.02311 | 0.01418 | met | extracted lna_core |
+| iip3_stretch | >= -10 dBm | -5.789 | -4.564 | -7.623 | -5.534 | met (stretch) | extracted lna_core |
 | fit_l | <= 5 % | 0.148 | 0.148 | 0.148 | 0.148 | met | configured |
 | fit_q | <= 5 % | 0.084 | 0.084 | 0.084 | 0.084 | met | configured |
 | fit_srf | <= 5 % | 0.387 | 0.387 | 0.387 | 0.387 | met | configured |
-| bias_phase_margin | >= 45 deg | 70.65 | 68.34 | 70.23 | 70.97 | met | extracted lna_core |
-| bias_start_up | >= 2.52 and <= 3.08 mA | 2.83 | 2.833 | 2.832 | 2.824 | met | extracted lna_core |
+| bias_phase_margin | >= 45 deg | 67.33 | 68.65 | 65.91 | 66.66 | met | extracted lna_core |
+| bias_start_up | >= 2.52 and <= 3.08 mA | 2.859 | 2.831 | 2.847 | 2.877 | met | extracted lna_core |
 | nf_known_answer | >= 3 and <= 3.02 dB | 3.01 | 3.01 | 3.01 | 3.01 | met | extracted lna_core |
-| pair_current_p | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | extracted lna_core |
-| pair_current_n | >= 2.52 and <= 3.08 mA | 2.739 | 2.727 | 2.76 | 2.751 | met | extracted lna_core |
-| power_op_agrees | >= -1 and <= 1 % | 0.0009836 | 0.01234 | 0.01698 | 0 | met | extracted lna_core |
-| trim_step | <= 40 MHz | 37.53 | 37.03 | 37.21 | 37.64 | met | extracted lna_core |
-| trim_step_min | >= 0 MHz | 26.24 | 26.24 | 26.36 | 25.86 | met | extracted lna_core |
-| model_tune_step_min | >= 0 MHz | 26.12 | 26.11 | 26.23 | 25.75 | met | extracted lna_core |
-| trim_range_margin | >= 0 MHz | 108.4 | 24.09 | 26.85 | 24.22 | met | extracted lna_core |
+| pair_current_p | >= 2.52 and <= 3.08 mA | 2.766 | 2.725 | 2.774 | 2.802 | met | extracted lna_core |
+| pair_current_n | >= 2.52 and <= 3.08 mA | 2.766 | 2.725 | 2.774 | 2.802 | met | extracted lna_core |
+| power_op_agrees | >= -1 and <= 1 % | 0 | 0.001832 | 0.002745 | 0 | met | extracted lna_core |
+| trim_step | <= 40 MHz | 37.36 | 36.89 | 37.08 | 37.44 | met | extracted lna_core |
+| trim_step_min | >= 0 MHz | 26.13 | 26.14 | 26.27 | 25.74 | met | extracted lna_core |
+| model_tune_step_min | >= 0 MHz | 26.01 | 26.02 | 26.12 | 25.63 | met | extracted lna_core |
+| trim_range_margin | >= 0 MHz | 107.2 | 23.28 | 26.12 | 24.35 | met | extracted lna_core |
 | gate_cin_ratio | >= 0.98 and <= 1.1 | 1.068 | 1.064 | 1.063 | 1.072 | met | configured |
 | gate_rin_ratio | >= 0.85 and <= 1.25 | 1.049 | 1.084 | 1.106 | 1.015 | met | configured |
 | gate_gm_ratio | >= 0.98 and <= 1.02 | 0.998 | 0.9967 | 0.9933 | 0.9987 | met | configured |
-| budget_ungrouped | <= 1 % | 0.001028 | 0.00109 |  |  | met | extracted lna_core |
-| cascode_headroom | >= 0.15 V | 0.3714 | 0.3776 | 0.438 | 0.3713 | met | extracted lna_core |
-| sink_headroom | >= 0.1 V | 0.3081 | 0.1802 | 0.1431 | 0.4467 | met | extracted lna_core |
-| compression_18dbm | <= 1 dB | 0.1884 | 0.2863 | 0.6599 | 0.1124 | met | extracted lna_core |
-| ring_dm | <= 0.5 | 0.0003925 | 0.0004268 | 0.0005843 | 0.0002551 | met | extracted lna_core |
-| ring_cm | <= 0.5 | 5.099e-05 | 8.441e-05 | 4.085e-05 | 3.052e-05 | met | extracted lna_core |
-| ring_dm_k03 | <= 0.5 | 0.0003925 | 0.0004268 | 0.0005844 | 0.0002552 | met | extracted lna_core |
-| ring_cm_k03 | <= 0.5 | 4.117e-05 | 4.591e-05 | 7.974e-05 | 6.853e-05 | met | extracted lna_core |
-| k_dm_k03 | >= 1 | 70.43 | 89.29 | 74.22 | 70.27 | met | extracted lna_core |
-| delta_dm_k03 | <= 1 | 0.4136 | 0.4673 | 0.4396 | 0.37 | met | extracted lna_core |
-| k_cm_k03 | >= 1 | 41.21 | 51.64 | 40.38 | 34.61 | met | extracted lna_core |
-| delta_cm_k03 | <= 1 | 0.4699 | 0.5227 | 0.5073 | 0.4262 | met | extracted lna_core |
-| k_dm_pkg | >= 1 | 70.43 | 89.29 | 74.22 | 70.27 | met | extracted lna_core |
-| delta_dm_pkg | <= 1 | 0.4136 | 0.4673 | 0.4396 | 0.37 | met | extracted lna_core |
-| k_cm_pkg | >= 1 | 7.902 | 10.32 | 8.287 | 6.233 | met | extracted lna_core |
-| delta_cm_pkg | <= 1 | 0.4068 | 0.4669 | 0.4432 | 0.3528 | met | extracted lna_core |
-| k_cm_pkg_k03 | >= 1 | 6.667 | 8.409 | 5.956 | 5.39 | met | extracted lna_core |
-| delta_cm_pkg_k03 | <= 1 | 0.4628 | 0.5095 | 0.4923 | 0.425 | met | extracted lna_core |
-| supply_sparam | <= 14.16 mA | 10.17 |  |  |  | met | extracted lna_core |
-| supply_power | <= 14.16 mA | 10.17 |  |  |  | met | extracted lna_core |
+| budget_ungrouped | <= 1 % | 0.001022 | 0.001088 |  |  | met | extracted lna_core |
+| cascode_headroom | >= 0.15 V | 0.3711 | 0.3777 | 0.4381 | 0.3708 | met | extracted lna_core |
+| sink_headroom | >= 0.1 V | 0.3101 | 0.1756 | 0.1372 | 0.4498 | met | extracted lna_core |
+| compression_18dbm | <= 1 dB | 0.2071 | 0.2832 | 0.6413 | 0.1284 | met | extracted lna_core |
+| stress_18dbm | <= 1.65 V | 1.227 | 1.115 | 1.117 | 1.341 | met | extracted lna_core |
+| pair_current_mc | >= 2.52 and <= 3.08 mA |  |  | 2.953 |  | met | extracted lna_core |
+| pair_current_mc_n | >= 2.52 and <= 3.08 mA |  |  | 2.918 |  | met | extracted lna_core |
+| compression_18dbm_mc | <= 1 dB |  |  | 0.7326 |  | met | extracted lna_core |
+| ring_dm | <= 0.5 | 0.0003955 | 0.0004213 | 0.0005708 | 0.0002586 | met | extracted lna_core |
+| ring_cm | <= 0.5 | 6.948e-08 | 1.034e-07 | 6.64e-07 | 5.767e-07 | met | extracted lna_core |
+| ring_dm_k03 | <= 0.5 | 0.0003955 | 0.0004213 | 0.0005708 | 0.0002587 | met | extracted lna_core |
+| ring_cm_k03 | <= 0.5 | 6.15e-05 | 4.547e-05 | 0.0001019 | 9.061e-05 | met | extracted lna_core |
+| k_dm_k03 | >= 1 | 70.49 | 88.88 | 73.75 | 70.27 | met | extracted lna_core |
+| delta_dm_k03 | <= 1 | 0.4158 | 0.4626 | 0.4333 | 0.3724 | met | extracted lna_core |
+| k_cm_k03 | >= 1 | 37.14 | 47.58 | 36.49 | 30.41 | met | extracted lna_core |
+| delta_cm_k03 | <= 1 | 0.4958 | 0.5378 | 0.5216 | 0.4547 | met | extracted lna_core |
+| k_dm_pkg | >= 1 | 70.49 | 88.88 | 73.75 | 70.27 | met | extracted lna_core |
+| delta_dm_pkg | <= 1 | 0.4158 | 0.4626 | 0.4333 | 0.3724 | met | extracted lna_core |
+| k_cm_pkg | >= 1 | 7.042 | 9.134 | 6.964 | 5.441 | met | extracted lna_core |
+| delta_cm_pkg | <= 1 | 0.4077 | 0.4638 | 0.4386 | 0.3516 | met | extracted lna_core |
+| k_cm_pkg_k03 | >= 1 | 6.244 | 8.05 | 5.673 | 4.819 | met | extracted lna_core |
+| delta_cm_pkg_k03 | <= 1 | 0.4692 | 0.5088 | 0.4894 | 0.4318 | met | extracted lna_core |
+| supply_sparam | <= 14.16 mA | 11.21 |  |  |  | met | extracted lna_core |
+| supply_power | <= 14.16 mA | 11.21 |  |  |  | met | extracted lna_core |
 <!-- /results -->
 
-In the same run the buffer's outputs rest at 0.414 V (slow_cold) to 0.714 V (fast), 0.591 V at
+In the same run the buffer's outputs rest at 0.411 V (slow_cold) to 0.716 V (fast), 0.593 V at
 tt, the DC level that the passive mixer's switches see; a -18 dBm tone compresses the gain by
-0.66 dB at slow_cold and by 0.29 dB or less at the other corners (row compression_18dbm). Through
-a package of 1 nH in vdd and 0.5 nH in vss, the common-mode K is 6.2 or more at k = 0.6 and 5.4 or
-more at k = 0.3 (the _pkg rows).
+0.64 dB at slow_cold and by 0.28 dB or less at the other corners (row compression_18dbm). During
+that tone no thin gate oxide of the signal path sees more than 1.34 V (fast), set by an on trim
+switch's gate at the supply; an off switch's nodes rest at vmid, 0.54-0.66 V (row stress_18dbm,
+against the kit's 1.65 V). Over 40 fixed-seed mismatch samples at slow_cold the pair current
+stays within 2.607-2.953 mA (sigma 0.083 mA), the sink current within 1.66-2.30 mA (sigma
+0.12-0.13 mA a side) and the -18 dBm compression within 0.59-0.73 dB (rows pair_current_mc,
+pair_current_mc_n, compression_18dbm_mc). Through a package of 1 nH in vdd and 0.5 nH in vss, the
+common-mode K is 5.4 or more at k = 0.6 and 4.8 or more at k = 0.3 (the _pkg rows).
 
 The datasheet, doc/datasheet.md, gives the same run in full: the noise and gain budget, every
 trim code's peak and each bench's chosen code, stability with and without the package, the
@@ -153,8 +162,8 @@ the model's parameters file), KLayout, Magic, netgen and `signoff` must
 already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project needs all of them.
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
-list after the run. On this 8-core machine a whole CI run on a clean clone of commit 65296a4, with
-an empty HOME, took 458 s, of which the six planted circuit and model faults took 218 s;
+list after the run. On this 8-core machine a whole CI run on a clean clone of commit 41a5b8c, with
+an empty HOME, took 840 s, of which the seven planted circuit and model faults took 293 s;
 held to two cores (`taskset -c 0,1`), the CI run of an earlier commit, ee6c17c, took 1506 s.
 
 The make targets are these.
