@@ -249,7 +249,8 @@ At slow_cold, 40 fixed-seed samples spread the pair current over 2.465-3.076 mA 
 current over 1.61-2.36 mA (design review D2): the replica and the sink reference were single
 fingers, and only gate voltages reached M1 and M4. Fix: the 100 uA reference enters a diode and
 a pmos mirror passes 700 uA to a replica of seven fingers of M1 and M2 (1:4 to each side) and
-400 uA to a diode of eight M4 fingers inside sf_buffer (1:10). The first cut met notes 32-34.
+400 uA to a diode of eight M4 fingers inside sf_buffer (1:10). The clamp of note 6 went: iref
+now enters a diode and cannot rise (0.52-0.63 V). The first cut met notes 32-34.
 
 ## 32. Reference copy 7-13 % high
 The nmos copy of the reference diode gave 106.8 uA at tt and 113 uA at fast: its drain sat at the
