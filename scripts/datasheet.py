@@ -124,13 +124,7 @@ class Run:
         folders = sorted((self.folder / "spec" / bench).glob(f"{corner}_sample_*"))
         if not folders:
             raise DatasheetError(f"the run has no samples of {bench} at {corner}")
-        values = []
-        for folder in folders:
-            found = printed(folder / "run.log")
-            if name not in found:
-                raise DatasheetError(f"{folder}: no figure {name}")
-            values.append(found[name])
-        return values
+        return [self.figure(bench, folder.name, name) for folder in folders]
 
     def curve(self, bench, corner, name):
         path = self.bench_folder(bench, corner) / name
