@@ -11,14 +11,14 @@ Iref   bias_supply iref DC 100u PWL(0 0 100n 100u)
 Iloop  bias_supply xbias.replica DC 0 AC 1
 
 * device under test and its loads
-xbias  iref gp gn vcas ibsf vmid bias_supply 0 bias
-xbuf   vdd vdd mixp mixn ibsf vdd 0 sf_buffer
+xbias  iref gp gn vcas vcas_hg vcas_lg ibsf vmid bias_supply 0 bias_supply 0 bias
+xbuf   vdd vdd mixp mixn ibsf vdd vdd 0 sf_buffer
 xloadp mixp 0 cap_cmim w=12.9u l=12.9u
 xloadn mixn 0 cap_cmim w=12.9u l=12.9u
 
 * input pair, sources grounded, drains straight to the supply, bank shorted
 Vpair  vdd pair_supply 0
-xcore  gp gn 0 0 pair_supply pair_supply vcas 0 0 0 vmid 0 lna_core
+xcore  gp gn 0 0 pair_supply pair_supply vcas vcas_hg vcas_lg 0 0 0 vmid vdd 0 lna_core
 
 * the 10 pF dc blocks as the gates see them at start-up, the port's 50 ohm shorted:
 * the pull-up charges them with the gates

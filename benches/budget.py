@@ -139,7 +139,7 @@ def core_group(found):
         gate = found.nets[1]
         if gate in ("gp", "gn"):
             return "m1"
-        if gate == "vcas":
+        if gate in ("vcas", "vcas_hg", "vcas_lg"):
             return "cascode"
         if gate in ("t0", "t1", "t2"):
             return "bank"
@@ -158,7 +158,7 @@ def bias_group(found):
     """Bias devices by what they feed: the cascode's gate, the sinks' current, the
     bank's mid-supply level, or else the pair's gate (the reference and the loop)."""
     nets = set(found.nets) - {"vdd", "vss"}
-    if nets == {"vcas"}:
+    if nets & {"vcas", "vcas_hg", "vcas_lg"}:
         return "cascode"
     if "ibsf" in nets:
         return "buffer"

@@ -10,6 +10,14 @@
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4)}
 
+* mode pins: static levels from the chip's logic through a driver's resistance
+* pin_en = 1: on; pin_lg = 1: low gain. Decks change them by alterparam.
+.param pin_en=1 pin_lg=0
+Een end 0 vdd 0 {pin_en}
+Elg lgd 0 vdd 0 {pin_lg}
+Ren end en 1k
+Rlg lgd lg 1k
+
 * reference current
 Iref vdd iref DC 100u PWL(0 {start*100u} {tup} 100u)
 
@@ -27,4 +35,4 @@ XCmixn mixn 0 cap_cmim w=12.9u l=12.9u
 
 * amplifier
 .include cells/duclna.spice
-Xdut rfin_p rfin_n mixp mixn iref t0 t1 t2 vdd 0 duclna kload={kload}
+Xdut rfin_p rfin_n mixp mixn iref t0 t1 t2 en lg vdd 0 duclna kload={kload}

@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
-* bias.spice  replica-stack bias for input pair and buffer, mid-supply level
+* bias.spice  replica-stack bias for input pair and buffer, mid-supply level,
+*             power-down (en) and the cascode gates of the gain step (lg)
 * ---------------------------------------------------------------------------
-.subckt bias iref gp gn vcas ibsf vmid vdd vss
+.subckt bias iref gp gn vcas vcas_hg vcas_lg ibsf vmid en lg vdd vss
 
 * The chip's 100 uA enters a cascoded diode and leaves as currents: 700 uA
 * into the replica stack and 400 uA into the buffer's sink diode, which sits
@@ -17,9 +18,18 @@
 * (fast) to 0.63 V (slow_cold), 0.45 V under the 1.08 V supply.
 Xlv_shift        iref          ref_top       vss      rppd w=0.5u l=2.9u b=0                ; 1.5 kohm, 0.15 V at 100 uA
 Xref_cascode     ref_top       iref          ref_mid  vss sg13_lv_nmos w=48u l=1u ng=8     ; wide and 1 um long: low Vgs, gm ro enough to hold ref_mid
-Xref_diode       ref_mid       ref_top       vss      vss sg13_lv_nmos w=32u l=2u ng=4     ; 100 uA; 64 um2 against mismatch
+Xref_diode       ref_mid       ref_top       ref_foot vss sg13_lv_nmos w=32u l=2u ng=4     ; 100 uA; 64 um2 against mismatch
 Xcopy_cascode    pmirror       iref          copy_mid vss sg13_lv_nmos w=48u l=1u ng=8     ; as Xref_cascode: takes the pmos diode's 0.5-0.8 V off the copy
-Xcopy            copy_mid      ref_top       vss      vss sg13_lv_nmos w=32u l=2u ng=4     ; 1:1 copy of Xref_diode into the pmos diode
+Xcopy            copy_mid      ref_top       copy_foot vss sg13_lv_nmos w=32u l=2u ng=4    ; 1:1 copy of Xref_diode into the pmos diode
+* Power-down cuts the reference under both bottom devices. The two footers are
+* alike and carry the same 100 uA, so each lifts its device's source by the
+* same 10-20 mV and the copy stays 1:1; both gates and the pin rise with it.
+Xref_foot        ref_foot      en_on         vss      vss sg13_lv_nmos w=5u l=0.13u ng=1    ; 190 ohm at slow_cold; L 0.13: the kit's shortest nmos leaks least
+Xcopy_foot       copy_foot     en_on         vss      vss sg13_lv_nmos w=5u l=0.13u ng=1    ; as Xref_foot
+* Off, iref is held at vdd (design review P1): a chip's current source whose
+* output sits at its own supply carries nothing, and the pin stays within the
+* supply; the footers keep the held pin from drawing current through the diode.
+Xiref_hold       iref          en_on         vdd      vdd sg13_lv_pmos w=10u l=0.13u ng=2   ; 250 ohm: 25 mV above vdd if the chip's 100 uA keeps flowing
 
 * pmos mirror: one 100 uA unit, seven for the replica, four for the sink diode
 * The diode's drain sits 0.15 V above its gate (Xp_shift), so its Vsd, 0.36-0.45 V,
@@ -29,10 +39,13 @@ Xp_shift         pdiode        pmirror       vss      rppd w=0.5u l=2.9u b=0    
 Xp_diode         pdiode        pmirror       vdd      vdd sg13_lv_pmos w=60u l=1u ng=12    ; unit, 60 um2
 Xp_replica       replica       pmirror       vdd      vdd sg13_lv_pmos w=420u l=1u ng=84   ; seven units, 700 uA
 Xp_sink          ibsf          pmirror       vdd      vdd sg13_lv_pmos w=240u l=1u ng=48   ; four units, 400 uA to the sink diode in sf_buffer
+Xpmirror_hold    pmirror       en_on         vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; off: the mirror's gates at vdd, every copy shut
+Xibsf_hold       ibsf          en_b          vss      vss sg13_lv_nmos w=1u l=0.13u ng=1    ; off: the buffer's sink gates at vss
 
 * replica stack
 Xreplica_cascode replica       vcas          gate_tap vss sg13_lv_nmos w=24.5u l=0.13u ng=7 ; seven fingers of M2, so the M1 replica drain sits at vdd - Vgs2 like M1's
 Xreplica_input   gate_tap      gate          vss      vss sg13_lv_nmos w=24.5u l=0.13u ng=7 ; seven fingers of M1, 1:4 of each side's 28
+Xreplica_hold    replica       en_on         vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; off: the sense pmos's gate at its source, no sense current
 
 * loop compensation
 * The replica's 7 fingers give it 7 times the gm of one. The rest of the loop
@@ -58,7 +71,9 @@ Xsense_degen     vdd           sense_src     vss      rppd w=0.5u l=7.7u b=0    
 Xsense           mirror        replica       sense_src vdd sg13_lv_pmos w=64u l=0.3u ng=16  ; wide, weakly inverted: a low Vsg keeps the replica cascode saturated
 Xdiode           mirror        mirror        vss      vss sg13_lv_nmos w=2u l=0.5u ng=1     ; low-impedance load, its pole far above crossover
 Xdriver          gate          mirror        vss      vss sg13_lv_nmos w=4u l=0.5u ng=2     ; 1:2 copy of the sense current
-Xpullup          vdd           gate          vss      rppd w=0.5u l=46u b=0                 ; 24 kohm: 14 to 35 uA over the corners, which also charges the pair's gates and dc blocks (27 pF) within 1 us at start-up
+Xpullup_switch   pullup_top    en_b          vdd      vdd sg13_lv_pmos w=20u l=0.13u ng=4   ; 130 ohm at slow_cold, 0.5 % of the pull-up; opens in power-down (D3)
+Xpullup          pullup_top    gate          vss      rppd w=0.5u l=46u b=0                 ; 24 kohm: 14 to 35 uA over the corners, which also charges the pair's gates and dc blocks (27 pF) within 1 us at start-up
+Xgate_hold       gate          en_b          vss      vss sg13_lv_nmos w=1u l=0.13u ng=1    ; off: the gate, and through the filter and feeds gp and gn, at vss
 
 * gate filter and feeds
 Xfilter_series   gate          filtered      vss      rppd w=0.5u l=4.75u b=0               ; 2.5 kohm: with the 24 kohm pull-up it sets the loop's gain above 12 MHz
@@ -69,16 +84,52 @@ Xfilter4         filtered      vss           cap_cmim w=30u l=30u               
 Xfeed_p          filtered      gp            vss      rppd w=0.5u l=19.5u b=0               ; 10 kohm gate feed, charges Cb in about 0.2 us
 Xfeed_n          filtered      gn            vss      rppd w=0.5u l=19.5u b=0               ; 10 kohm gate feed
 
-* cascode gate at vdd
-Xcascode_feed    vdd           vcas          vss      rppd w=0.5u l=39u b=0                 ; 20 kohm, no DC current
-Xcascode_bypass1 vcas          vss           cap_cmim w=30u l=30u                           ; 5.4 pF in four: 12 ohm at 2.44 GHz
-Xcascode_bypass2 vcas          vss           cap_cmim w=30u l=30u                           ; one of four
-Xcascode_bypass3 vcas          vss           cap_cmim w=30u l=30u                           ; one of four
-Xcascode_bypass4 vcas          vss           cap_cmim w=30u l=30u                           ; one of four
+* cascode gates at vdd
+* Each cascode gate is fed through 20 kohm from a logic output at vdd: no DC
+* current flows, so the gate sits at vdd, and the logic's nmos holds it at vss
+* when its part is off. The cascode's 28 fingers a side are split 7 + 21 in
+* the core: the 7 on vcas always carry current to the tank; in high gain the
+* 21 on vcas_hg do too, and in low gain the 21 steering fingers on vcas_lg take
+* that share to vdd, so the tank gets 7/28 of the pair's current: 12.0 dB less.
+* Both parts keep M1's drain at the same level, so the match holds. Each gate's
+* bypass is in proportion to its fingers, 1.35 pF per seven fingers a side as
+* the 5.4 pF on all 28 before: the common mode sees the same gate impedance.
+Xcascode_feed    en_on         vcas          vss      rppd w=0.5u l=39u b=0                 ; 20 kohm, no DC current; 27 ns with its bypass
+Xcascode_bypass  vcas          vss           cap_cmim w=30u l=30u                           ; 1.35 pF for the seven fingers a side
+Xhg_feed         drive_hg      vcas_hg       vss      rppd w=0.5u l=39u b=0                 ; 20 kohm; 81 ns with its bypass
+Xhg_bypass1      vcas_hg       vss           cap_cmim w=30u l=30u                           ; 4.05 pF in three for 21 fingers a side
+Xhg_bypass2      vcas_hg       vss           cap_cmim w=30u l=30u                           ; one of three
+Xhg_bypass3      vcas_hg       vss           cap_cmim w=30u l=30u                           ; one of three
+Xlg_feed         drive_lg      vcas_lg       vss      rppd w=0.5u l=39u b=0                 ; 20 kohm
+Xlg_bypass1      vcas_lg       vss           cap_cmim w=30u l=30u                           ; 4.05 pF in three: the steering fingers' gates at RF ground, so they steer at 2.44 GHz as at DC
+Xlg_bypass2      vcas_lg       vss           cap_cmim w=30u l=30u                           ; one of three
+Xlg_bypass3      vcas_lg       vss           cap_cmim w=30u l=30u                           ; one of three
 
 * mid-supply level for the trim bank's off switches
-Xmid_upper       vdd           vmid          vss      rppd w=0.5u l=192u b=0                ; 100 kohm: 6-7 uA through the divider
+Xmid_upper       en_on         vmid          vss      rppd w=0.5u l=192u b=0                ; 100 kohm: 6-7 uA through the divider, fed by the en_on inverter so that it opens in power-down
 Xmid_lower       vmid          vss           vss      rppd w=0.5u l=192u b=0                ; 100 kohm, vmid = vdd/2 by ratio
 Xmid_bypass      vmid          vss           cap_cmim w=26u l=26u                           ; 1 pF: 50 kohm source to a 3 MHz corner
+
+* mode logic, static
+* en and lg come from the chip's logic at vdd or vss. Every output is a rail:
+* en_b and en_on switch the holds, footers and feeds; drive_hg is en and not lg,
+* drive_lg is en and lg. Near-minimum devices but for en_on's pmos, which
+* carries the divider's 6-7 uA with a 20 mV drop at slow_cold.
+Xen_n            en_b          en            vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xen_p            en_b          en            vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xon_n            en_on         en_b          vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xon_p            en_on         en_b          vdd      vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; 630 ohm at slow_cold, under the divider's 6.5 uA
+Xlg_n            lg_b          lg            vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xlg_p            lg_b          lg            vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* drive_hg = nor(en_b, lg)
+Xhg_n1           drive_hg      en_b          vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xhg_n2           drive_hg      lg            vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xhg_p1           hg_mid        en_b          vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xhg_p2           drive_hg      lg            hg_mid   vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* drive_lg = nor(en_b, lg_b)
+Xlgd_n1          drive_lg      en_b          vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xlgd_n2          drive_lg      lg_b          vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xlgd_p1          lg_mid        en_b          vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xlgd_p2          drive_lg      lg_b          lg_mid   vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends bias

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * duclna.spice  top level: blocks, inductor models and wire loads
 * ---------------------------------------------------------------------------
-.subckt duclna rfin_p rfin_n mixp mixn iref t0 t1 t2 vdd vss kload=0.6
+.subckt duclna rfin_p rfin_n mixp mixn iref t0 t1 t2 en lg vdd vss kload=0.6
 
 * dc blocks
 * 82 um squares: 10 pF, 6.5 ohm at 2.44 GHz, part of the input resonance
@@ -17,9 +17,9 @@ XLsp sp vss source_inductor l=0.75n
 XLsn sn vss source_inductor l=0.75n
 
 * blocks
-Xbias iref gp gn vcas ibsf vmid vdd vss bias
-Xcore gp gn sp sn outp outn vcas t0 t1 t2 vmid vss lna_core
-Xbuf outp outn mixp mixn ibsf vdd vss sf_buffer
+Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid en lg vdd vss bias
+Xcore gp gn sp sn outp outn vcas vcas_hg vcas_lg t0 t1 t2 vmid vdd vss lna_core
+Xbuf outp outn mixp mixn ibsf en vdd vss sf_buffer
 Xdecap vdd vss decap
 
 * load

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * lna_pair.spice  inductively degenerated cascode differential pair
 * ---------------------------------------------------------------------------
-.subckt lna_pair gp gn sp sn dp dn outp outn vcas vss
+.subckt lna_pair gp gn sp sn dp dn outp outn vcas vcas_hg vcas_lg vdd vss
 
 * input devices
 * 4 x 7 fingers of 3.5 um a side: 2.8 mA at Vgs near 0.63 V, gm about 26 mS, Cgg 0.12 pF
@@ -24,6 +24,19 @@ XCexn gn sn cap_cmim w=16u l=16u
 
 * cascodes
 * same geometry as M1, so Vgs2 stays low enough for M1 at 1.08 V
-XM2p outp vcas dp vss sg13_lv_nmos w=98u l=0.13u ng=28
-XM2n outn vcas dn vss sg13_lv_nmos w=98u l=0.13u ng=28
+* Split 7 + 21 fingers for the gain step: the 7 on vcas always feed the tank,
+* the 21 on vcas_hg only in high gain.
+XM2pa outp vcas    dp vss sg13_lv_nmos w=24.5u l=0.13u ng=7
+XM2pb outp vcas_hg dp vss sg13_lv_nmos w=73.5u l=0.13u ng=21
+XM2na outn vcas    dn vss sg13_lv_nmos w=24.5u l=0.13u ng=7
+XM2nb outn vcas_hg dn vss sg13_lv_nmos w=73.5u l=0.13u ng=21
+
+* steering cascodes, low gain
+* In low gain they replace the 21 fingers on vcas_hg, at the same gate voltage
+* and Vds, so M1 sees the same 28 fingers and keeps its bias and match; their
+* 21/28 of the current goes to vdd: the step is 20 log(28/7) = 12.0 dB. Off in
+* high gain, each adds its source junction and overlap (about 0.06 pF) to dp,
+* a quarter of what a steering device beside all 28 fingers would.
+XM2ps vdd vcas_lg dp vss sg13_lv_nmos w=73.5u l=0.13u ng=21
+XM2ns vdd vcas_lg dn vss sg13_lv_nmos w=73.5u l=0.13u ng=21
 .ends lna_pair

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * sf_buffer.spice  source-follower buffer into the mixer load
 * ---------------------------------------------------------------------------
-.subckt sf_buffer outp outn mixp mixn ibsf vdd vss
+.subckt sf_buffer outp outn mixp mixn ibsf en vdd vss
 
 * gate stoppers
 XRgp        outp   gate_p vss  rppd w=4u l=0.8u b=0                 ; about 70 ohm, see below
@@ -14,8 +14,21 @@ XRgn        outn   gate_n vss  rppd w=4u l=0.8u b=0                 ; as XRgp
 * rows still hold with a wide margin.
 
 * followers
-XM3p        vdd    gate_p mixp vss sg13_lv_nmos w=168u l=0.13u ng=48  ; wide for a low Vgs: mixp rests at 0.41 V at slow_cold (0.36 V at 84 um)
-XM3n        vdd    gate_n mixn vss sg13_lv_nmos w=168u l=0.13u ng=48  ; as XM3p
+XM3p        vdd_f  gate_p mixp vss sg13_lv_nmos w=168u l=0.13u ng=48  ; wide for a low Vgs: mixp rests at 0.41 V at slow_cold (0.36 V at 84 um)
+XM3n        vdd_f  gate_n mixn vss sg13_lv_nmos w=168u l=0.13u ng=48  ; as XM3p
+
+* power-down header
+* The followers' gates are the tank, which the load holds at vdd, so they stay
+* on with their sinks off unless their drains open (design review D3). One
+* header serves both: the differential drain currents cancel on vdd_f, so it
+* carries the 4 mA and the common mode alone. A footer under the sinks would
+* take from their 0.14 V of headroom; the followers have about 0.67 V of Vds
+* at slow_cold, of which the header takes 60 mV. L = 0.3 um: the least
+* off-state leakage for its on-resistance (1.2 nA/um at fast and 105 C, against
+* 8 nA/um at L = 0.13).
+Xheader     vdd_f  en_b   vdd  vdd sg13_lv_pmos w=310u l=0.3u ng=32   ; 15 ohm at slow_cold
+Xen_n       en_b   en     vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; inverter: en_b is vdd in power-down
+Xen_p       en_b   en     vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * sinks
 * 2 mA is what the 250 fF load draws at the negative slope of a -18 dBm tone at

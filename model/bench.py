@@ -161,7 +161,7 @@ BUFFER = """\
 {preamble}.param amplitude=0.3
 Vdd vdd 0 DC {{vdd}}
 Iref vdd iref DC 100u
-Xbias iref gp gn vcas ibsf vmid vdd 0 bias
+Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid vdd 0 vdd 0 bias
 
 * two tones across the tank's source resistance, centred on vdd like the tank
 Vtone1 tones tone2 DC 0 SIN(0 {{amplitude}} {f1:.6g}) AC 1
@@ -171,7 +171,7 @@ Esn sourcen vdd tones 0 -0.5
 Rsp sourcep outp {resistance:.6g}
 Rsn sourcen outn {resistance:.6g}
 
-Xbuf outp outn mixp mixn ibsf vdd 0 sf_buffer
+Xbuf outp outn mixp mixn ibsf vdd vdd 0 sf_buffer
 
 * mixer load as fixture.inc, wire loads as the top level
 XCmixp mixp 0 cap_cmim w=12.9u l=12.9u
