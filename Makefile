@@ -11,7 +11,7 @@ TEMP    ?= 27
 
 include inductor/Makefile.inc
 
-.PHONY: deps test signoff sim mc crossings gds rules netlist core layout model-check datasheet
+.PHONY: deps test signoff sim mc crossings safe-input gds rules netlist core layout model-check datasheet
 
 # process letter to the configuration's corner of that process
 corner_name = $(if $(filter ss,$(CORNER)),slow,$(if $(filter ff,$(CORNER)),fast,$(CORNER)))
@@ -60,6 +60,11 @@ crossings: netlist
 	@for corner in $(CROSSINGS); do \
 	    signoff sim signoff/extra/crossings.toml tran ac noise trim headroom bias_loop sparam sparam_pkg kick power gate compression \
 	        --corner $$corner --samples 0 || exit 1; done
+
+# the largest input tone within the devices' ratings, in each gain mode at fast and
+# slow_cold, outside CI (doc/safe_input.md records its run)
+safe-input: netlist
+	signoff sim signoff/extra/safe_input.toml safe_input --corner fast,slow_cold --samples 0
 
 # drawn core: the script's GDS, the own wide-line spacing check, the netlist that signs off
 # Magic's netlist has the RF fingers apart; regroup_rf.py joins them into the PCells' instances.

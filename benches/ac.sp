@@ -1,6 +1,6 @@
-* duclna ac bench: gain and output imbalance over 2.40-2.48 GHz
+* duclna ac bench: gain, output imbalance and the low-gain step over 2.40-2.48 GHz
 * ---------------------------------------------------------------------------
-* ac.sp  gain and output imbalance
+* ac.sp  gain, output imbalance and the gain step
 * ---------------------------------------------------------------------------
 .param code=4 kload=0.6 tup=1n start=1 vs_peak=0 tone_start=0
 .include benches/fixture.inc
@@ -19,6 +19,26 @@ let imbalance_max = vecmax(imbalance)
 echo "trim_code = $&trim_code"
 echo "gain_min_db = $&gain_min"
 echo "imbalance_max_db = $&imbalance_max"
+
+* low gain at the same code: the chip trims once, and lg changes the gain alone
+* The step is read point by point over the band, high-gain gain less low-gain gain.
+set high_plot = $curplot
+alterparam pin_lg = 1
+reset
+ac lin 81 2.40e9 2.48e9
+let gain_low = db(abs(v(mixp) - v(mixn)) / 0.5)
+let step = {$high_plot}.gain - gain_low
+let gain_low_min = vecmin(gain_low)
+let step_min = vecmin(step)
+let step_max = vecmax(step)
+echo "gain_low_min_db = $&gain_low_min"
+echo "gain_step_min_db = $&step_min"
+echo "gain_step_max_db = $&step_max"
+ac lin 401 1e9 5e9
+let gain_curve_low = db(abs(v(mixp) - v(mixn)) / 0.5)
+wrdata gain_curve_low.dat gain_curve_low
+alterparam pin_lg = 0
+reset
 
 * gain curve for the datasheet
 ac lin 401 1e9 5e9

@@ -31,6 +31,16 @@ let nf_max = vecmax(10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 *
 echo "trim_code = $&trim_code"
 echo "nf_max_db = $&nf_max"
 
+* low gain at the same code: printed for the datasheet, bound by no row
+alterparam pin_lg = 1
+reset
+noise v(mixp, mixn) Vs lin 17 2.40e9 2.48e9
+setplot previous
+let nf_max_low = vecmax(10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 100)))
+echo "nf_max_low_db = $&nf_max_low"
+alterparam pin_lg = 0
+reset
+
 * noise figure curve for the datasheet
 noise v(mixp, mixn) Vs lin 51 2.2e9 2.7e9
 setplot previous

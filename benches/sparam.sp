@@ -37,12 +37,19 @@ let i_supply = -i(Vdd) * 1000
 echo "trim_code = $&trim_code"
 echo "i_supply_ma = $&i_supply"
 
-* s-parameters, coupling 0.6 and then 0.3
+* s-parameters, coupling 0.6 and then 0.3, then low gain at 0.6
 sp lin 991 0.1e9 10e9
 wrdata sparam.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 alterparam kload = 0.3
 reset
 sp lin 991 0.1e9 10e9
 wrdata sparam_k03.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* low gain at the same code, coupling 0.6
+alterparam kload = 0.6
+alterparam pin_lg = 1
+reset
+sp lin 991 0.1e9 10e9
+wrdata sparam_low.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

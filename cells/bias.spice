@@ -121,9 +121,13 @@ Xon_n            en_on         en_b          vss      vss sg13_lv_nmos w=0.5u l=
 Xon_p            en_on         en_b          vdd      vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; 630 ohm at slow_cold, under the divider's 6.5 uA
 Xlg_n            lg_b          lg            vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlg_p            lg_b          lg            vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* drive_hg = nor(en_b, lg)
-Xhg_n1           drive_hg      en_b          vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xhg_n2           drive_hg      lg            vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* drive_hg = nor(en_b, lg), its low level at vmid
+* In low gain the 21 cascode fingers on vcas_hg are off with the tank on their
+* drains: a gate at vss would see vdd plus the tank's swing (1.65 V at -8 dBm,
+* fast). At vmid they stay off (Vgs under 0.1 V, dp sits at vdd less a Vgs)
+* and their gate-drain voltage falls by vdd/2. vmid falls to vss in power-down.
+Xhg_n1           drive_hg      en_b          vmid     vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xhg_n2           drive_hg      lg            vmid     vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xhg_p1           hg_mid        en_b          vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xhg_p2           drive_hg      lg            hg_mid   vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * drive_lg = nor(en_b, lg_b)
