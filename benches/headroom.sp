@@ -13,7 +13,7 @@
 * geometry is here alone: it follows M2 (cells/lna_pair.spice) and M4
 * (cells/sf_buffer.spice).
 * ---- stand-in geometry ----
-Xsat_cascode sat_cd sat_cg sat_cs 0 sg13_lv_nmos w=3.5u l=0.13u ng=1    ; one of M2's 28 fingers (w=98u l=0.13u ng=28)
+Xsat_cascode sat_cd sat_cg sat_cs 0 sg13_lv_nmos w=3.5u l=0.13u ng=1    ; one of M2's 28 fingers, as XM2pa and XM2pb (w=73.5u l=0.13u ng=21)
 Xsat_sink    sat_sd sat_sg 0      0 sg13_lv_nmos w=2.5u l=0.2u ng=1     ; one of M4's 40 fingers (w=100u l=0.2u ng=40)
 * ---- end of stand-in geometry ----
 Esat_cd sat_cd 0 xdut.outp 0 1

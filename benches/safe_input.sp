@@ -50,6 +50,7 @@ let levels = 18
 let gate_limit = 1.65
 let ds_limit = 2.0
 
+let safe_at = vector(2)
 let mode = 0
 while mode < 2
   alterparam pin_lg = $&mode
@@ -105,15 +106,20 @@ while mode < 2
     destroy
     let level = level + 1
   end
+  let safe_at[mode] = safe
   if mode = 0
-    echo "safe_input_high_dbm = $&safe"
-    echo "safe_input_high limited by $safe_by"
+    set high_by = "$safe_by"
   else
-    echo "safe_input_low_dbm = $&safe"
-    echo "safe_input_low limited by $safe_by"
+    set low_by = "$safe_by"
   end
   let mode = mode + 1
 end
+let safe_high = safe_at[0]
+let safe_low = safe_at[1]
+echo "safe_input_high_dbm = $&safe_high"
+echo "safe_input_high limited by $high_by"
+echo "safe_input_low_dbm = $&safe_low"
+echo "safe_input_low limited by $low_by"
 echo "trim_code = $&trim_code"
 .endc
 .end

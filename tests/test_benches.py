@@ -147,7 +147,8 @@ def device_sizes(path, name):
 
 
 @pytest.mark.parametrize("deck, stand_in, cell, device", [
-    ("headroom.sp", "Xsat_cascode", "lna_pair.spice", "XM2p"),
+    ("headroom.sp", "Xsat_cascode", "lna_pair.spice", "XM2pa"),
+    ("headroom.sp", "Xsat_cascode", "lna_pair.spice", "XM2pb"),
     ("headroom.sp", "Xsat_sink", "sf_buffer.spice", "XM4p"),
     ("power.sp", "Xsink_p", "sf_buffer.spice", "XM4p"),
     ("power.sp", "Xsink_n", "sf_buffer.spice", "XM4n"),

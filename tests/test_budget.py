@@ -54,7 +54,9 @@ KNOWN_GROUPS = {
 # the schematic core, walked through lna_pair and trim_bank
 SCHEMATIC_GROUPS = {
     "onoise_n.xdut.xcore.xpair.xm1p1.nsg13_lv_nmos":      "m1",
-    "onoise_n.xdut.xcore.xpair.xm2n.nsg13_lv_nmos":       "cascode",
+    "onoise_n.xdut.xcore.xpair.xm2nb.nsg13_lv_nmos":      "cascode",
+    "onoise_n.xdut.xcore.xpair.xm2na.nsg13_lv_nmos":      "cascode",
+    "onoise_n.xdut.xcore.xpair.xm2ps.nsg13_lv_nmos":      "cascode",
     "onoise_r.xdut.xcore.xpair.xcexp.r1":                 "input_loop",
     "onoise_n.xdut.xcore.xtrim.xs0.nsg13_lv_nmos":        "bank",
     "onoise_n.xdut.xcore.xtrim.xr2b.nr1":                 "bank",
