@@ -24,9 +24,34 @@ GP_BUS        = (-0.45, 0.15)
 SP_BUS        = (-3.00, -2.20)
 SP_X          = ROW_X + 3 * RF_PITCH + 0.19
 
-# cascode
+# cascode row
+# Each side's cascodes XM2pa (7 fingers) and XM2pb (21) and the steering XM2ps
+# (21) abut in one row of 49 fingers, far from the axis to near, sources on dp:
+# neighbours share a stripe, so the steering device's sources join dp on the
+# cascodes' comb, and of the row's two outer stripes dp takes only the far one.
+# The row ends 1.2 um from the axis, where the vdd comb and the steering gate
+# cross it.
 M2_Y          = 7.20
-M2_LENGTH     = 14.58
+M2_FINGERS    = (7, 21, 21)
+M2_NEAR       = -1.2
+PITCH         = 0.51
+M2_LENGTH     = 0.30 + PITCH * sum(M2_FINGERS)
+# gate lines
+# The steering gate bar crosses the axis on Metal1. The 21 cascode fingers'
+# gate line runs on Metal2 just above it, clear of the drain combs below and of
+# the Cfix lines' vias above; the 7 fingers' line on Metal2 between the two Cfix
+# lines. Both drop, on Metal4 and Metal5, between the trunk and the axis, where
+# nothing on Metal3 or above comes near a trunk even when a layout fault moves
+# the trunks to the axis, and join across the axis near the bottom edge.
+# The Cfix lines are not mirror images (outn's runs 1.5 um below outp's): the
+# 21 fingers' line is 0.2 um wide under outn's, the 7 fingers' line sits nearer
+# outp's, so that outp and outn keep near-equal wiring capacitance.
+GATE21_LINE   = (10.85, 11.05)
+GATE7_LINE    = (12.385, 12.685)
+GATE21_DROP_X = -4.4
+GATE7_DROP_X  = -5.4
+GATE21_PIN_Y  = -4.2
+GATE7_PIN_Y   = -3.0
 
 # gate-source extension
 CEX_X         = ROW_X - 17.5
@@ -190,20 +215,49 @@ def cex(side):
     via("Metal2", "TopMetal1", -RING_X + 3.0, 1.9, side=side)
 
 
-# cascode
-def cascode(side, origins):
-    left = (origins[1] + origins[4] + RF_WIDTH) / 2 - M2_LENGTH / 2
-    place(pcell("nmos", w="98u", l="0.13u", ng="28"), pya.DTrans(left, M2_Y), side)
-    for k in range(29):
+# cascode row
+def cascode(side):
+    left = M2_NEAR - M2_LENGTH
+    lefts = [left + PITCH * sum(M2_FINGERS[:i]) for i in range(3)]
+    for x, fingers in zip(lefts, M2_FINGERS):
+        place(pcell("nmos", w=f"{3.5 * fingers:g}u", l="0.13u", ng=str(fingers)),
+              pya.DTrans(x, M2_Y), side)
+    # Even stripes are dp, vias at the bottom; odd ones are drains, vias at the
+    # top: outp on the cascodes' 14, vdd on the steering device's 11.
+    stripe = [left + 0.15 + PITCH * k for k in range(sum(M2_FINGERS) + 1)]
+    for k, x in enumerate(stripe):
         heights = [0.30, 0.71] if k % 2 == 0 else [2.79, 3.20]
-        stripe_vias(left + 0.15 + 0.51 * k, [M2_Y + y for y in heights], side)
-    # source comb on the drain bars
-    box("Metal2", left, M2_Y + 0.10, left + M2_LENGTH, M2_Y + 1.00, side)
-    # drain comb on to the trunk
-    box("Metal2", left, M2_Y + 2.50, -(TRUNK_X - 1.0), M2_Y + 3.40, side)
-    via("Metal2", "Metal3", -TRUNK_X, M2_Y + 2.95, side=side)
-    # gates joined across the axis
-    gate_bar(left, M2_Y + 3.50, 28, 0.0, side=side)
+        stripe_vias(x, [M2_Y + y for y in heights], side)
+    last_outp = stripe[sum(M2_FINGERS[:2]) - 1]
+    first_vdd = stripe[sum(M2_FINGERS[:2]) + 1]
+    # source comb on the input row's drain bars: dp
+    box("Metal2", left, M2_Y + 0.10, stripe[-2] + 0.25, M2_Y + 1.00, side)
+    # outp comb, up to Metal3 and over to the trunk, above the vdd comb
+    box("Metal2", left, M2_Y + 2.55, last_outp + 0.25, M2_Y + 3.35, side)
+    via("Metal2", "Metal3", last_outp - 0.10, M2_Y + 2.95, side=side)
+    box("Metal3", last_outp - 0.45, M2_Y + 2.55, -TRUNK_X, M2_Y + 3.35, side)
+    # vdd comb, joined across the axis
+    box("Metal2", first_vdd - 0.25, M2_Y + 2.55, 0.0, M2_Y + 3.35, side)
+    # gates: the steering bar on to the axis, the cascodes' bars up to their lines
+    bar_y = M2_Y + 3.50
+    rights = [x + 0.47 + PITCH * (fingers - 1) for x, fingers in zip(lefts, M2_FINGERS)]
+    gate_bar(lefts[0], bar_y, M2_FINGERS[0], rights[0], side=side)
+    gate_bar(lefts[1], bar_y, M2_FINGERS[1], rights[1], side=side)
+    gate_bar(lefts[2], bar_y, M2_FINGERS[2], 0.0, side=side)
+    x21 = rights[1] - 0.25
+    box("Via1", x21 - 0.095, bar_y + 0.275, x21 + 0.095, bar_y + 0.465, side)
+    box("Metal2", x21 - 0.15, GATE21_LINE[0], x21 + 0.15, bar_y + 0.47, side)
+    box("Metal2", x21 - 0.15, GATE21_LINE[0], GATE21_DROP_X, GATE21_LINE[1], side)
+    via("Metal2", "Metal4", GATE21_DROP_X, sum(GATE21_LINE) / 2, 3, 1, side)
+    box("Metal4", GATE21_DROP_X - 0.15, GATE21_PIN_Y - 0.3, GATE21_DROP_X + 0.15,
+        sum(GATE21_LINE) / 2, side)
+    x7 = lefts[0] + 1.90
+    box("Via1", x7 - 0.095, bar_y + 0.295, x7 + 0.095, bar_y + 0.485, side)
+    box("Metal2", x7 - 0.15, bar_y + 0.29, x7 + 0.15, GATE7_LINE[1], side)
+    box("Metal2", x7 - 0.15, GATE7_LINE[0], GATE7_DROP_X, GATE7_LINE[1], side)
+    via("Metal2", "Metal5", GATE7_DROP_X, sum(GATE7_LINE) / 2, side=side)
+    box("Metal5", GATE7_DROP_X - 0.15, GATE7_PIN_Y - 0.3, GATE7_DROP_X + 0.15,
+        sum(GATE7_LINE) / 2, side)
 
 
 # output trunk
@@ -307,14 +361,26 @@ def inverter(band_y, gate_y):
 
 # pair, both halves
 for side in (P_SIDE, N_SIDE):
-    cascode(side, input_row(side))
+    input_row(side)
+    cascode(side)
     cex(side)
 trunk(-TRUNK_X)
 trunk(TRUNK_X)
 
-# vcas exit down the axis
-via("Metal1", "Metal2", 0.0, M2_Y + 3.89, 1, 1)
-box("Metal2", -0.25, RING_BOTTOM, 0.25, M2_Y + 3.89)
+# cascode gates and vdd to the bottom edge
+# The steering gate drops on Metal1 down the axis. vdd leaves its comb on
+# Metal2 and drops on Metal3 below the trunks' level, 1 um wide: with the
+# steering devices on, it carries 21/28 of both sides' pair current, about
+# 4.2 mA. The cascode lines' drops join across the axis on Metal4 and Metal5.
+box("Metal1", -0.15, RING_BOTTOM + 1.2, 0.15, M2_Y + 3.76)
+box("Metal2", -0.35, M2_Y + 1.6, 0.35, M2_Y + 2.55)
+via("Metal2", "Metal3", 0.0, M2_Y + 1.9)
+box("Metal3", -0.5, RING_BOTTOM + 0.6, 0.5, M2_Y + 1.9)
+via("Metal2", "Metal3", 0.0, RING_BOTTOM + 0.6)
+box("Metal4", GATE21_DROP_X - 0.15, GATE21_PIN_Y - 0.3, -GATE21_DROP_X + 0.15, GATE21_PIN_Y + 0.3)
+via("Metal2", "Metal4", 2.5, GATE21_PIN_Y)
+box("Metal5", GATE7_DROP_X - 0.15, GATE7_PIN_Y - 0.3, -GATE7_DROP_X + 0.15, GATE7_PIN_Y + 0.3)
+via("Metal2", "Metal5", -2.5, GATE7_PIN_Y)
 
 # trim bank
 # Cfix fills the two lower bands next to the trunks, with bit 1 and bit 0
@@ -351,7 +417,12 @@ label("sp", "Metal2 text", SP_X, RING_BOTTOM + 0.5)
 label("sn", "Metal2 text", -SP_X, RING_BOTTOM + 0.5)
 label("outp", "Metal2 text", -TRUNK_X, RING_TOP - 0.5)
 label("outn", "Metal2 text", TRUNK_X, RING_TOP - 0.5)
-label("vcas", "Metal2 text", 0.0, RING_BOTTOM + 0.5)
+# the 7 cascode fingers' gates on vcas, the 21 fingers' on vcas_hg, the
+# steering fingers' on vcas_lg
+label("vcas", "Metal2 text", -2.5, GATE7_PIN_Y)
+label("vcas_hg", "Metal2 text", 2.5, GATE21_PIN_Y)
+label("vcas_lg", "Metal1 text", 0.0, RING_BOTTOM + 1.4)
+label("vdd", "Metal2 text", 0.0, RING_BOTTOM + 0.6)
 label("vmid", "Metal2 text", -RISER_X, RING_TOP - 0.5)
 label("vss", "Metal1 text", -40.0, RING_BOTTOM + 0.5)
 

@@ -35,6 +35,25 @@ def test_schematic_size_is_read():
     assert (fingers, width, length) == (7, pytest.approx(3.5e-6), pytest.approx(0.13e-6))
 
 
+def test_the_pairs_own_schematic_reads_as_one_rf_size():
+    # The split cascodes and the steering devices are plain devices: only the
+    # input devices set the size.
+    text = (ROOT / "cells" / "lna_pair.spice").read_text()
+    fingers, width, length = regroup_rf.schematic_instance(text)
+    assert (fingers, width, length) == (7, pytest.approx(3.5e-6), pytest.approx(0.13e-6))
+
+
+def test_plain_cascode_and_steering_fingers_are_kept():
+    device = CASCODE.split(" vss ", 1)[1]
+    plain = [f"X91 outp vcas x_dp vss {device}", f"X92 x_dp vcas_hg outp vss {device}",
+             f"X93 vdd vcas_lg x_dp vss {device}"]
+    text = extracted(7).replace(CASCODE, "\n".join(plain))
+    out = regroup_rf.regroup(text, 7, 3.5e-6, 0.13e-6)
+    assert all(line in out.splitlines() for line in plain)
+    assert [line for line in out.splitlines() if "rfmode=1" in line] == [
+        "Xrf0_0 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1"]
+
+
 @pytest.mark.parametrize("flipped", [0, 5, 14])
 def test_fourteen_fingers_make_two_instances_with_source_on_the_port(flipped):
     text = regroup_rf.regroup(extracted(14, flipped), 7, 3.5e-6, 0.13e-6)
