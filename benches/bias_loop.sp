@@ -1,18 +1,28 @@
 bias_loop: replica bias loop gain and start-up with the input pair
 * ---------------------------------------------------------------------------
-* bias_loop.sp  bias loop stability and pair start-up
+* bias_loop.sp  bias loop stability and pair start-up, with en high from the
+*               supply ramp and with en rising after it
 * ---------------------------------------------------------------------------
 
 * supply and reference, ramped from zero
+* late = 0: en high and the reference ramp with the supply (the start-up row);
+* late = 1: the supply comes up with en low and no reference, and at ton en
+* rises with a real edge (the chip's logic through its 1 kohm) and the chip's
+* 100 uA with it
+.param late=0 ton=1u tedge=100p
 Vdd    vdd        0    DC {vdd} PWL(0 0 100n {vdd})
 Vbias  vdd        bias_supply 0
-Iref   bias_supply iref DC 100u PWL(0 0 100n 100u)
+Iref   bias_supply iref DC {100u*(1-late)} PWL(0 0 100n {100u*(1-late)})
+Iref_late bias_supply iref DC {100u*late} PWL(0 0 {ton} 0 {ton+tedge} {100u*late})
+Vsw    sw         0    DC 1 PWL(0 {1-late} {ton} {1-late} {ton+tedge} 1)
+Ben    end        0    V = v(bias_supply) * v(sw)
+Ren    end        en   1k
 * test current into the loop's dominant node, the replica drain
 Iloop  bias_supply xbias.replica DC 0 AC 1
 
 * device under test and its loads
-xbias  iref gp gn vcas vcas_hg vcas_lg ibsf vmid bias_supply 0 bias_supply 0 bias
-xbuf   vdd vdd mixp mixn ibsf vdd vdd 0 sf_buffer
+xbias  iref gp gn vcas vcas_hg vcas_lg ibsf vmid en 0 bias_supply 0 bias
+xbuf   vdd vdd mixp mixn ibsf en vdd 0 sf_buffer
 xloadp mixp 0 cap_cmim w=12.9u l=12.9u
 xloadn mixn 0 cap_cmim w=12.9u l=12.9u
 
@@ -72,7 +82,25 @@ let last = length(time) - 1
 let pair_ma = mean(i(Vpair)[first, last]) / 2 * 1000
 set pair_text = "$&pair_ma"
 
+* start-up from power-down: the supply with en low, then en and the reference
+* at ton; pair current averaged over the last 0.5 us of the 3 us after en
+alterparam late = 1
+reset
+tran 0.2n 4u
+linearize i(Vpair)
+let first = (3.5u - time[0]) / 0.2n
+let last = length(time) - 1
+let pair_en_ma = mean(i(Vpair)[first, last]) / 2 * 1000
+set pair_en_text = "$&pair_en_ma"
+* before en: the pair held off, averaged over 0.5-1 us
+let before = (0.5u - time[0]) / 0.2n
+let until = (1u - time[0]) / 0.2n
+let pair_before_ua = mean(i(Vpair)[before, until]) / 2 * 1e6
+set pair_before_text = "$&pair_before_ua"
+
 echo "pair_current_ma = $pair_text"
+echo "pair_current_en_ma = $pair_en_text"
+echo "pair_current_before_en_ua = $pair_before_text"
 echo "phase_margin_deg = $margin_text"
 echo "unity_gain_mhz = $unity_text"
 .endc

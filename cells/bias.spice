@@ -71,7 +71,8 @@ Xsense_degen     vdd           sense_src     vss      rppd w=0.5u l=7.7u b=0    
 Xsense           mirror        replica       sense_src vdd sg13_lv_pmos w=64u l=0.3u ng=16  ; wide, weakly inverted: a low Vsg keeps the replica cascode saturated
 Xdiode           mirror        mirror        vss      vss sg13_lv_nmos w=2u l=0.5u ng=1     ; low-impedance load, its pole far above crossover
 Xdriver          gate          mirror        vss      vss sg13_lv_nmos w=4u l=0.5u ng=2     ; 1:2 copy of the sense current
-Xpullup_switch   pullup_top    en_b          vdd      vdd sg13_lv_pmos w=20u l=0.13u ng=4   ; 130 ohm at slow_cold, 0.5 % of the pull-up; opens in power-down (D3)
+Xpullup_switch   pullup_top    en_b          vdd      vdd sg13_lv_pmos w=40u l=0.3u ng=8    ; 123 ohm at slow_cold, 0.5 % of the pull-up; opens in power-down (D3)
+*                L 0.3 for the off row: 37 nA off at fast and 105 C, against 133 nA at 20/0.13 um for the same on-resistance
 Xpullup          pullup_top    gate          vss      rppd w=0.5u l=46u b=0                 ; 24 kohm: 14 to 35 uA over the corners, which also charges the pair's gates and dc blocks (27 pF) within 1 us at start-up
 Xgate_hold       gate          en_b          vss      vss sg13_lv_nmos w=1u l=0.13u ng=1    ; off: the gate, and through the filter and feeds gp and gn, at vss
 
@@ -118,7 +119,8 @@ Xmid_bypass      vmid          vss           cap_cmim w=26u l=26u               
 Xen_n            en_b          en            vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xen_p            en_b          en            vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xon_n            en_on         en_b          vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xon_p            en_on         en_b          vdd      vdd sg13_lv_pmos w=4u l=0.13u ng=1    ; 630 ohm at slow_cold, under the divider's 6.5 uA
+Xon_p            en_on         en_b          vdd      vdd sg13_lv_pmos w=8u l=0.3u ng=2     ; 615 ohm at slow_cold, under the divider's 6.5 uA
+*                L 0.3 for the off row: 7 nA off at fast and 105 C, against 27 nA at 4/0.13 um for the same on-resistance
 Xlg_n            lg_b          lg            vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlg_p            lg_b          lg            vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * drive_hg = nor(en_b, lg)
