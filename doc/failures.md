@@ -274,3 +274,19 @@ The sink diode's drain, 250 ohm under its gate, sat at 0.51 V at slow_cold where
 mixp's 0.42 V; at L = 0.2 um the current moves about 5 % per 0.1 V of Vds, so the sinks carried
 1.90 mA. Fix: ten follower fingers (gate on vdd, as the followers' gates sit at the tank's centre
 tap) hold the diode's drain at mixp's level: 2.03 mA at slow_cold, 2.16 mA at tt (2.32 before).
+
+## 35. A steering cascode beside all 28 fingers
+The first plan for the gain step put a steering device of three times M2's width (294 um a side)
+on dp beside M2, off in high gain. Off, its source junction and overlap added to dp, and the
+schematic's noise figure at slow rose from 3.277 to 3.366 dB (noise bench, tt and slow), 0.13 dB
+from the 3.5 dB stretch before extraction. Fix: M2 split 7 + 21 fingers, and 21 steering fingers
+replace the 21 in low gain, so dp carries a quarter of the extra device; extracted, the noise
+figure at slow is 3.411 dB (was 3.384).
+
+## 36. Low gain's off cascode fingers at vss
+With the 21 fingers on vcas_hg held at vss in low gain, their gates saw vdd plus the tank's swing:
+at fast the largest safe input was -8.4 dBm in low gain against -2.2 dBm in high gain
+(benches/safe_input.sp on the schematic), so the mode for strong signals took less than the other.
+Fix: the driver of vcas_hg pulls down to vmid, not vss. dp sits at vdd less a Vgs, so the fingers
+stay off (Vgs under 0.1 V at slow_cold) and their gate-drain voltage falls by vdd/2; in low gain
+no device passed its rating up to the bench's top level then, +10 dBm (schematic, fast).
