@@ -288,5 +288,6 @@ With the 21 fingers on vcas_hg held at vss in low gain, their gates saw vdd plus
 at fast the largest safe input was -8.4 dBm in low gain against -2.2 dBm in high gain
 (benches/safe_input.sp on the schematic), so the mode for strong signals took less than the other.
 Fix: the driver of vcas_hg pulls down to vmid, not vss. dp sits at vdd less a Vgs, so the fingers
-stay off (Vgs under 0.1 V at slow_cold) and their gate-drain voltage falls by vdd/2; in low gain
-no device passed its rating up to the bench's top level then, +10 dBm (schematic, fast).
+stay off (Vgs under 0.1 V at slow_cold) and their gate-drain voltage falls by vdd/2; on the
+schematic at fast no device then passed its rating up to the bench's top level, +4 dBm, and on the
+extracted core low gain's limit is +4.5 dBm at fast, set by M1's gate-source (doc/safe_input.md).
