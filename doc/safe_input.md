@@ -21,7 +21,7 @@ them is reached, interpolated in dB between the two levels around it.
 
 In high gain the tank's swing sets the limit: an off switch's nodes rest at vmid, half the supply,
 and follow the swing through the bank's capacitors. At fast, -10 dBm gives the off bit 0 switch
-1.43 V across its gate oxide and the cascode on vcas 1.53 V from drain to source; at -18 dBm the
+1.43 V across its gate oxide and 1.53 V from drain to source; at -18 dBm the
 largest thin-oxide voltage is 1.34 V, an on switch's gate at the supply (row stress_18dbm). In low
 gain the tank swings 12 dB less, and the limit moves to the input: above about +3 dBm M1's gate
 swings past 1.65 V from its source. The low-gain limit is 10-11 dB above the high-gain one.
