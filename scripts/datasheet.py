@@ -140,7 +140,8 @@ class Run:
         with open(self.folder / "spec" / "values.csv", newline="") as handle:
             for record in csv.DictReader(handle):
                 if record["row"] == row:
-                    corner = record["where"].split(" sample ")[0]
+                    # "slow sample 3" and "fast temp=105.0" both count under their corner
+                    corner = record["where"].split(" sample ")[0].split(" ")[0]
                     found.setdefault(corner, []).append(float(record["value"]))
         return found
 

@@ -73,7 +73,8 @@ def table(folder, run_name):
     values = {}
     with open(folder / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split(" sample ")[0]
+            # "slow sample 3" and "fast temp=105.0" both count under their corner
+            corner = record["where"].split(" sample ")[0].split(" ")[0]
             values.setdefault(record["row"], {}).setdefault(corner, []).append(
                 (float(record["value"]), record["netlist"]))
     pending = pending_rows()

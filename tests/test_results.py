@@ -111,3 +111,15 @@ def test_bad_input_fails(tmp_path, damage):
     assert run.returncode != 0
     if damage != "no markers":
         assert "PLACEHOLDER" in readme.read_text()
+
+
+def test_row_at_two_temperatures_keeps_the_worse(tmp_path):
+    # a row with at = {temp = [-40, 105]} lists each corner twice, once a temperature
+    records = [["off_current", "fast temp=-40.0", 0.012, "uA", "schematic"],
+               ["off_current", "fast temp=105.0", 0.925, "uA", "schematic"],
+               ["off_current", "tt temp=105.0", 0.235, "uA", "schematic"]]
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    results.main(["results.py", str(run_folder(tmp_path, records)), str(readme), "run"])
+    text = readme.read_text()
+    assert cell(text, "off_current", "fast") == "0.925" and cell(text, "off_current", "tt") == "0.235"
