@@ -167,12 +167,15 @@ whose input device carries an explicit gate-source cap_cmim, so that noise and i
 met together at a current set by noise. The load is the measured centre-tapped inductor, fitted
 to a Yue pi model and tuned by a 3-bit capacitor bank on static trim pins; a source-follower
 buffer drives the mixer, and a damped decoupling block holds the supply against the package's
-bond wires. The input pair, its cascodes and the bank form the drawn core, lna_core.
+bond wires. The input pair, its cascodes and the bank form the drawn core, lna_core. Two static
+pins set the mode: en powers the amplifier down, and lg steps its gain down by about 12 dB by
+steering three quarters of the pair's current to vdd through a second set of cascode fingers.
 
 ```
  rfin_p --Cb-- Lg --+-- gp --+--Cex--+                 drawn core lna_core
           bias feed-+        M1p     sp -- Ls -- vss
-                             M2p (gate vcas)
+                             dp: M2pa (7 fingers, vcas) + M2pb (21, vcas_hg) -> outp
+                                 M2ps (21 steering fingers, vcas_lg) -> vdd
                              outp --+-- trim_bank (t0 t1 t2) --+ outn
                                     load inductor, centre tap to vdd
                                     Rshunt across the tank
@@ -181,6 +184,8 @@ bond wires. The input pair, its cascodes and the bank form the drawn core, lna_c
  iref --> bias: 100 uA diode, pmos mirror -> replica stack and loop -> gp, gn (rppd feeds), vcas
                 pmos mirror -> ibsf, 400 uA into the sink diode in sf_buffer
                 divider -> vmid, vdd/2, where the bank's off switches rest
+ en, lg --> bias: mode logic -> vcas, vcas_hg, vcas_lg feeds; power-down holds and switches
+        --> sf_buffer: en -> pmos header in the followers' drains
  vdd --> decap: 33.7 pF behind 6.6 ohm -> vss
 ```"""
 
@@ -189,6 +194,8 @@ PORTS = (
     ("mixp, mixn", "out", "RF output into the passive mixer, 250 fF a side"),
     ("iref", "in", "bias reference, 100 uA sourced from vdd into a diode (about 0.6 V)"),
     ("t0, t1, t2", "in", "static trim code, binary, t2 the most significant bit; 1 = vdd"),
+    ("en", "in", "static enable from the chip's logic: 1 = on (vdd), 0 = power-down, under 1 uA"),
+    ("lg", "in", "static gain step from the chip's logic: 1 = low gain, about 12 dB less"),
     ("vdd", "supply", "1.08 to 1.32 V"),
     ("vss", "ground", ""),
 )
@@ -391,6 +398,91 @@ def section_large_signal(run):
     ))
 
 
+# The largest safe input is a run outside CI (`make safe-input`), recorded in doc/safe_input.md.
+SAFE_INPUT = (
+    ("fast", "-6.6 dBm (an off trim switch's gate oxide)", "+4.5 dBm (M1's gate to source)"),
+    ("slow_cold", "-5.6 dBm (an off trim switch's drain to source)", "+3.4 dBm (M1's gate to source)"),
+)
+SAFE_INPUT_RUN = "`make safe-input` on commit 9e7116d, extracted core"
+
+
+def off_rows(run, entries):
+    """Power-down figures at -40 and 105 C: (name, label) each, a row a temperature."""
+    rows = []
+    for name, label in entries:
+        for temp in ("-40.0", "105.0"):
+            rows.append([f"{label}, {float(temp):g} C"]
+                        + [number(run.figure("off", f"{corner}_temp_{temp}", name))
+                           for corner in CORNERS])
+    return rows
+
+
+def section_modes(run):
+    high = figure_rows(run, (
+        ("ac", "gain_min_db", "gain, least over the band (dB)"),
+        ("noise", "nf_max_db", "noise figure, most over the band (dB)"),
+        ("sparam", "s11_max_db", "S11, most over the band (dB)"),
+        ("sparam", "k_min_dm", "K, differential, least 0.1-10 GHz"),
+        ("sparam", "k_min_cm", "K, common mode, least 0.1-10 GHz"),
+        ("model", "iip3_dbm", "IIP3, model (dBm)")))
+    low = figure_rows(run, (
+        ("ac", "gain_low_min_db", "gain, least over the band (dB)"),
+        ("ac", "gain_step_min_db", "gain step, least over the band (dB)"),
+        ("ac", "gain_step_max_db", "gain step, most over the band (dB)"),
+        ("noise", "nf_max_low_db", "noise figure, most over the band (dB)"),
+        ("sparam", "s11_max_db_low", "S11, most over the band (dB)"),
+        ("sparam", "k_min_dm_low", "K, differential, least 0.1-10 GHz"),
+        ("sparam", "k_min_cm_low", "K, common mode, least 0.1-10 GHz"),
+        ("model", "iip3_low_dbm", "IIP3, model (dBm)"),
+        ("model", "iip3_rise_low_db", "IIP3 rise over high gain, model (dB)"),
+        ("trim", "trim_code_low", "trim code, low gain's own search"),
+        ("trim", "peak_err_low_mhz", "its peak's distance from 2.44 GHz (MHz)")))
+    off = off_rows(run, (("off_current_ua", "current from vdd, worse mode (uA)"),
+                         ("off_bias_ua", "  bias block, high gain (uA)"),
+                         ("off_buffer_ua", "  buffer, through its header (uA)"),
+                         ("off_load_ua", "  load's centre tap: pair and cascodes (uA)"),
+                         ("off_core_ua", "  core's vdd: steering fingers (uA)"),
+                         ("off_decap_ua", "  decoupling (uA)"),
+                         ("iref_off_over_vdd_v", "iref above vdd, most (V)")))
+    off += figure_rows(run, (
+        ("wake", "wake_up_us", "wake-up to within 1 dB of the settled gain (us)"),
+        ("wake", "wake_gain_db", "settled gain after wake-up (dB)"),
+        ("bias_loop", "pair_current_en_ma", "pair current, en rising after the supply (mA)")))
+    safe = [(corner, high_text, low_text) for corner, high_text, low_text in SAFE_INPUT]
+    return "\n\n".join((
+        "## 9. Modes",
+        "Two static pins from the chip's logic set the mode: en (1 = on) and lg (1 = low gain); "
+        "the benches drive them from vdd or vss through 1 kohm. Every figure below is from the "
+        "same run; low gain is measured at the code that the high-gain trim search chose, as a "
+        "chip that trims once would use it.",
+        "**High gain (en = 1, lg = 0).** The cascode's 28 fingers a side all feed the tank.",
+        table(("figure",) + CORNERS, high),
+        "**Low gain (en = 1, lg = 1).** The 21 cascode fingers on vcas_hg turn off (their gate at "
+        "vmid) and 21 steering fingers on vcas_lg take their share of the pair's current to vdd, "
+        "so the tank gets 7/28 of it: about 12 dB less gain, with M1's bias and the input match "
+        "kept. The noise figure is stated, bound by no row. The trim bench also searches in low "
+        "gain: the tank moves up by a few MHz with the off fingers, and the rows trim_low, "
+        "trim_step_low, trim_step_min_low and trim_range_margin_low hold.",
+        table(("figure",) + CORNERS, low),
+        "**Power-down (en = 0).** The bias loop, the pair, the cascode gates, the followers and "
+        "the sinks carry no current: gp, gn, vcas, vcas_hg, vcas_lg and ibsf are held at vss, the "
+        "rppd feeds from vdd are opened by switches in series (the cascode gates are fed from "
+        "logic outputs, the loop's pull-up through a pmos switch, the mid-supply divider from "
+        "the en inverter), the followers' drains by a pmos header, and the reference's two "
+        "diodes by footers while a pmos holds iref at vdd, so that the chip's current source "
+        "carries nothing. The current is read from a transient 10-12 us after en falls with the "
+        "chip's 100 uA falling with it, which the figure excludes; each branch is read from a "
+        "copy of the top level with a zero-volt source in each block's supply (benches/off.sp). "
+        "Wake-up is read from a -40 dBm tone in 8 ns windows every 100 ns after en rises "
+        "(benches/wake.sp).",
+        table(("figure",) + CORNERS, off),
+        f"**Largest safe input** ({SAFE_INPUT_RUN}; doc/safe_input.md): the largest tone at "
+        "which no device passes the kit's ratings (SG13G2 Process Specification, sections 2.1 "
+        "and 2.2: VGS at most 1.65 V, BVDSS at least 2.0 V), and the device that sets it.",
+        table(("corner", "high gain", "low gain"), safe),
+    ))
+
+
 def section_mismatch(run):
     rows = []
     for name, label, pick in (("mc_gain", "least gain (dB)", min),
@@ -415,7 +507,7 @@ def section_mismatch(run):
         spread.append([label, number(min(values)), number(max(values)), number(np.mean(values)),
                        number(np.std(values, ddof=1), 3), str(len(values))])
     return "\n\n".join((
-        "## 9. Mismatch",
+        "## 10. Mismatch",
         "Fixed-seed mismatch samples at 1.08 V and the slow process, at 105 C (slow) and -40 C "
         "(slow_cold), give the following worst values.",
         table(("figure", "slow", "samples", "slow_cold", "samples"), rows),
@@ -464,7 +556,7 @@ def section_fit(run):
         rows.append((name.replace("_", " "), f"{number(typed * scale)} {unit}".strip(),
                      f"{number(model * scale)} {unit}".strip(), f"{error:+.1f}%", at))
     return "\n\n".join((
-        "## 10. Load inductor fit",
+        "## 11. Load inductor fit",
         "The load is a Yue pi model fitted by inductor/fit.py to the measured figures typed in "
         "inductor/ind2xm1.csv. Every typed figure is given below against the fitted model. The "
         "rows fit_l, fit_q and fit_srf of section 4 hold the low-frequency inductance, the peak Q "
@@ -495,7 +587,7 @@ def section_model(run):
             cells.append(f"{model:.4f} / {circuit:.4f}")
         tune.append(cells)
     return "\n\n".join((
-        "## 11. Model",
+        "## 12. Model",
         "model/duclna_model.sv is a real-number SystemVerilog model of the amplifier for the "
         "chip's simulations (doc/model.md). Its parameters come from block benches at each "
         "corner: the input stage's gain, tank centre and Q at each code and third-order term, "
@@ -531,7 +623,7 @@ def section_caveats(run):
     notes = run.report["checks"]["spec"].get("notes", [])
     schematic = sorted(set(results.config()["library"]["cells"]) - set(results.drawn_cells(notes)))
     named = " and ".join(schematic) if schematic else "No blocks"
-    return "## 12. Caveats\n\n" + CAVEATS.format(schematic=named)
+    return "## 13. Caveats\n\n" + CAVEATS.format(schematic=named)
 
 
 def section_layout(run):
@@ -547,7 +639,7 @@ def section_layout(run):
     if "lna_core.area_um2" not in figures:
         raise DatasheetError("the core's run has no area figure")
     return "\n\n".join((
-        "## 13. Layout",
+        "## 14. Layout",
         f"The drawn core, written by layout/lna_core.py, covers {figures['lna_core.area_um2']:.0f} "
         f"um2. The same run's sign-off of the core (signoff/lna_core.toml, verdict "
         f"{run.core_report['verdict']}) gave the following.",
@@ -641,6 +733,7 @@ def document(run, run_name):
         section_trim(run),
         section_stability(run),
         section_large_signal(run),
+        section_modes(run),
         section_mismatch(run),
         section_fit(run),
         section_model(run),
