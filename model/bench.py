@@ -2,16 +2,18 @@
 # bench.py  model parameters from block benches, model against transistors
 # ---------------------------------------------------------------------------
 """Command bench `model`, at the corner that signoff gives: the model's
-parameters from block benches on transistors (through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST), its parameters file in $SIGNOFF_DIR, and the model run in
-Icarus beside the whole circuit's .ac gain. Exits non-zero when a simulation
-fails or a figure cannot be read.
+parameters in both gain modes from block benches on transistors (through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST), its parameters file in $SIGNOFF_DIR,
+and the model run in Icarus beside the whole circuit's .ac gain in each mode.
+Exits non-zero when a simulation fails or a figure cannot be read.
 """
 
 import math
 import os
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +28,9 @@ import tones  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CODES = range(8)
+MODES = parameters.MODES                         # "" high gain, "_low" low gain: suffix of names
+PIN_LG = {"": 0, "_low": 1}                      # the fixture's pin_lg in each mode
+MODE_NAME = {"": "high gain", "_low": "low gain"}
 TONES = (2.43e9, 2.45e9)
 PRODUCTS = (2.41e9, 2.47e9)                     # 2 f1 - f2 and 2 f2 - f1
 CENTRE = 2.44e9
@@ -37,10 +42,14 @@ COMPRESSION_MIN = 1.0                            # percent, well above reltol
 COMPRESSION_MAX = 6.0                            # percent, kept near the cubic's onset
 COMPRESSION_AIM = 2.5                            # percent, for the tries after the first
 STAGE_RETRIES   = 3                              # input-stage two-tone runs after the first
+GROWTH = {"": 5, "_low": 4}                      # compression near 1-6% against drive: its power, a mode
 BUFFER_TONES = 0.30 * 10 ** (np.arange(8) / 20)  # per-tone source peaks, 1 dB apart
+BUFFER_START = 3                                 # the search's first level (answers 1-5 seen)
 MODEL_SETTLE_NS = 20
-MODEL_LEVELS = np.arange(-45.0, 0.5, 1.0)        # dBm, search of the 1 dB point
+MODEL_LEVELS = {"": np.arange(-45.0, 0.5, 1.0),   # dBm, search of the 1 dB point in each mode
+                "_low": np.arange(-35.0, 10.5, 1.0)}
 MODEL_TONE_DBM = -50.0                           # single tones across the band
+SPICE_AT_ONCE = 2                                # ngspice runs side by side, as before the modes
 
 
 class BenchError(RuntimeError):
@@ -55,9 +64,9 @@ PREAMBLE = """\
 .include {netlist}
 """
 
-# input stage at the tank: fixture.inc's circuit read at outp/outn
+# input stage at the tank: fixture.inc's circuit read at outp/outn, pin_lg set for the mode
 STAGE_SMALL = """\
-* duclna model bench: input stage at the tank, small signal
+* duclna model bench: input stage at the tank, small signal, pin_lg = {lg}
 {preamble}.param code=4 kload=0.6 tup=1n start=1 vs_peak=0 tone_start=0
 .include {root}/benches/fixture.inc
 .include {root}/benches/source.inc
@@ -67,6 +76,7 @@ Iprobe xdut.outn xdut.outp DC 0 AC 0
 .control
 set num_threads=1
 set suffix = .dat
+alterparam pin_lg = {lg}
 
 * every code's tank curve
 let k = 0
@@ -75,7 +85,7 @@ while k < 8
   reset
   ac lin 181 2.0e9 2.9e9
   let tank = (v(xdut.outp) - v(xdut.outn)) / 0.5
-  set curve_file = tank_code$&k$suffix
+  set curve_file = tank{mode}_code$&k$suffix
   wrdata $curve_file tank
   destroy
   let k = k + 1
@@ -86,7 +96,7 @@ end
 * best code at the tones and their products
 ac lin 9 2.40e9 2.48e9
 let tank = (v(xdut.outp) - v(xdut.outn)) / 0.5
-wrdata tank_best.dat tank
+wrdata tank_best{mode}.dat tank
 
 * source impedance of the tank, differential
 alter vs ac = 0
@@ -103,7 +113,7 @@ alter iprobe ac = 0
 alter vs ac = 1
 noise v(xdut.outp, xdut.outn) vs lin 9 2.40e9 2.48e9
 setplot previous
-wrdata noise_best.dat inoise_spectrum
+wrdata noise_best{mode}.dat inoise_spectrum
 echo "trim_code = $&trim_code"
 .endc
 .end
@@ -111,17 +121,18 @@ echo "trim_code = $&trim_code"
 
 # whole circuit as benches/ac.sp, the figures that the model is compared with
 WHOLE_SMALL = """\
-* duclna model bench: whole circuit, small signal
+* duclna model bench: whole circuit, small signal, pin_lg = {lg}
 {preamble}.param code=4 kload=0.6 tup=1n start=1 vs_peak=0 tone_start=0
 .include {root}/benches/fixture.inc
 .include {root}/benches/source.inc
 
 .control
 set num_threads=1
+alterparam pin_lg = {lg}
 .include {root}/benches/trim_select.inc
 ac lin 81 2.40e9 2.48e9
 let gain = (v(mixp) - v(mixn)) / 0.5
-wrdata whole_gain.dat gain
+wrdata whole_gain{mode}.dat gain
 echo "trim_code = $&trim_code"
 .endc
 .end
@@ -139,12 +150,14 @@ Rsn vsn rfin_n 50 noisy=0
 
 # Powered from the start; 5 ps steps throughout, since every step is read.
 STAGE_TONES = """\
-* duclna model bench: input stage at the tank, two tones
+* duclna model bench: input stage at the tank, two tones, pin_lg = {lg}
 {preamble}.param code={code} kload=0.6 tup=1n start=1 amplitude={amplitude:.6g}
 .include {root}/benches/fixture.inc
 {port}
 .control
 set num_threads=1
+alterparam pin_lg = {lg}
+reset
 save v(vs) v(xdut.outp) v(xdut.outn)
 tran 5p {stop:.6g} 0 5p
 linearize v(vs) v(xdut.outp) v(xdut.outn)
@@ -155,10 +168,12 @@ wrdata {data} incident tank
 .end
 """
 
-# sf_buffer alone, driven from the tank's source resistance into the mixer load
+# sf_buffer alone, driven from the tank's source resistance into the mixer load, one level a
+# deck; the first deck also takes the small-signal ratio. The gain mode does not reach this
+# circuit (lg steers the pair's current, not the buffer's), so both modes share it.
 BUFFER = """\
 * duclna model bench: sf_buffer from the tank's source resistance into 250 fF
-{preamble}.param amplitude=0.3
+{preamble}.param amplitude={amplitude:.6g}
 Vdd vdd 0 DC {{vdd}}
 Iref vdd iref DC 100u
 Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid vdd 0 vdd 0 bias
@@ -181,52 +196,56 @@ XCwmn mixn 0 cparasitic c=10f
 
 .control
 set num_threads=1
-set suffix = .dat
-let k = 0
+{small}save v(outp) v(outn) v(mixp) v(mixn)
+tran 5p {stop:.6g} 0 5p
+linearize v(outp) v(outn) v(mixp) v(mixn)
+let tank = v(outp) - v(outn)
+let mixer = v(mixp) - v(mixn)
+wrdata {data} tank mixer
+.endc
+.end
+"""
+
+BUFFER_SMALL = """\
 ac lin 9 2.40e9 2.48e9
 let buffer = (v(mixp) - v(mixn)) / (v(outp) - v(outn))
 wrdata buffer_small.dat buffer
-foreach level {levels}
-  alterparam amplitude = $level
-  reset
-  save v(outp) v(outn) v(mixp) v(mixn)
-  tran 5p {stop:.6g} 0 5p
-  linearize v(outp) v(outn) v(mixp) v(mixn)
-  let tank = v(outp) - v(outn)
-  let mixer = v(mixp) - v(mixn)
-  set tones_file = buffer_tones$&k$suffix
-  wrdata $tones_file tank mixer
-  destroy
-  let k = k + 1
-end
-.endc
-.end
 """
 
 
 # ---------------------------------------------------------------------------
 # simulation
 # ---------------------------------------------------------------------------
+# At most SPICE_AT_ONCE ngspice runs at a time, whichever of the bench's threads asks.
+_SPICE_SLOTS = threading.BoundedSemaphore(SPICE_AT_ONCE)
+
+
+def spice(folder, name, text):
+    """Runs ngspice on one deck, waiting for a free slot; returns its log.
+    Raises BenchError on any failure."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    with _SPICE_SLOTS:
+        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (folder / f"{name}.log").write_text(process.stdout)
+    if process.returncode != 0 or "Error" in process.stdout:
+        raise BenchError(f"model: ngspice failed on {name}.sp, see {name}.log")
+    return process.stdout
+
+
 def simulate(folder, jobs):
-    """Runs ngspice on each (name, text) of jobs, at most two at a time;
+    """Runs ngspice on each (name, text) of jobs, SPICE_AT_ONCE at a time;
     returns each log. Raises BenchError on any failure."""
-    logs = {}
-    pending = list(jobs)
-    while pending:
-        batch, pending = pending[:2], pending[2:]
-        running = []
-        for name, text in batch:
-            (Path(folder) / f"{name}.sp").write_text(text)
-            running.append((name, subprocess.Popen(
-                ["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
-                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
-        for name, process in running:
-            output, _ = process.communicate()
-            (Path(folder) / f"{name}.log").write_text(output)
-            if process.returncode != 0 or "Error" in output:
-                raise BenchError(f"model: ngspice failed on {name}.sp, see {name}.log")
-            logs[name] = output
-    return logs
+    return side_by_side({name: (spice, folder, name, text) for name, text in jobs})
+
+
+def side_by_side(tasks):
+    """Runs each task (function, arguments...) in its own thread and returns
+    each result by name; the first failure is raised once all have ended."""
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = {name: pool.submit(*task) for name, task in tasks.items()}
+    return {name: future.result() for name, future in futures.items()}
 
 
 def table(path, complex_values=True):
@@ -300,11 +319,10 @@ def third_order(products, drives, responses):
     return math.copysign((abs(lower) + abs(upper)) / 2, lower.real + upper.real)
 
 
-def stage_tones_deck(preamble, code, amplitude, name):
+def stage_tones_deck(preamble, code, lg, amplitude, name):
     """Two-tone deck of the input stage at incident amplitude per tone."""
-    return (name, STAGE_TONES.format(preamble=preamble, root=ROOT, code=code, amplitude=2 * amplitude,
-                                     port=TWO_TONE_PORT, stop=SETTLE + WINDOW + 1e-9,
-                                     data=f"{name}.dat"))
+    return STAGE_TONES.format(preamble=preamble, root=ROOT, code=code, lg=lg, amplitude=2 * amplitude,
+                              port=TWO_TONE_PORT, stop=SETTLE + WINDOW + 1e-9, data=f"{name}.dat")
 
 
 def stage_tones(folder, name):
@@ -322,22 +340,92 @@ def compression(fundamentals, drives, small):
     return min(100 * (1 - abs(y) / abs(s * x)) for y, x, s in zip(fundamentals, drives, small))
 
 
+def stage_two_tones(folder, preamble, code, mode, amplitude, small):
+    """The input stage's two-tone runs in one gain mode: the first at amplitude
+    (incident, a tone), then again while its compression lies outside its range.
+    In high gain the same tank swing compresses 0.2% at fast and 3% at slow;
+    near 1% the compression grows about as the fifth power of the drive (the
+    tank's swing), further below it more slowly (a tank off its centre), so the
+    scaling is retried. In low gain the tank swings a quarter as far for the
+    same drive; from 1 to 6% the compression grows as the fourth power of the
+    drive at tt (3.8) and faster at fast.
+    Returns (amplitude, compression, drives, products) of the last run."""
+    name = f"stage_tones{mode}"
+    for attempt in range(STAGE_RETRIES + 1):
+        if attempt:
+            amplitude *= min(1.6, max(0.7, (COMPRESSION_AIM / max(squeeze, 1e-3)) ** (1 / GROWTH[mode])))
+            name = f"stage_tones{mode}_try{attempt}"
+        spice(folder, name, stage_tones_deck(preamble, code, PIN_LG[mode], amplitude, name))
+        drives, fundamentals, products = stage_tones(folder, name)
+        squeeze = compression(fundamentals, drives, small)
+        if COMPRESSION_MIN <= squeeze <= COMPRESSION_MAX:
+            break
+    return amplitude, squeeze, drives, products
+
+
+# ---------------------------------------------------------------------------
+# buffer
+# ---------------------------------------------------------------------------
+def buffer_two_tones(folder, preamble, resistance):
+    """The buffer's two-tone runs, one deck a level: the least level of
+    BUFFER_TONES that compresses the fundamental by COMPRESSION_MIN (or the
+    last). The compression grows with the level, so the search starts at
+    BUFFER_START, where the corners' answers lie within two levels, and steps
+    down while the level below compresses enough, or up until one does.
+    Returns b1, b3, the tank-side tone and its compression."""
+    runs, ratio = {}, {}
+
+    def run(k):
+        """Runs level k; true when it compresses by COMPRESSION_MIN."""
+        name = f"buffer_tones{k}"
+        spice(folder, name, BUFFER.format(preamble=preamble, f1=TONES[0], f2=TONES[1],
+                                          amplitude=BUFFER_TONES[k], resistance=resistance,
+                                          small="" if ratio else BUFFER_SMALL,
+                                          stop=SETTLE + WINDOW + 1e-9, data=f"{name}.dat"))
+        if not ratio:
+            ratio["frequencies"], ratio["values"] = table(Path(folder) / "buffer_small.dat")
+        times, (tank_side, mixer) = waves(Path(folder) / f"{name}.dat", 2)
+        times, tank_side, mixer = window(times, tank_side, mixer)
+        inputs = [tones.phasor(times, tank_side, f) for f in TONES + PRODUCTS]
+        outputs = [tones.phasor(times, mixer, f) for f in TONES + PRODUCTS]
+        small = [at(ratio["frequencies"], ratio["values"], f) for f in TONES]
+        runs[k] = (inputs, outputs, compression(outputs[:2], inputs[:2], small))
+        return runs[k][2] >= COMPRESSION_MIN
+
+    k = BUFFER_START
+    if run(k):
+        while k > 0 and run(k - 1):
+            k -= 1
+    else:
+        while k < len(BUFFER_TONES) - 1:
+            k += 1
+            if run(k):
+                break
+    inputs, outputs, squeeze = runs[k]
+    b1 = abs(at(ratio["frequencies"], ratio["values"], CENTRE))
+    # products less the linear path's share of the products already at the input
+    through = [at(ratio["frequencies"], ratio["values"], f) for f in PRODUCTS]
+    own = [outputs[2 + side] - through[side] * inputs[2 + side] for side in range(2)]
+    b3 = third_order(own, inputs[:2], [s / b1 for s in through])
+    return b1, b3, abs(inputs[0]), squeeze
+
+
 # ---------------------------------------------------------------------------
 # model in Icarus
 # ---------------------------------------------------------------------------
-def run_model(folder, name, parameter_file, code, segments):
-    """Runs the model on segments (settle_ns, window_ns, a1, f1, a2, f2);
-    returns each segment's (times, vout)."""
+def run_model(folder, name, parameter_file, segments):
+    """Runs the model on segments (settle_ns, window_ns, a1, f1, a2, f2, code,
+    lg), en high throughout; returns each segment's (times, vout)."""
     folder = Path(folder)
     stimulus = folder / f"{name}.stimulus"
     samples = folder / f"{name}.samples"
-    stimulus.write_text("".join(" ".join(f"{value:.10g}" for value in segment) + "\n"
+    # lines "settle_ns window_ns amplitude1 frequency1 amplitude2 frequency2 code en lg"
+    stimulus.write_text("".join(" ".join(f"{value:.10g}" for value in segment[:7] + (1,) + segment[7:]) + "\n"
                                 for segment in segments))
-    build = ["iverilog", "-g2012", "-Wall", "-o", str(folder / f"{name}.vvp"),
-             "-P", f'duclna_model_tb.PARAMETERS="{parameter_file}"',
-             "-P", f'duclna_model_tb.STIMULUS="{stimulus}"',
-             "-P", f'duclna_model_tb.SAMPLES="{samples}"',
-             "-P", f"duclna_model_tb.CODE={code}",
+    build = ["iverilog", "-g2012", "-Wall", "-s", "duclna_model_play", "-o", str(folder / f"{name}.vvp"),
+             "-P", f'duclna_model_play.PARAMETERS="{parameter_file}"',
+             "-P", f'duclna_model_play.STIMULUS="{stimulus}"',
+             "-P", f'duclna_model_play.SAMPLES="{samples}"',
              str(ROOT / "model/duclna_model.sv"), str(ROOT / "model/duclna_model_tb.sv")]
     compiled = subprocess.run(build, capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
@@ -348,7 +436,7 @@ def run_model(folder, name, parameter_file, code, segments):
     if run.returncode != 0 or "FATAL" in run.stdout + run.stderr or "arning" in run.stdout + run.stderr:
         raise BenchError(f"model: vvp failed on {name}, see {name}.log")
     data = np.loadtxt(samples, ndmin=2)
-    samples.unlink()  # up to 16 MB a run, and every figure of it is printed
+    samples.unlink()  # up to 30 MB a run, and every figure of it is printed
     result = []
     for index, segment in enumerate(segments):
         rows = data[data[:, 0] == index]
@@ -356,6 +444,47 @@ def run_model(folder, name, parameter_file, code, segments):
             raise BenchError(f"model: {name}: segment {index} has {len(rows)} samples")
         result.append((rows[:, 1], rows[:, 2]))
     return result
+
+
+def model_figures(folder, parameter_file, mode, code):
+    """The model in one gain mode at code: single tones across the band against
+    the whole circuit's .ac gain, the 1 dB compression point at 2.44 GHz, then
+    two tones 10 dB under it, rounded down to a whole dBm, for the intercept."""
+    out = {}
+    lg = PIN_LG[mode]
+    level = tones.peak_of_dbm(MODEL_TONE_DBM)
+    segments = [(MODEL_SETTLE_NS, 200, level, f, 0, f, code, lg) for f in BAND]
+    segments += [(MODEL_SETTLE_NS, 100, tones.peak_of_dbm(p), CENTRE, 0, CENTRE, code, lg)
+                 for p in MODEL_LEVELS[mode]]
+    result = run_model(folder, f"model_tones{mode}", parameter_file, segments)
+    model_gain = [20 * math.log10(abs(tones.phasor(t, y, f)) / level)
+                  for f, (t, y) in zip(BAND, result[:len(BAND)])]
+    whole_frequencies, whole_gain = table(Path(folder) / f"whole_gain{mode}.dat")
+    transistor_gain = [20 * math.log10(abs(at(whole_frequencies, whole_gain, f))) for f in BAND]
+    errors = [abs(m - t) for m, t in zip(model_gain, transistor_gain)]
+    centre_index = int(np.argmin(abs(BAND - CENTRE)))
+    out[f"gain_244_model{mode}_db"] = model_gain[centre_index]
+    out[f"gain_244_transistor{mode}_db"] = transistor_gain[centre_index]
+    out[f"gain_err{mode}_db"] = max(errors)
+    level_gains = [20 * math.log10(abs(tones.phasor(t, y, CENTRE)) / tones.peak_of_dbm(p))
+                   for p, (t, y) in zip(MODEL_LEVELS[mode], result[len(BAND):])]
+    try:
+        p1db = tones.compression_point(list(MODEL_LEVELS[mode]), level_gains)
+    except ValueError as error:
+        raise BenchError(f"model: {MODE_NAME[mode]}: {error}") from None
+    out[f"p1db{mode}_dbm"] = p1db
+
+    tone_dbm = math.floor(p1db - 10)
+    level = tones.peak_of_dbm(tone_dbm)
+    (times, vout), = run_model(folder, f"model_iip3{mode}", parameter_file,
+                               [(MODEL_SETTLE_NS, 100, level, TONES[0], level, TONES[1], code, lg)])
+    fundamentals = [tones.phasor(times, vout, f) for f in TONES]
+    products = [tones.phasor(times, vout, f) for f in PRODUCTS]
+    out[f"iip3_tone{mode}_dbm"] = tone_dbm
+    out[f"iip3_lower{mode}_dbm"] = tones.iip3_dbm(tone_dbm, fundamentals[0], products[0])
+    out[f"iip3_upper{mode}_dbm"] = tones.iip3_dbm(tone_dbm, fundamentals[1], products[1])
+    out[f"iip3{mode}_dbm"] = min(out[f"iip3_lower{mode}_dbm"], out[f"iip3_upper{mode}_dbm"])
+    return out
 
 
 # ---------------------------------------------------------------------------
@@ -368,137 +497,100 @@ def main():
     preamble = PREAMBLE.format(header=header, netlist=netlist)
     out = {}
 
-    # small signal: input stage at the tank, whole circuit at the mixer load
-    logs = simulate(folder, [("stage_small", STAGE_SMALL.format(preamble=preamble, root=ROOT)),
-                             ("whole_small", WHOLE_SMALL.format(preamble=preamble, root=ROOT))])
-    stage = rf.figures(logs["stage_small"], ("trim_code", "source_r_ohm", "source_x_ohm"),
-                       "model: stage_small")
-    whole = rf.figures(logs["whole_small"], ("trim_code",), "model: whole_small")
-    code = int(whole["trim_code"])
-    if int(stage["trim_code"]) != code:
-        raise BenchError("model: the input stage and the whole circuit chose different codes")
+    # small signal in both modes: input stage at the tank, whole circuit at the mixer load
+    jobs = []
+    for mode in MODES:
+        jobs += [(f"stage_small{mode}", STAGE_SMALL.format(preamble=preamble, root=ROOT, mode=mode,
+                                                           lg=PIN_LG[mode])),
+                 (f"whole_small{mode}", WHOLE_SMALL.format(preamble=preamble, root=ROOT, mode=mode,
+                                                           lg=PIN_LG[mode]))]
+    logs = simulate(folder, jobs)
+    stage, code = {}, {}
+    for mode in MODES:
+        stage[mode] = rf.figures(logs[f"stage_small{mode}"], ("trim_code", "source_r_ohm", "source_x_ohm"),
+                                 f"model: stage_small{mode}")
+        whole = rf.figures(logs[f"whole_small{mode}"], ("trim_code",), f"model: whole_small{mode}")
+        code[mode] = int(whole["trim_code"])
+        if int(stage[mode]["trim_code"]) != code[mode]:
+            raise BenchError(f"model: the input stage and the whole circuit chose different codes in "
+                             f"{MODE_NAME[mode]}")
 
-    # tank of every code
-    centres, qs, peaks = {}, {}, {}
+    # tank of every code, input stage gain at 2.44 GHz and its linear coefficient, noise estimate
+    centres, qs, peaks, tank, small, a1, nf_est_db = {}, {}, {}, {}, {}, {}, {}
+    for mode in MODES:
+        centres[mode], qs[mode], peaks[mode] = {}, {}, {}
+        for k in CODES:
+            frequencies, gain = table(folder / f"tank{mode}_code{k}.dat")
+            centres[mode][k], qs[mode][k], peaks[mode][k] = fit_tank(frequencies, gain)
+        tank[mode] = table(folder / f"tank_best{mode}.dat")   # best code at the tones and products
+        gain_centre = abs(at(*tank[mode], CENTRE))
+        a1[mode] = gain_centre / abs(band_pass(CENTRE, centres[mode][code[mode]], qs[mode][code[mode]]))
+        small[mode] = [at(*tank[mode], f) for f in TONES]
+        # noise figure estimate at 2.44 GHz, the source term added at 290 K
+        noise_frequencies, inoise = table(folder / f"noise_best{mode}.dat", complex_values=False)
+        density = abs(at(noise_frequencies, inoise, CENTRE)) ** 2
+        nf_est_db[mode] = 10 * math.log10(1 + density / (4 * BOLTZMANN * 290 * 100))
     for k in CODES:
-        frequencies, gain = table(folder / f"tank_code{k}.dat")
-        centres[k], qs[k], peaks[k] = fit_tank(frequencies, gain)
+        out[f"tune_mhz_code{k}"] = centres[""][k] / 1e6
+    out["tune_step_min_mhz"] = min(centres[""][k - 1] - centres[""][k] for k in CODES if k > 0) / 1e6
     for k in CODES:
-        out[f"tune_mhz_code{k}"] = centres[k] / 1e6
-    out["tune_step_min_mhz"] = min(centres[k - 1] - centres[k] for k in CODES if k > 0) / 1e6
+        out[f"tune_mhz_low_code{k}"] = centres["_low"][k] / 1e6
 
-    # input stage gain at 2.44 GHz, and its linear coefficient
-    frequencies, tank = table(folder / "tank_best.dat")
-    gain_centre = abs(at(frequencies, tank, CENTRE))
-    a1 = gain_centre / abs(band_pass(CENTRE, centres[code], qs[code]))
-
-    # noise figure estimate at 2.44 GHz, the source term added at 290 K
-    noise_frequencies, inoise = table(folder / "noise_best.dat", complex_values=False)
-    density = abs(at(noise_frequencies, inoise, CENTRE)) ** 2
-    nf_est_db = 10 * math.log10(1 + density / (4 * BOLTZMANN * 290 * 100))
-
-    # two tones: input stage at TANK_SWING a side, buffer alone from the tank's source resistance
-    small = [at(frequencies, tank, f) for f in TONES]
-    amplitude = TANK_SWING / gain_centre
-    buffer_deck = BUFFER.format(preamble=preamble, f1=TONES[0], f2=TONES[1],
-                                resistance=stage["source_r_ohm"] / 2,  # a side
-                                levels=" ".join(f"{level:.6g}" for level in BUFFER_TONES),
-                                stop=SETTLE + WINDOW + 1e-9)
-    simulate(folder, [stage_tones_deck(preamble, code, amplitude, "stage_tones"), ("buffer", buffer_deck)])
-    drives, fundamentals, products = stage_tones(folder, "stage_tones")
-    squeeze = compression(fundamentals, drives, small)
-
-    # again while the input stage's compression lies outside its range
-    # The same tank swing compresses 0.2% at fast and 3% at slow; near 1% the
-    # compression grows about as the fifth power of the drive, further below
-    # it more slowly (a tank off its centre), so the scaling is retried.
-    for attempt in range(1, STAGE_RETRIES + 1):
-        if COMPRESSION_MIN <= squeeze <= COMPRESSION_MAX:
-            break
-        scale = min(1.6, max(0.7, (COMPRESSION_AIM / max(squeeze, 1e-3)) ** 0.2))
-        amplitude *= scale
-        name = f"stage_tones_try{attempt}"
-        simulate(folder, [stage_tones_deck(preamble, code, amplitude, name)])
-        drives, fundamentals, products = stage_tones(folder, name)
-        squeeze = compression(fundamentals, drives, small)
-    out["stage_tone_dbm"] = tones.dbm(amplitude)
-    out["stage_compression_pct"] = squeeze
-    responses = [at(frequencies, tank, f) / a1 for f in PRODUCTS]
-    a3 = third_order(products, drives, responses)
-
-    # buffer: the least drive that compresses its fundamental by COMPRESSION_MIN
-    buffer_frequencies, buffer = table(folder / "buffer_small.dat")
-    b1 = abs(at(buffer_frequencies, buffer, CENTRE))
-    small_buffer = [at(buffer_frequencies, buffer, f) for f in TONES]
-    for k in range(len(BUFFER_TONES)):
-        times, (tank_side, mixer) = waves(folder / f"buffer_tones{k}.dat", 2)
-        times, tank_side, mixer = window(times, tank_side, mixer)
-        inputs = [tones.phasor(times, tank_side, f) for f in TONES + PRODUCTS]
-        outputs = [tones.phasor(times, mixer, f) for f in TONES + PRODUCTS]
-        buffer_squeeze = compression(outputs[:2], inputs[:2], small_buffer)
-        if buffer_squeeze >= COMPRESSION_MIN:
-            break
-    # products less the linear path's share of the products already at the input
-    through = [at(buffer_frequencies, buffer, f) for f in PRODUCTS]
-    own = [outputs[2 + side] - through[side] * inputs[2 + side] for side in range(2)]
-    b3 = third_order(own, inputs[:2], [s / b1 for s in through])
-    out["buffer_source_ohm"] = stage["source_r_ohm"] / 2
-    out["buffer_tone_v"] = abs(inputs[0])
+    # two tones: the buffer alone from the tank's source resistance, and the input stage in
+    # each mode from the drive that swings its tank to TANK_SWING, side by side
+    # The buffer is driven from high gain's tank resistance; low gain's, printed beside it,
+    # is 3-5% lower, well inside what moves the buffer's cubic.
+    lanes = {"buffer": (buffer_two_tones, folder, preamble, stage[""]["source_r_ohm"] / 2)}  # a side
+    for mode in MODES:
+        lanes[mode] = (stage_two_tones, folder, preamble, code[mode], mode,
+                       TANK_SWING / abs(at(*tank[mode], CENTRE)), small[mode])
+    done = side_by_side(lanes)
+    b1, b3, buffer_tone, buffer_squeeze = done["buffer"]
+    a3, squeeze = {}, {}
+    for mode in MODES:
+        amplitude, squeeze[mode], drives, products = done[mode]
+        out[f"stage_tone{mode}_dbm"] = tones.dbm(amplitude)
+        out[f"stage_compression{mode}_pct"] = squeeze[mode]
+        responses = [at(*tank[mode], f) / a1[mode] for f in PRODUCTS]
+        a3[mode] = third_order(products, drives, responses)
+    out["buffer_source_ohm"] = stage[""]["source_r_ohm"] / 2
+    out["buffer_source_low_ohm"] = stage["_low"]["source_r_ohm"] / 2
+    out["buffer_tone_v"] = buffer_tone
     out["buffer_compression_pct"] = buffer_squeeze
-    if min(squeeze, buffer_squeeze) < COMPRESSION_MIN:
+    if min(*squeeze.values(), buffer_squeeze) < COMPRESSION_MIN:
         print_figures(out)
         raise BenchError(f"model: a two-tone run compressed its fundamental under {COMPRESSION_MIN}%")
 
     # parameters file
-    values = {"a1": a1, "a3": a3, "b1": b1, "b3": b3, "nf_est_db": nf_est_db}
-    for k in CODES:
-        values[f"centre_hz_code{k}"] = centres[k]
-        values[f"q_code{k}"] = qs[k]
-        values[f"peak_code{k}"] = peaks[k] / peaks[code]
+    values = {"b1": b1, "b3": b3}
+    for mode in MODES:
+        values.update({f"a1{mode}": a1[mode], f"a3{mode}": a3[mode], f"nf_est{mode}_db": nf_est_db[mode]})
+        for k in CODES:
+            values[f"centre_hz{mode}_code{k}"] = centres[mode][k]
+            values[f"q{mode}_code{k}"] = qs[mode][k]
+            values[f"peak{mode}_code{k}"] = peaks[mode][k] / peaks[mode][code[mode]]
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     parameter_file = folder / "duclna_model.par"
     parameters.write(parameter_file, values, [
         f"duclna model parameters, corner {corner}, from model/bench.py",
         f"netlist {netlist}",
-        f"nf_est_db is an estimate from .noise of the input stage at 2.44 GHz, code {code}"])
+        "high gain (lg = 0) without suffix, low gain (lg = 1) with _low; b1 and b3, the buffer's, serve both",
+        f"nf_est_db and nf_est_low_db are estimates from .noise of the input stage at 2.44 GHz, "
+        f"codes {code['']} and {code['_low']}"])
     values = parameters.read(parameter_file)
-    out.update(a1=values["a1"], a3=values["a3"], b1=values["b1"], b3=values["b3"],
-               q_tank=values[f"q_code{code}"], nf_est_db=values["nf_est_db"])
+    out.update(b1=values["b1"], b3=values["b3"])
+    for mode in MODES:
+        out.update({f"a1{mode}": values[f"a1{mode}"], f"a3{mode}": values[f"a3{mode}"],
+                    f"q_tank{mode}": values[f"q{mode}_code{code[mode]}"],
+                    f"nf_est{mode}_db": values[f"nf_est{mode}_db"]})
 
-    # model: single tones across the band, then the 1 dB compression point at 2.44 GHz
-    level = tones.peak_of_dbm(MODEL_TONE_DBM)
-    segments = [(MODEL_SETTLE_NS, 200, level, f, 0, f) for f in BAND]
-    segments += [(MODEL_SETTLE_NS, 100, tones.peak_of_dbm(p), CENTRE, 0, CENTRE) for p in MODEL_LEVELS]
-    result = run_model(folder, "model_tones", parameter_file, code, segments)
-    model_gain = [20 * math.log10(abs(tones.phasor(t, y, f)) / level)
-                  for f, (t, y) in zip(BAND, result[:len(BAND)])]
-    whole_frequencies, whole_gain = table(folder / "whole_gain.dat")
-    transistor_gain = [20 * math.log10(abs(at(whole_frequencies, whole_gain, f))) for f in BAND]
-    errors = [abs(m - t) for m, t in zip(model_gain, transistor_gain)]
-    centre_index = int(np.argmin(abs(BAND - CENTRE)))
-    out["gain_244_model_db"] = model_gain[centre_index]
-    out["gain_244_transistor_db"] = transistor_gain[centre_index]
-    out["gain_err_db"] = max(errors)
-    level_gains = [20 * math.log10(abs(tones.phasor(t, y, CENTRE)) / tones.peak_of_dbm(p))
-                   for p, (t, y) in zip(MODEL_LEVELS, result[len(BAND):])]
-    try:
-        p1db = tones.compression_point(list(MODEL_LEVELS), level_gains)
-    except ValueError as error:
-        raise BenchError(f"model: {error}") from None
-    out["p1db_dbm"] = p1db
-
-    # model: two tones 10 dB under the 1 dB point, rounded down to a whole dBm
-    tone_dbm = math.floor(p1db - 10)
-    level = tones.peak_of_dbm(tone_dbm)
-    (times, vout), = run_model(folder, "model_iip3", parameter_file, code,
-                               [(MODEL_SETTLE_NS, 100, level, TONES[0], level, TONES[1])])
-    fundamentals = [tones.phasor(times, vout, f) for f in TONES]
-    products = [tones.phasor(times, vout, f) for f in PRODUCTS]
-    out["iip3_tone_dbm"] = tone_dbm
-    out["iip3_low_dbm"] = tones.iip3_dbm(tone_dbm, fundamentals[0], products[0])
-    out["iip3_high_dbm"] = tones.iip3_dbm(tone_dbm, fundamentals[1], products[1])
-    out["iip3_dbm"] = min(out["iip3_low_dbm"], out["iip3_high_dbm"])
-    out["trim_code"] = code
+    # model, each mode at its best code, the two modes side by side
+    lanes = {mode: (model_figures, folder, parameter_file, mode, code[mode]) for mode in MODES}
+    for mode, figures in side_by_side(lanes).items():
+        out.update(figures)
+    out["iip3_rise_low_db"] = out["iip3_low_dbm"] - out["iip3_dbm"]
+    out["trim_code"] = code[""]
+    out["trim_code_low"] = code["_low"]
     print_figures(out, folder)
 
 

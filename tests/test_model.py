@@ -105,14 +105,19 @@ def test_port_power_of_a_known_peak():
 # parameters file, Python reader
 # ---------------------------------------------------------------------------
 GARBLED = [
-    ("a1                 = 17.09", "a1                 = 17.09x"),
-    ("a1                 = 17.09", "a1                 = nan"),
-    ("a1                 = 17.09", "a1                   17.09"),
-    ("a1                 = 17.09", "a1                 = 17.09 dB"),
-    ("q_code4            = 7.636\n", ""),
-    ("b3                 = -0.04634", "b3                 = -0.04634\nb3                 = -0.04634"),
-    ("b3                 = -0.04634", "b3_typo            = -0.04634"),
-    ("a3                 = -308.5", "a3                 = 308.5"),
+    ("a1                     = 15.88", "a1                     = 15.88x"),
+    ("a1                     = 15.88", "a1                     = nan"),
+    ("a1                     = 15.88", "a1                       15.88"),
+    ("a1                     = 15.88", "a1                     = 15.88 dB"),
+    ("q_code4                = 7.065\n", ""),
+    ("q_low_code4            = 6.836\n", ""),
+    ("b3                     = -0.03426", "b3                     = -0.03426\nb3                     = -0.03426"),
+    ("b3                     = -0.03426", "b3_typo                = -0.03426"),
+    ("a3                     = -270.1", "a3                     = 270.1"),
+    ("a3_low                 = -3.737", "a3_low                 = 3.737"),
+    ("a1_low                 = 3.785", "a1_low                 = 0"),
+    ("nf_est_low_db          = 6.636", "nf_est_low_db          = 21"),
+    ("centre_hz_low_code7    = 2365549000", "centre_hz_low_code7    = 5365549000"),
 ]
 
 
@@ -127,8 +132,11 @@ def garbled(tmp_path, old, new):
 def test_reader_reads_the_known_file():
     values = parameters.read(KNOWN)
     assert set(values) == set(parameters.NAMES)
-    assert values["a1"] == 17.09
-    assert values["centre_hz_code3"] == 2445472000
+    assert len(parameters.NAMES) == 2 + 2 * 27
+    assert values["a1"] == 15.88
+    assert values["a1_low"] == 3.785
+    assert values["centre_hz_code3"] == 2486911000
+    assert values["centre_hz_low_code3"] == 2502811000
 
 
 def test_writer_and_reader_agree(tmp_path):
@@ -151,25 +159,37 @@ def test_reader_fails_on_a_garbled_file(tmp_path, old, new):
 # ---------------------------------------------------------------------------
 # the model in Icarus
 # ---------------------------------------------------------------------------
-def run_model(tmp_path, parameter_file, segments, code=3, noise=False):
-    """Compiles and runs the model's bench; returns (return code, output, samples)."""
+MODES = {"": 0, "_low": 1}     # suffix of the parameters' names, lg
+
+
+def compile_model(tmp_path, top, parameters_):
+    """Compiles the model with one of duclna_model_tb.sv's top modules."""
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus (iverilog, vvp) not on PATH"
-    stimulus = tmp_path / "stimulus.txt"
-    samples = tmp_path / "samples.txt"
-    stimulus.write_text("".join(" ".join(str(value) for value in segment) + "\n" for segment in segments))
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-o", str(tmp_path / "model.vvp"),
-         "-P", f'duclna_model_tb.PARAMETERS="{parameter_file}"',
-         "-P", f'duclna_model_tb.STIMULUS="{stimulus}"',
-         "-P", f'duclna_model_tb.SAMPLES="{samples}"',
-         "-P", f"duclna_model_tb.CODE={code}",
-         "-P", f"duclna_model_tb.NOISE={int(noise)}",
-         str(ROOT / "model/duclna_model.sv"), str(ROOT / "model/duclna_model_tb.sv")],
+        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(tmp_path / f"{top}.vvp")]
+        + [word for name, value in parameters_.items() for word in ("-P", f"{top}.{name}={value}")]
+        + [str(ROOT / "model/duclna_model.sv"), str(ROOT / "model/duclna_model_tb.sv")],
         capture_output=True, text=True)
     assert compiled.returncode == 0 and not (compiled.stdout + compiled.stderr).strip(), \
         compiled.stdout + compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp")], cwd=tmp_path,
-                         capture_output=True, text=True)
+    return tmp_path / f"{top}.vvp"
+
+
+def run_model(tmp_path, parameter_file, segments, code=3, noise=False, en=1, lg=0):
+    """Plays segments (settle_ns, window_ns, a1, f1, a2, f2), or with their own
+    (code, en, lg) after them; returns (return code, output, samples)."""
+    stimulus = tmp_path / "stimulus.txt"
+    samples = tmp_path / "samples.txt"
+    lines = []
+    for segment in segments:
+        if len(segment) == 6:
+            segment = tuple(segment) + (code, en, lg)
+        lines.append(" ".join(str(value) for value in segment) + "\n")
+    stimulus.write_text("".join(lines))
+    program = compile_model(tmp_path, "duclna_model_play", {
+        "PARAMETERS": f'"{parameter_file}"', "STIMULUS": f'"{stimulus}"', "SAMPLES": f'"{samples}"',
+        "NOISE": int(noise)})
+    run = subprocess.run(["vvp", "-n", str(program)], cwd=tmp_path, capture_output=True, text=True)
     data = np.loadtxt(samples, ndmin=2) if run.returncode == 0 else None
     return run.returncode, run.stdout + run.stderr, data
 
@@ -179,51 +199,93 @@ def segment_gain(data, index, frequency, amplitude):
     return abs(tones.phasor(rows[:, 1], rows[:, 2], frequency)) / amplitude
 
 
-def test_model_gain_at_each_centre_is_the_chain_gain(tmp_path):
+@pytest.mark.parametrize("mode", MODES)
+def test_model_gain_at_each_centre_is_the_chain_gain(tmp_path, mode):
     values = parameters.read(KNOWN)
     for code in (3, 6):
-        centre = values[f"centre_hz_code{code}"]
+        centre = values[f"centre_hz{mode}_code{code}"]
         frequency = round(centre / 5e6) * 5e6
-        status, output, data = run_model(tmp_path, KNOWN, [(20, 200, 1e-4, frequency, 0, frequency)], code)
+        status, output, data = run_model(tmp_path, KNOWN, [(20, 200, 1e-4, frequency, 0, frequency)], code,
+                                         lg=MODES[mode])
         assert status == 0, output
-        expected = (values["a1"] * values["b1"] * values[f"peak_code{code}"]
-                    * abs(bench.band_pass(frequency, centre, values[f"q_code{code}"])))
+        expected = (values[f"a1{mode}"] * values["b1"] * values[f"peak{mode}_code{code}"]
+                    * abs(bench.band_pass(frequency, centre, values[f"q{mode}_code{code}"])))
         assert segment_gain(data, 0, frequency, 1e-4) == pytest.approx(expected, rel=2e-3)
 
 
-def test_model_intercept_of_the_input_cubic(tmp_path):
+@pytest.mark.parametrize("mode", MODES)
+def test_model_intercept_of_the_input_cubic(tmp_path, mode):
     # a1, a3 alone: buffer nearly linear, tones at the tank's centre where it is flat
     values = parameters.read(KNOWN)
     values["b3"] = -1e-9
-    values.update({f"centre_hz_code{k}": 2.44e9 for k in range(8)})
-    values.update({f"q_code{k}": 0.5 for k in range(8)})
+    values.update({f"centre_hz{mode}_code{k}": 2.44e9 for k in range(8)})
+    values.update({f"q{mode}_code{k}": 0.5 for k in range(8)})
     path = tmp_path / "cubic.par"
     parameters.write(path, values)
     level = tones.peak_of_dbm(-40.0)
-    status, output, data = run_model(tmp_path, path, [(20, 100, level, 2.43e9, level, 2.45e9)])
+    status, output, data = run_model(tmp_path, path, [(20, 100, level, 2.43e9, level, 2.45e9)],
+                                     lg=MODES[mode])
     assert status == 0, output
     rows = data[data[:, 0] == 0]
     fundamental = tones.phasor(rows[:, 1], rows[:, 2], 2.43e9)
     product = tones.phasor(rows[:, 1], rows[:, 2], 2.41e9) / abs(bench.band_pass(2.41e9, 2.44e9, 0.5))
     fundamental /= abs(bench.band_pass(2.43e9, 2.44e9, 0.5))
     iip3 = tones.iip3_dbm(-40.0, fundamental, product)
-    assert iip3 == pytest.approx(tones.cubic_iip3_dbm(values["a1"], values["a3"]), abs=0.05)
+    assert iip3 == pytest.approx(tones.cubic_iip3_dbm(values[f"a1{mode}"], values[f"a3{mode}"]), abs=0.05)
 
 
-def test_model_noise_follows_the_noise_figure(tmp_path):
+@pytest.mark.parametrize("mode", MODES)
+def test_model_noise_follows_the_noise_figure(tmp_path, mode):
     # output variance = (F - 1) k T0 100 ohm (a1 b1 peak)^2 (pi/2) centre / q, one-sided density
     values = parameters.read(KNOWN)
-    status, output, data = run_model(tmp_path, KNOWN, [(20, 4000, 0, 2.44e9, 0, 2.44e9)], noise=True)
+    status, output, data = run_model(tmp_path, KNOWN, [(20, 4000, 0, 2.44e9, 0, 2.44e9)], noise=True,
+                                     lg=MODES[mode])
     assert status == 0, output
-    density = (10 ** (values["nf_est_db"] / 10) - 1) * 1.380649e-23 * 290 * 100
-    gain = values["a1"] * values["b1"] * values["peak_code3"]
-    expected = density * gain ** 2 * math.pi / 2 * values["centre_hz_code3"] / values["q_code3"]
+    density = (10 ** (values[f"nf_est{mode}_db"] / 10) - 1) * 1.380649e-23 * 290 * 100
+    gain = values[f"a1{mode}"] * values["b1"] * values[f"peak{mode}_code3"]
+    expected = density * gain ** 2 * math.pi / 2 * values[f"centre_hz{mode}_code3"] / values[f"q{mode}_code3"]
     assert np.var(data[:, 2]) == pytest.approx(expected, rel=0.15)
 
 
 def test_model_runs_the_known_file(tmp_path):
     status, output, _ = run_model(tmp_path, KNOWN, [(0, 1, 0, 2.44e9, 0, 2.44e9)])
     assert status == 0, output
+
+
+def test_model_off_from_time_zero_then_on_after_its_wake_delay(tmp_path):
+    # en low from time zero: zero from the first sample; en high from time zero: on at once
+    level = 1e-3
+    status, output, data = run_model(tmp_path, KNOWN, [(0, 200, level, 2.44e9, 0, 2.44e9, 3, 0, 0)])
+    assert status == 0, output
+    assert not data[:, 2].any()
+    status, output, data = run_model(tmp_path, KNOWN, [(0, 20, level, 2.44e9, 0, 2.44e9, 3, 1, 0)])
+    assert status == 0, output
+    assert abs(data[50:, 2]).max() > 0.1 * level
+
+
+@pytest.mark.parametrize("levels", [("x", "0"), ("z", "0"), ("1", "x"), ("1", "z")], ids="_".join)
+def test_model_holds_zero_on_an_unknown_level(tmp_path, levels):
+    # on and settled, then en or lg unknown: zero from the next sample
+    level = 1e-3
+    segments = [(0, 20, level, 2.44e9, 0, 2.44e9, 3, 1, 0), (0, 100, level, 2.44e9, 0, 2.44e9, 3, *levels)]
+    status, output, data = run_model(tmp_path, KNOWN, segments)
+    assert status == 0, output
+    assert abs(data[data[:, 0] == 0][:, 2]).max() > 0.1 * level
+    assert not data[data[:, 0] == 1][1:, 2].any()
+
+
+def test_player_stops_on_a_level_that_is_not_one(tmp_path):
+    status, output, _ = run_model(tmp_path, KNOWN, [(0, 1, 0, 2.44e9, 0, 2.44e9, 3, 2, 0)])
+    assert status != 0 and "a level is 0, 1, x or z" in output
+
+
+@pytest.mark.parametrize("code", (3, 6))
+def test_self_checking_testbench_passes(tmp_path, code):
+    # duclna_model_tb: both modes' gain, power-down and wake-up, unknown en, lg and trim code
+    program = compile_model(tmp_path, "duclna_model_tb", {"PARAMETERS": f'"{KNOWN}"', "CODE": code})
+    run = subprocess.run(["vvp", "-n", str(program)], cwd=tmp_path, capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "duclna_model_tb: PASS" in output and "FAIL" not in output, output
 
 
 def test_model_stops_on_a_missing_file(tmp_path):
