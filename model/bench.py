@@ -42,7 +42,7 @@ COMPRESSION_MIN = 1.0                            # percent, well above reltol
 COMPRESSION_MAX = 6.0                            # percent, kept near the cubic's onset
 COMPRESSION_AIM = 2.5                            # percent, for the tries after the first
 STAGE_RETRIES   = 3                              # input-stage two-tone runs after the first
-GROWTH = {"": 5, "_low": 4}                      # compression near 1-6% against drive: its power, a mode
+GROWTH = {"": 5, "_low": 4}                      # compression near 1-6% against drive: its power
 BUFFER_TONES = 0.30 * 10 ** (np.arange(8) / 20)  # per-tone source peaks, 1 dB apart
 BUFFER_START = 3                                 # the search's first level (answers 1-5 seen)
 MODEL_SETTLE_NS = 20
@@ -347,8 +347,8 @@ def stage_two_tones(folder, preamble, code, mode, amplitude, small):
     near 1% the compression grows about as the fifth power of the drive (the
     tank's swing), further below it more slowly (a tank off its centre), so the
     scaling is retried. In low gain the tank swings a quarter as far for the
-    same drive; from 1 to 6% the compression grows as the fourth power of the
-    drive at tt (3.8) and faster at fast.
+    same drive and the compression grows more slowly: as the drive to the
+    power 2.4-2.9 near 1-2% at tt, 5.7 at fast; the retries take 4.
     Returns (amplitude, compression, drives, products) of the last run."""
     name = f"stage_tones{mode}"
     for attempt in range(STAGE_RETRIES + 1):
