@@ -8,6 +8,19 @@
 
 .control
 set num_threads=1
+
+* low gain first: the tank's peaks with lg high
+* The cascode fingers that low gain turns off leave the tank, so every peak
+* moves up a little. The search runs in low gain, its results are kept, and the
+* high-gain search that every bench runs comes last, so that the code left
+* applied and printed as trim_code is the high-gain one; low gain's figures
+* carry the suffix _low and its code is trim_code_low.
+alterparam pin_lg = 1
+.include benches/trim_select.inc
+let peaks_low = trim_peaks
+let best_low = trim_best
+let code_low = trim_code
+alterparam pin_lg = 0
 .include benches/trim_select.inc
 
 * peaks and steps
@@ -42,6 +55,38 @@ echo "trim_range_margin_mhz = $&range_margin"
 echo "step_min_mhz = $&step_min"
 echo "step_max_mhz = $&step_max"
 echo "peak_err_mhz = $&peak_err"
+
+* low gain's peaks, steps and range
+let peak_err_low = best_low / 1e6
+let step_min_low = 1e12
+let step_max_low = 0
+let k = 0
+while k < 8
+  let peak_ghz = peaks_low[k] / 1e9
+  echo "peak_ghz_low_code$&k = $&peak_ghz"
+  if k > 0
+    let step = (peaks_low[k - 1] - peaks_low[k]) / 1e6
+    if step < step_min_low
+      let step_min_low = step
+    end
+    if step > step_max_low
+      let step_max_low = step
+    end
+  end
+  let k = k + 1
+end
+let margin_low = (peaks_low[0] - 2.44e9) / 1e6
+let margin_high = (2.44e9 - peaks_low[7]) / 1e6
+let range_margin_low = margin_low
+if margin_high < range_margin_low
+  let range_margin_low = margin_high
+end
+echo "trim_code_low = $&code_low"
+echo "trim_range_margin_low_mhz = $&range_margin_low"
+echo "step_min_low_mhz = $&step_min_low"
+echo "step_max_low_mhz = $&step_max_low"
+echo "peak_err_low_mhz = $&peak_err_low"
+
 
 * every code's gain curve for the datasheet
 set suffix = .dat
