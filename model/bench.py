@@ -91,7 +91,11 @@ while k < 8
   let k = k + 1
 end
 
+* the code of the high-gain search in either mode: the chip trims once, and lg changes the gain alone
+alterparam pin_lg = 0
 .include {root}/benches/trim_select.inc
+alterparam pin_lg = {lg}
+reset
 
 * best code at the tones and their products
 ac lin 9 2.40e9 2.48e9
@@ -128,8 +132,11 @@ WHOLE_SMALL = """\
 
 .control
 set num_threads=1
-alterparam pin_lg = {lg}
+* the code of the high-gain search in either mode, as benches/ac.sp's gain step
+alterparam pin_lg = 0
 .include {root}/benches/trim_select.inc
+alterparam pin_lg = {lg}
+reset
 ac lin 81 2.40e9 2.48e9
 let gain = (v(mixp) - v(mixn)) / 0.5
 wrdata whole_gain{mode}.dat gain
@@ -505,15 +512,15 @@ def main():
                  (f"whole_small{mode}", WHOLE_SMALL.format(preamble=preamble, root=ROOT, mode=mode,
                                                            lg=PIN_LG[mode]))]
     logs = simulate(folder, jobs)
-    stage, code = {}, {}
+    stage, codes = {}, set()
     for mode in MODES:
         stage[mode] = rf.figures(logs[f"stage_small{mode}"], ("trim_code", "source_r_ohm", "source_x_ohm"),
                                  f"model: stage_small{mode}")
         whole = rf.figures(logs[f"whole_small{mode}"], ("trim_code",), f"model: whole_small{mode}")
-        code[mode] = int(whole["trim_code"])
-        if int(stage[mode]["trim_code"]) != code[mode]:
-            raise BenchError(f"model: the input stage and the whole circuit chose different codes in "
-                             f"{MODE_NAME[mode]}")
+        codes |= {int(stage[mode]["trim_code"]), int(whole["trim_code"])}
+    if len(codes) != 1:
+        raise BenchError(f"model: the small-signal decks chose different codes: {sorted(codes)}")
+    code = {mode: min(codes) for mode in MODES}     # each mode at the one code, kept per mode
 
     # tank of every code, input stage gain at 2.44 GHz and its linear coefficient, noise estimate
     centres, qs, peaks, tank, small, a1, nf_est_db = {}, {}, {}, {}, {}, {}, {}
@@ -576,7 +583,7 @@ def main():
         f"netlist {netlist}",
         "high gain (lg = 0) without suffix, low gain (lg = 1) with _low; b1 and b3, the buffer's, serve both",
         f"nf_est_db and nf_est_low_db are estimates from .noise of the input stage at 2.44 GHz, "
-        f"codes {code['']} and {code['_low']}"])
+        f"code {code['']}"])
     values = parameters.read(parameter_file)
     out.update(b1=values["b1"], b3=values["b3"])
     for mode in MODES:
@@ -590,7 +597,6 @@ def main():
         out.update(figures)
     out["iip3_rise_low_db"] = out["iip3_low_dbm"] - out["iip3_dbm"]
     out["trim_code"] = code[""]
-    out["trim_code_low"] = code["_low"]
     print_figures(out, folder)
 
 

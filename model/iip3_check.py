@@ -2,12 +2,13 @@
 # iip3_check.py  transistors' two-tone intercept beside the model's, both modes
 # ---------------------------------------------------------------------------
 """Run by hand, outside CI (`make iip3-check`): in each gain mode, a two-tone
-transient of the whole circuit at the tones, level and trim code of the
-model's IIP3 run in that mode, read at the mixer load like the model's. Takes
-the folder of a run of the model bench (header.spice, cells.spice and
-figures.txt, as signoff leaves them) and works in it; SPICE_USERINIT_DIR must
-name the run's spice folder, whose .spiceinit loads the kit's device models.
-Exits non-zero when a simulation fails or a figure is missing.
+transient of the whole circuit at the tones and level of the model's IIP3
+run in that mode, at the trim code of both (the high-gain search's), read at
+the mixer load like the model's. Takes the folder of a run of the model bench
+(header.spice, cells.spice and figures.txt, as signoff leaves them) and works
+in it; SPICE_USERINIT_DIR must name the run's spice folder, whose .spiceinit
+loads the kit's device models. Exits non-zero when a simulation fails or a
+figure is missing.
 """
 
 import os
@@ -42,14 +43,13 @@ def main(folder):
     folder = Path(folder).resolve()
     if not (Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit").is_file():
         raise bench.BenchError("iip3_check: SPICE_USERINIT_DIR names no folder with a .spiceinit")
-    names = []
+    names = ["trim_code"]
     for mode in bench.MODES:
-        names += [f"trim_code{mode}", f"iip3_tone{mode}_dbm", f"iip3_lower{mode}_dbm",
-                  f"iip3_upper{mode}_dbm", f"iip3{mode}_dbm"]
+        names += [f"iip3_tone{mode}_dbm", f"iip3_lower{mode}_dbm", f"iip3_upper{mode}_dbm", f"iip3{mode}_dbm"]
     model = rf.figures((folder / "figures.txt").read_text(), names, "iip3_check: figures.txt")
     preamble = bench.PREAMBLE.format(header=folder / "header.spice", netlist=folder / "cells.spice")
     jobs = [(f"whole_tones{mode}",
-             DECK.format(preamble=preamble, root=bench.ROOT, code=int(model[f"trim_code{mode}"]),
+             DECK.format(preamble=preamble, root=bench.ROOT, code=int(model["trim_code"]),
                          lg=bench.PIN_LG[mode], mode=mode,
                          amplitude=2 * tones.peak_of_dbm(model[f"iip3_tone{mode}_dbm"]),
                          port=bench.TWO_TONE_PORT, stop=bench.SETTLE + bench.WINDOW + 1e-9))
