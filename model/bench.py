@@ -546,7 +546,7 @@ def main():
     # two tones: the buffer alone from the tank's source resistance, and the input stage in
     # each mode from the drive that swings its tank to TANK_SWING, side by side
     # The buffer is driven from high gain's tank resistance; low gain's, printed beside it,
-    # is 3-5% lower, well inside what moves the buffer's cubic.
+    # is 2-5% lower, well inside what moves the buffer's cubic.
     lanes = {"buffer": (buffer_two_tones, folder, preamble, stage[""]["source_r_ohm"] / 2)}  # a side
     for mode in MODES:
         lanes[mode] = (stage_two_tones, folder, preamble, code[mode], mode,

@@ -33,7 +33,8 @@ module duclna_model #(
     // When en rises the input gates recharge through the loop's 24 kohm pull-up, its 2.5 kohm
     // filter and the 10 kohm feeds into 27 pF of gate and dc-block capacitance: the gain is
     // within 1 dB of its settled value 0.49-0.97 us after the edge (slow_cold the latest;
-    // the wake_up row allows 2 us). WAKE_NS, 1.2 us, is the latest rounded up: the output
+    // the wake_up row's bench reads 1.1 us there on the extracted core, and the row allows
+    // 2 us). WAKE_NS, 1.2 us, is the latest rounded up: the output
     // stays zero until then and is the settled gain after. Each is the latest so that a
     // chip's sequencing that waits for the model waits long enough for the circuit.
     localparam real SLEEP_NS = 150.0;

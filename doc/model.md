@@ -83,8 +83,9 @@ once (the chip powered and settled), en low is off. Afterwards:
 
 Both delays are the latest, over the four corners, of the transistors' own, rounded up, so that
 a chip's sequencing that waits for the model waits long enough for the circuit. They were read
-once from a transient of the whole circuit on the schematic (commit 5ef0ac1's cells, signoff's
-model headers of each corner): en driven through 1 kohm, falling at 20 ns and rising at 420 ns
+once from a transient of the whole circuit on the schematic (commit 5ef0ac1's cells; signoff's
+tt header of the model bench, and for the other corners the same header with the corner's
+sections, temperature and supply put in by hand): en driven through 1 kohm, falling at 20 ns and rising at 420 ns
 with 1 ns edges, Iref falling and rising with it, a -40 dBm tone at 2.44 GHz at the code the
 trim search chose, 20 ps steps to 2.8 us (4.7 minutes a corner on one core), the tone read by a
 DFT over five periods slid 1 ns (sleep) or 2 ns (wake) at a time. The deck was a scratch deck,
@@ -103,8 +104,10 @@ gates' 20 kohm feeds (27 ns with their bypass) and the input gates' discharge. O
 input gates recharge through the loop's 24 kohm pull-up, the 2.5 kohm filter and the 10 kohm
 feeds into 27 pF of gate and dc-block capacitance (the architecture document, section "Beyond the
 specification", step 5, gives about 0.8 us from an Elmore estimate). SLEEP_NS covers slow's 105 ns to 40 dB down, WAKE_NS slow_cold's 0.97 us to
-within 1 dB. Not yet read on the extracted core: the wake_up row's bench times it there, and
-WAKE_NS should be checked against its figures when they land.
+within 1 dB. On the extracted core (commit a945f8f) the wake_up row's own bench (benches/wake.sp,
+a -40 dBm tone in 8 ns windows every 100 ns) reads 1.1 us at slow_cold (the gain 1.61 dB low at
+1 us) and 1.0 us at slow, under WAKE_NS; `signoff sim signoff/duclna.toml wake --corner C
+--samples 0` took 106 and 104 s. The sleep delay was not read on the extracted core.
 
 ```
 * scratch: en falls, then rises, with a -40 dBm tone at 2.44 GHz; whole circuit
@@ -157,17 +160,22 @@ each mode's input stage, tank and noise come from the same input-stage bench run
 fixture's pin_lg at 0 or 1 (`alterparam pin_lg`). The buffer's b1 and b3 serve both modes: lg
 steers the pair's current and does not reach the buffer, so its bench is the same circuit.
 
+The trimmed code is the one that benches/trim_select.inc picks in high gain, in both modes: the
+chip trims once, and lg changes the gain alone (benches/ac.sp reads the gain step the same way).
+Each deck of the bench, in either mode, runs that search with pin_lg at 0 and then sets the
+mode's pin_lg; the bench stops if its four small-signal decks disagree on the code.
+
 | parameter | meaning | block bench and reading |
 |---|---|---|
 | centre_hz_code0..7, q_code0..7 (and _low) | tank centre and Q of each code | input stage (benches/fixture.inc with its port: Cb, Lg, Ls, core, load, bias, loaded by sf_buffer and the mixer loads) read at the tank outp - outn; .ac at each code, 2.0-2.9 GHz, 5 MHz steps; a second-order band-pass fitted (least squares in dB) within 100 MHz of the peak |
-| peak_code0..7 (and _low) | each code's peak gain over that of the mode's best code | the same fits |
-| a1 (and _low) | input stage gain, incident voltage to tank, at the best code's centre | .ac of the input stage at 2.44 GHz at the mode's best code (benches/trim_select.inc run in that mode), divided by that code's fitted band-pass at 2.44 GHz |
+| peak_code0..7 (and _low) | each code's peak gain over that of the trimmed code (below) in the same mode | the same fits |
+| a1 (and _low) | input stage gain, incident voltage to tank, at the trimmed code's centre | .ac of the input stage at 2.44 GHz at the trimmed code, in the mode, divided by that code's fitted band-pass in the mode at 2.44 GHz |
 | a3 (and _low) | input stage cubic | two-tone transient of the input stage in the mode, 2.43 and 2.45 GHz, 5 ps steps, read over 6-56 ns (one period of the 20 MHz spacing) at the tank; each third-order product (2.41, 2.47 GHz) referred to the input through the .ac transfer at its frequency: (3/4) a3 x1^2 x2* = product / (T(f) / a1) |
 | b1 | buffer gain, tank to mixer load, 2.44 GHz | sf_buffer alone with the bias block, from the tank's source resistance (half of Re Z of the high-gain tank across outp - outn at 2.44 GHz, from the input stage's .ac, a side) into the 250 fF mixer loads and the top level's 10 fF wire loads, gates at vdd like the tank's; .ac ratio of mixer to tank |
 | b3 | buffer cubic | two-tone transients of the same bench, the least of eight source levels 1 dB apart (0.30-0.67 V a tone) that compresses by 1%; the products less what the linear path passes of the products already at the buffer's input |
-| nf_est_db (and nf_est_low_db) | noise figure, an estimate | .noise of the input stage at the tank at the mode's best code, referred to Vs, at 2.44 GHz: F = 1 + inoise^2 / (4 k 290 K 100 ohm). It leaves out the buffer's noise and the band's edges |
+| nf_est_db (and nf_est_low_db) | noise figure, an estimate | .noise of the input stage at the tank at the trimmed code, in the mode, referred to Vs, at 2.44 GHz: F = 1 + inoise^2 / (4 k 290 K 100 ohm). It leaves out the buffer's noise and the band's edges |
 
-The low-gain tank's source resistance is 3-5 % under high gain's (printed as
+The low-gain tank's source resistance is 2-5 % under high gain's (printed as
 buffer_source_low_ohm beside buffer_source_ohm); the buffer's bench runs at high gain's.
 
 Two-tone drive. Each two-tone run compresses its fundamental, against the .ac gain at the same
@@ -179,8 +187,9 @@ In high gain the stage's compression near 1 % comes with the tank's swing and gr
 fifth power of the drive. In low gain the tank swings a quarter as far at the same drive: at tt
 the stage's third-order product at -23 dBm a tone reads 20 dB under high gain's (-66.6 against
 -46.1 dBc), and its compression grows as the drive to the power 1.7 near 0.2 %, 2.4 near 1 % and
-2.9 near 2 %; at fast, 5.7 from 0.41 % to 5.5 %, so the one retry there lands near the top of
-the range. g = 4 lies between.
+2.9 near 2 % (schematic); at fast, 5.7 from 0.41 % to 5.5 % on the schematic and 7.6 from
+0.15 % to 5.5 % on the extracted core, so the one retry there lands near the top of the range.
+g = 4 lies between.
 
 Sign and size of the cubics. At tt the products lag their in-phase position: the buffer's by
 about 44 degrees (its distortion current charges the 250 fF load), the input stage's by 15 and
@@ -194,16 +203,15 @@ of the two products, signed by their real part (compressive at every corner, in 
 runs model/bench.py in build/signoff/duclna.sim.model/spec/model/C/. At most two ngspice runs go
 at a time, whichever of the bench's threads asks. It runs:
 
-1. in each mode, the input stage's small-signal deck (.ac at every code, trim search, source
-   impedance, .noise) and the whole circuit's .ac (as benches/ac.sp: trim search, 2.40-2.48 GHz
-   in 1 MHz steps): four decks;
+1. in each mode, the input stage's small-signal deck (.ac at every code, the trim search in high
+   gain, source impedance, .noise) and the whole circuit's .ac (as benches/ac.sp: the trim
+   search in high gain, 2.40-2.48 GHz in 1 MHz steps): four decks;
 2. three lanes side by side: the buffer's two-tone levels, one deck a level, searched from the
    fourth level (0.42 V a tone at the source) down while the level below still compresses 1 %,
    or up until one does (the same least level as running all eight; 2-3 decks at the four
-   corners), and the input
-   stage's two-tone runs in each mode with their retries;
+   corners), and the input stage's two-tone runs in each mode with their retries;
 3. writes duclna_model.par, then runs the model in Icarus (NOISE = 0), each mode in its own
-   process at its own best code:
+   process, at the trimmed code:
    - single tones of -50 dBm at 2.400-2.480 GHz in 5 MHz steps, each read by a DFT over 200 ns
      after 20 ns; `gain_err_db` (high gain) and `gain_err_low_db` (low gain) are the most, over
      those 17 tones, of |model gain - transistor .ac gain|;
@@ -219,101 +227,109 @@ at a time, whichever of the bench's threads asks. It runs:
 `iip3_rise_low_db` is iip3_low_dbm less iip3_dbm. The bench prints the trim tuning
 (`tune_mhz_code0..7`, `tune_step_min_mhz`, the least of centre(k-1) - centre(k), and
 `tune_mhz_low_code0..7`), the parameters, the drive and compression of each two-tone run, the
-gain at 2.44 GHz of the model and of the transistors in each mode, the figures above and each
-mode's best code (`trim_code`, `trim_code_low`), each once.
+gain at 2.44 GHz of the model and of the transistors in each mode, the figures above and the
+trimmed code (`trim_code`), each once.
 
-Time per corner, `taskset -c 4,5` on the 8-core machine, schematic (`--schematic`), the sources
-of commit 1847549, against the single-mode bench of commit 5ef0ac1 on the same cores:
+Time per corner, `taskset -c 4,5` on the 8-core machine, against the single-mode bench of
+commit 5ef0ac1 (its model/ folder in a copy of the same tree) on the same cores and netlists:
 
-| corner | both modes (1847549) | high gain only (5ef0ac1) |
-|---|---|---|
-| tt | 54 s | 82 s |
-| slow | 54 s | 66 s |
-| slow_cold | 65 s | 89 s |
-| fast | 74 s | 84 s |
+| corner | extracted core, both modes (a945f8f) | extracted core, high gain only (5ef0ac1) | schematic, both modes (1847549) | schematic, high gain only (5ef0ac1) |
+|---|---|---|---|---|
+| tt | 109 s | 112 s | 54 s | 82 s |
+| slow | 104 s | 73 s | 54 s | 66 s |
+| slow_cold | 131 s | 109 s | 65 s | 89 s |
+| fast | 165 s | 108 s | 74 s | 84 s |
 
 The single-mode bench ran the buffer's eight levels in one deck beside the stage's first
-two-tone run, and the stage's retries after it; the time that the buffer's search saves pays for
-the low-gain runs.
+two-tone run, and the stage's retries after it. On the schematic the time that the buffer's
+search saves pays for the low-gain runs; on the extracted core it does not: the low-gain stage's
+two-tone runs are the dearest decks there (at fast 48 s at -10.7 dBm a tone and 71 s at
+-6.6 dBm, of 165 s), and with two ngspice runs at a time the bench is bound by the sum of its
+decks, not by their order. The high-gain figures are the same, digit for digit, as the
+single-mode bench's on both netlists.
 
 ## Results
 
-Each column is one run of `signoff sim signoff/duclna.toml model --corner C --samples 0
---schematic` on the sources of commit 1847549: every block as its SPICE netlist (lna_core's
-layout is being redrawn for the modes, so its extracted netlist is stale). The extracted core's
-figures follow when it is rebuilt.
+Each column is one run of `signoff sim signoff/duclna.toml model --corner C --samples 0` on the
+sources of commit a945f8f (main's redrawn core merged): lna_core as extracted
+(build/extracted/lna_core_rf.spice from `make netlist`), bias, sf_buffer and decap as SPICE
+netlists.
 
 | figure | tt | slow | slow_cold | fast |
 |---|---|---|---|---|
-| trim_code, trim_code_low (each mode's trim search) | 4, 5 | 2, 2 | 2, 2 | 7, 7 |
-| gain_err_db (row model_gain, at most 1 dB) | 0.016 | 0.016 | 0.025 | 0.012 |
-| gain_err_low_db (row model_gain_low, at most 1 dB) | 0.014 | 0.018 | 0.024 | 0.019 |
-| gain_244_model_db, gain_244_transistor_db | 22.290, 22.290 | 20.880, 20.879 | 23.514, 23.513 | 22.751, 22.752 |
-| gain_244_model_low_db, gain_244_transistor_low_db | 9.832, 9.832 | 8.463, 8.463 | 11.065, 11.065 | 10.242, 10.245 |
-| p1db_dbm, p1db_low_dbm (model) | -15.46, -3.05 | -14.17, -6.00 | -17.07, -7.55 | -15.41, -2.98 |
-| iip3_tone_dbm, iip3_tone_low_dbm | -26, -14 | -25, -17 | -28, -18 | -26, -13 |
-| iip3_dbm (row iip3_stretch, at least -10 dBm) | -6.10 | -4.84 | -7.75 | -6.04 |
-| iip3_low_dbm | 6.29 | 3.39 | 1.84 | 6.35 |
-| iip3_rise_low_db (row iip3_rise_low, at least 5 dB) | 12.39 | 8.23 | 9.59 | 12.38 |
-| a1, a1_low | 15.88, 3.785 | 13.80, 3.306 | 17.96, 4.289 | 16.36, 3.903 |
-| a3, a3_low (1/V^2) | -270.1, -3.737 | -117.2, -7.831 | -327.9, -13.46 | -295.0, -4.083 |
+| trim_code (the high-gain search, both modes) | 3 | 1 | 1 | 6 |
+| gain_err_db (row model_gain, at most 1 dB) | 0.021 | 0.017 | 0.024 | 0.015 |
+| gain_err_low_db (row model_gain_low, at most 1 dB) | 0.019 | 0.017 | 0.027 | 0.013 |
+| gain_244_model_db, gain_244_transistor_db | 22.276, 22.276 | 20.744, 20.744 | 23.432, 23.433 | 22.576, 22.576 |
+| gain_244_model_low_db, gain_244_transistor_low_db | 9.793, 9.794 | 8.367, 8.367 | 11.036, 11.036 | 10.113, 10.113 |
+| p1db_dbm, p1db_low_dbm (model) | -15.23, -2.66 | -14.07, -5.73 | -16.94, -7.45 | -15.20, -2.86 |
+| iip3_tone_dbm, iip3_tone_low_dbm | -26, -13 | -25, -16 | -27, -18 | -26, -13 |
+| iip3_dbm (row iip3_stretch, at least -10 dBm) | -5.87 | -4.76 | -7.62 | -5.83 |
+| iip3_low_dbm | 6.70 | 3.68 | 1.95 | 6.51 |
+| iip3_rise_low_db (row iip3_rise_low, at least 5 dB) | 12.57 | 8.45 | 9.57 | 12.34 |
+| a1, a1_low | 15.83, 3.767 | 13.66, 3.272 | 17.86, 4.276 | 16.02, 3.816 |
+| a3, a3_low (1/V^2) | -249.1, -3.224 | -115.4, -7.152 | -312.0, -13.03 | -275.0, -3.870 |
 | b1 | 0.8208 | 0.8022 | 0.8347 | 0.8398 |
-| b3 (1/V^2) | -0.0343 | -0.0510 | -0.0572 | -0.0282 |
-| q_tank, q_tank_low (best code) | 7.06, 6.86 | 7.18, 7.01 | 7.71, 7.48 | 6.55, 6.32 |
-| nf_est_db, nf_est_low_db (estimates from .noise) | 2.13, 6.64 | 3.07, 8.42 | 1.50, 5.49 | 1.49, 5.27 |
-| stage_tone_dbm, stage_compression_pct | -19.28, 2.30 | -21.83, 1.33 | -21.89, 1.68 | -19.22, 2.08 |
-| stage_tone_low_dbm, stage_compression_low_pct | -10.58, 3.04 | -12.51, 5.52 | -14.42, 4.41 | -6.88, 5.51 |
-| buffer_source_ohm, buffer_source_low_ohm (a side) | 265.5, 256.8 | 271.2, 263.2 | 290.5, 280.3 | 245.4, 233.8 |
-| buffer_tone_v, buffer_compression_pct | 0.398, 1.02 | 0.355, 1.27 | 0.353, 1.26 | 0.503, 1.31 |
-| tune_step_min_mhz (row model_tune_step_min) | 30.44 | 30.10 | 30.25 | 30.38 |
+| b3 (1/V^2) | -0.0342 | -0.0509 | -0.0570 | -0.0282 |
+| q_tank, q_tank_low (trimmed code) | 7.23, 7.00 | 7.32, 7.14 | 7.86, 7.67 | 6.54, 6.33 |
+| nf_est_db, nf_est_low_db (estimates from .noise) | 2.18, 6.77 | 3.17, 8.62 | 1.56, 5.63 | 1.51, 5.38 |
+| stage_tone_dbm, stage_compression_pct | -19.82, 2.01 | -21.69, 1.46 | -22.12, 1.70 | -19.04, 2.55 |
+| stage_tone_low_dbm, stage_compression_low_pct | -10.54, 2.68 | -12.41, 5.37 | -14.33, 4.44 | -6.58, 5.51 |
+| buffer_source_ohm, buffer_source_low_ohm (a side) | 272.3, 262.4 | 274.9, 269.3 | 295.8, 288.1 | 245.2, 236.8 |
+| buffer_tone_v, buffer_compression_pct | 0.397, 1.01 | 0.355, 1.27 | 0.352, 1.25 | 0.503, 1.31 |
+| tune_step_min_mhz (row model_tune_step_min) | 25.91 | 25.92 | 26.06 | 25.53 |
 
-The gain step, gain_244_transistor_db less gain_244_transistor_low_db, is 12.46 dB at tt,
-12.42 at slow, 12.45 at slow_cold and 12.51 at fast. Each mode's tank centre, in MHz
+The gain step, gain_244_transistor_db less gain_244_transistor_low_db, is 12.48 dB at tt,
+12.38 at slow, 12.40 at slow_cold and 12.46 at fast. Each mode's tank centre, in MHz
 (tune_mhz_code0..7, tune_mhz_low_code0..7):
 
 | corner, mode | code 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt, high | 2603.0 | 2563.2 | 2523.1 | 2486.9 | 2448.6 | 2415.5 | 2382.1 | 2351.7 |
-| tt, low | 2620.7 | 2580.2 | 2539.6 | 2502.8 | 2463.9 | 2430.3 | 2396.4 | 2365.6 |
-| slow, high | 2514.0 | 2474.2 | 2434.4 | 2398.4 | 2360.6 | 2327.8 | 2294.9 | 2264.8 |
-| slow, low | 2528.9 | 2488.6 | 2448.2 | 2411.7 | 2373.5 | 2340.2 | 2306.9 | 2276.4 |
-| slow_cold, high | 2516.8 | 2476.8 | 2436.9 | 2400.8 | 2362.8 | 2329.9 | 2296.8 | 2266.5 |
-| slow_cold, low | 2529.4 | 2489.0 | 2448.7 | 2412.1 | 2373.7 | 2340.4 | 2306.9 | 2276.3 |
-| fast, high | 2697.9 | 2658.8 | 2618.9 | 2583.2 | 2544.6 | 2511.7 | 2478.2 | 2447.8 |
-| fast, low | 2718.2 | 2678.4 | 2637.9 | 2601.6 | 2562.3 | 2529.0 | 2494.9 | 2464.0 |
+| tt, high | 2541.2 | 2507.0 | 2471.6 | 2440.7 | 2403.7 | 2375.3 | 2344.9 | 2319.0 |
+| tt, low | 2550.0 | 2515.7 | 2480.1 | 2449.0 | 2411.7 | 2383.2 | 2352.6 | 2326.5 |
+| slow, high | 2457.3 | 2422.8 | 2387.4 | 2356.3 | 2319.7 | 2291.2 | 2261.1 | 2235.2 |
+| slow, low | 2465.0 | 2430.3 | 2394.7 | 2363.4 | 2326.6 | 2298.0 | 2267.7 | 2241.6 |
+| slow_cold, high | 2460.8 | 2426.1 | 2390.5 | 2359.3 | 2322.5 | 2293.9 | 2263.6 | 2237.5 |
+| slow_cold, low | 2465.6 | 2430.9 | 2395.2 | 2363.9 | 2327.0 | 2298.3 | 2267.9 | 2241.7 |
+| fast, high | 2630.6 | 2597.3 | 2562.5 | 2532.2 | 2495.1 | 2467.2 | 2437.0 | 2411.4 |
+| fast, low | 2640.1 | 2606.7 | 2571.6 | 2541.2 | 2503.9 | 2475.9 | 2445.4 | 2419.7 |
 
-In low gain every code's tank lies 10-20 MHz higher (the 21 high-gain cascode fingers a side,
-off, load the tank less), so at tt the trim search picks code 5 in low gain and code 4 in high
-gain; a single tank set for both modes would move the low-gain band's edges, hence each mode's
-own. The model meets model_gain and model_gain_low with a wide margin at every corner, and
-iip3_rise_low by 3.2 dB or more (slow the least).
+In low gain every code's tank lies 4-10 MHz higher (the 21 high-gain cascode fingers a side, off,
+load the tank less); a single tank set for both modes would move the low-gain band's edges by as
+much, hence each mode's own. The model meets model_gain and model_gain_low with a wide margin at
+every corner, and iip3_rise_low by 3.4 dB or more (slow the least).
+
+The same bench on the schematic (commit 1847549, which still gave each mode its own trim search,
+on commit 5ef0ac1's cells) read gain_err_db 0.012-0.025 dB, gain_err_low_db 0.014-0.024 dB and
+iip3_rise_low_db 8.23 (slow) to 12.39 dB (tt); its low-gain tanks lay 10-20 MHz above the
+high-gain ones, and at tt its low-gain search chose code 5 beside high gain's 4.
 
 ## IIP3 against the transistors
 
 `make iip3-check` runs the bench at one corner (tt unless CORNER names another), then
 model/iip3_check.py on its folder: in each mode, a two-tone transient of the whole circuit (the
-benches' fixture with pin_lg set, the port with two tones), at the model's tones, level and code
-of that mode, read at the mixer load over 6-56 ns with 5 ps steps; the two modes run side by
-side.
+benches' fixture with pin_lg set, the port with two tones), at the model's tones and level of
+that mode and the trimmed code, read at the mixer load over 6-56 ns with 5 ps steps; the two
+modes run side by side.
 
 | corner | IIP3 high gain, model | transistors | IIP3 low gain, model | transistors | rise, model | transistors |
 |---|---|---|---|---|---|---|
-| tt | -6.10 dBm | -3.71 dBm | 6.29 dBm | 7.84 dBm | 12.39 dB | 11.55 dB |
-| slow | -4.84 dBm | -4.60 dBm | 3.39 dBm | 3.73 dBm | 8.23 dB | 8.33 dB |
-| slow_cold | -7.75 dBm | -6.82 dBm | 1.84 dBm | 2.17 dBm | 9.59 dB | 8.98 dB |
-| fast | -6.04 dBm | -2.50 dBm | 6.35 dBm | 11.63 dBm | 12.38 dB | 14.13 dB |
+| tt | -5.87 dBm | -3.77 dBm | 6.70 dBm | 7.62 dBm | 12.57 dB | 11.39 dB |
+| slow | -4.76 dBm | -4.45 dBm | 3.68 dBm | 3.91 dBm | 8.45 dB | 8.36 dB |
+| slow_cold | -7.62 dBm | -7.01 dBm | 1.95 dBm | 2.31 dBm | 9.57 dB | 9.31 dB |
+| fast | -5.83 dBm | -2.38 dBm | 6.51 dBm | 12.88 dBm | 12.34 dB | 15.26 dB |
 
-Each row is model/iip3_check.py run on the folder of the run in the table above (the schematic,
-commit 1847549), with SPICE_USERINIT_DIR at that run's spice folder; about 15-20 s a corner on
-two cores. The model reads each intercept low, by 0.2-3.5 dB in high gain and 0.3-5.3 dB in low
-gain (fast the most, where the low-gain stage's cubic is fitted at 5.5 % compression), and its
-rise lies within 1.8 dB of the transistors'. On transistors too the rise is 8.3 dB or more at
-every corner, against the row's 5 dB. Design review finding P3 expects the rise to stay under the
-step, 10 log((1 + r)/(1 + r/S)), for a cut after M1 that leaves the input stage's intercept as it
-is. Here the input stage's own products in high gain come largely with the tank's swing (at tt,
--23 dBm a tone, 20 dB more third-order product than in low gain), which the step cuts too, so the
-rise comes near the step: the model reads 12.4 dB at tt and fast against steps of 12.5 dB, and
-the transistors 14.1 dB at fast.
+Each row is model/iip3_check.py run on the folder of the run in the table above (extracted core,
+commit a945f8f), with SPICE_USERINIT_DIR at that run's spice folder. The model reads each
+intercept low, by 0.3-3.5 dB in high gain and 0.2-6.4 dB in low gain (fast the most, where the
+low-gain stage's cubic is fitted at 5.5 % compression), and its rise lies within 2.9 dB of the
+transistors'. On transistors too the rise is 8.4 dB or more at every corner, against the row's
+5 dB. Design review finding P3 expects the rise to stay under the step, 10 log((1 + r)/(1 + r/S)),
+for a cut after M1 that leaves the input stage's intercept as it is. Here the input stage's own
+products in high gain come largely with the tank's swing (at tt on the schematic, -23 dBm a
+tone, 20 dB more third-order product than in low gain), which the step cuts too, so the rise
+comes near the step or past it: the model reads 12.57 dB at tt against a step of 12.48 dB, and
+the transistors 15.3 dB at fast against 12.46 dB.
 
 ## The self-checking testbench
 
@@ -328,7 +344,7 @@ model/duclna_model_tb.sv holds two top modules; iverilog elaborates the one that
   within 0.5 % after it); a low pulse of half the sleep delay leaving the model on; en x and
   en z (zero from the next sample, and the wake delay after en high again); lg x and lg z (zero,
   then low gain at once with lg high); a trim code of x bits (zero, then high gain). With the
-  known file, about 5 us of model time, 1.7 s. tests/test_model.py runs it at codes 3 and 6.
+  known file, 5.6 us of model time, 1.5 s. tests/test_model.py runs it at codes 3 and 6.
   By hand on scratch copies of the model, each of four slips made it fail: the output not
   stopped by an unknown lg (2 checks), never going to sleep (2), an unknown en ignored (3), and
   lg not reaching the mode (2).
@@ -343,20 +359,22 @@ x and z on en and on lg (zero from the next sample), and a level that is not 0, 
 ## The planted fault
 
 tests/faults/model_centre_bit.patch (fault_model, fails spec:model_gain) makes the tank of each
-code, in both modes, take its centre from the code whose bit 2 is that code's bit 0. On a copy
-of the tree with the patch applied (`tar` of the tree less build/ and .git into a scratch folder,
-`patch -p1 < tests/faults/model_centre_bit.patch`), with `--schematic`, commit 1847549:
+code, in both modes, take its centre from the code whose bit 2 is that code's bit 0. On copies of
+the tree with the patch applied (`tar` of the tree less .git and build/signoff into a scratch
+folder, `patch -p1 < tests/faults/model_centre_bit.patch`):
 
-| corner | gain_err_db, fault | gain_244_model_db, fault | gain_244_transistor_db | gain_err_low_db, fault |
+| run | gain_err_db, fault | gain_244_model_db, fault | gain_244_transistor_db | gain_err_low_db, fault |
 |---|---|---|---|---|
-| tt (code 4 tuned as code 0) | 3.40 | 19.60 | 22.29 | 0.014 (code 5 is its own) |
-| fast (code 7 is its own) | 0.012 | 22.75 | 22.75 | 0.019 |
+| extracted, tt (code 3 tuned as code 7), a945f8f | 2.74 | 20.35 | 22.28 | 2.50 |
+| extracted, slow (code 1 tuned as code 5), a945f8f | 3.30 | 18.06 | 20.74 | 3.13 |
+| schematic, tt (code 4 tuned as code 0), 1847549 | 3.40 | 19.60 | 22.29 | 0.014 (its own code 5 then) |
+| schematic, fast (code 7 is its own), 1847549 | 0.012 | 22.75 | 22.75 | 0.019 |
 
-At codes whose bit 0 equals bit 2 (2, 5 and 7 among those above) the fault changes nothing, so
-fault_model is caught where a corner's high-gain code is 0, 1, 3, 4 or 6: tt on the schematic,
-and tt, slow, slow_cold and fast on the extracted core of commit 7e308fb (codes 3, 1, 1 and 6).
-tests/test_model.py fails on the patched copy too (each mode's gain at codes 3 and 6, and the
-self-checking testbench at both codes: 4 failures).
+At codes whose bit 0 equals bit 2 (0, 2, 5 and 7) the fault changes nothing, so fault_model is
+caught where a corner's code is 1, 3, 4 or 6. On the extracted core of a945f8f the codes are
+3, 1, 1 and 6 at tt, slow, slow_cold and fast, so every corner moves; tt and slow were run with
+the fault, slow_cold and fast were not. tests/test_model.py fails on the patched copy too (each
+mode's gain at codes 3 and 6, and the self-checking testbench at both codes: 4 failures).
 
 ## Limits
 
