@@ -96,8 +96,8 @@ model-check: netlist
 	signoff sim $(CONFIG) model --corner $(corner_name) --samples 0 \
 	    --at vdd=$(VDD) --at temp=$(TEMP)
 
-# the transistors' two-tone intercept beside the model's at one corner (tt unless
-# CORNER names another of the configuration's), outside CI
+# the transistors' two-tone intercept beside the model's in both gain modes at one corner
+# (tt unless CORNER names another of the configuration's), outside CI
 # ngspice takes the kit's device models from the .spiceinit that signoff wrote for the run.
 MODEL_RUN := build/signoff/duclna.sim.model
 .PHONY: iip3-check

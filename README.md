@@ -239,7 +239,7 @@ currents come from stand-in devices in the benches, held at their devices' node 
 | trim | the trim search's peaks, in low gain and then in high gain | peak_ghz_codeN, step_mhz_codeN, step_min_mhz, step_max_mhz, trim_range_margin_mhz, peak_err_mhz, and low gain's with _low and trim_code_low |
 | power | operating point, then a power-up transient; pair currents in the source inductors | p_total_mw, i_supply_ma, branch currents, op_error_pct |
 | headroom | a -30 dBm tone at full gain | cascode_margin_v, sink_margin_v |
-| compression | a 2.44 GHz tone at -40 and -18 dBm from the operating point, each read by a DFT over 16 periods; thin-oxide voltages from node voltages during the -18 dBm tone (benches/stress.inc) | mixp_dc_v, mixn_dc_v, gain_40dbm_db, gain_18dbm_db, compression_18dbm_db, stress_GROUP_v, stress_18dbm_v and the device that set it |
+| compression | a 2.44 GHz tone at -40 and -18 dBm from the operating point, each read by a DFT over 16 periods; thin-oxide voltages from node voltages during the -18 dBm tone (benches/stress.inc) | mixp_dc_v, mixn_dc_v, gain_40dbm_db, gain_18dbm_db, compression_18dbm_db, stress_GROUP_v, stress_18dbm_v and the device that set it, stress_ds_18dbm_v (drain to source) |
 | sparam_pkg | .sp as sparam, through 1 nH in vdd and 0.5 nH in vss | k_min_dm_pkg, delta_max_dm_pkg, k_min_cm_pkg, delta_max_cm_pkg (and _k03) |
 | kick | current impulses into the bare 250 fF loads, k = 0.6 and 0.3 | ring_ratio_dm, ring_ratio_cm (and _k03) |
 | bias_loop | the bias loop's gain opened at the replica gate, then a power-up with en high, then en rising 1 us after the supply | phase_margin_deg, pair_current_ma, pair_current_en_ma, pair_current_before_en_ua |
@@ -247,7 +247,7 @@ currents come from stand-in devices in the benches, held at their devices' node 
 | wake | supply up with en low, then en and Iref rising; a -40 dBm tone in 8 ns windows every 100 ns, read by a DFT, a coarse step between | wake_up_us, wake_gain_db |
 | gate | command (benches/gate.py): Y11 at the core's gates, signed-off netlist and schematic | cin_ff, rin_ohm, gm_ms, id_ma of each, and their ratios |
 | budget | command (benches/budget.py): .noise's per-device contributions and .ac along the chain at 2.44 GHz | f1_GROUP, share_GROUP_pct, f_minus_1, nf_db, gain_gate_db, gain_tank_db, gain_buffer_db, gain_total_db |
-| model | command (model/bench.py): block benches, then the SystemVerilog model in Icarus | tune_mhz_codeN, tune_step_min_mhz, gain_err_db, iip3_dbm and the model's parameters |
+| model | command (model/bench.py): block benches in each gain mode, then the SystemVerilog model in Icarus | tune_mhz_codeN, tune_step_min_mhz, gain_err_db, gain_err_low_db, iip3_dbm, iip3_low_dbm, iip3_rise_low_db and the model's parameters |
 | fit | `make fit-inductor` into a scratch folder | l_lf_err_pct, q_peak_err_pct, srf_err_pct |
 
 ## 5. Documents

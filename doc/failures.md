@@ -291,3 +291,14 @@ Fix: the driver of vcas_hg pulls down to vmid, not vss. dp sits at vdd less a Vg
 stay off (Vgs under 0.1 V at slow_cold) and their gate-drain voltage falls by vdd/2; on the
 schematic at fast no device then passed its rating up to the bench's top level, +4 dBm, and on the
 extracted core low gain's limit is +4.5 dBm at fast, set by M1's gate-source (doc/safe_input.md).
+
+## 37. Off current over 1 uA at fast and 105 C
+The first power-down read 1.034 uA from vdd at fast and 105 C (off bench, schematic), where the
+row allows 1 uA: the loop pull-up's series switch and the en_on inverter's pmos, both at
+L = 0.13 um, leaked 133 and 27 nA. In this kit an lv pmos leaks 8 nA/um at L = 0.13 um and
+1.2 nA/um at L = 0.3 um at fast and 105 C, for 1.8 times the on-resistance per um. Fix: both at
+L = 0.3 um and the width that keeps their on-resistance (Xpullup_switch 40/0.3 um, Xon_p 8/0.3
+um): 0.925 uA. The nmos holds and footers stay at L = 0.13 um, where the kit's nmos leaks least
+(about 4 nA/um, against 11 at L = 0.2 um). The largest branches left are the followers' header
+(258 nA) and the pair and cascode stacks under the load (about 240 nA with the followers' gate
+leakage).
