@@ -302,3 +302,11 @@ um): 0.925 uA. The nmos holds and footers stay at L = 0.13 um, where the kit's n
 (about 4 nA/um, against 11 at L = 0.2 um). The largest branches left are the followers' header
 (258 nA) and the pair and cascode stacks under the load (about 240 nA with the followers' gate
 leakage).
+
+## 38. The stress fault's patch stopped applying
+The first CI run of the modes (97c4a27) ended SIGNOFF FAIL on its faults check:
+tests/faults/vmid_on_vdd.patch, which takes out the mid-supply divider's lower resistor, no
+longer applied once the divider's upper resistor was fed from the en inverter instead of vdd.
+signoff reported it as an error, not as a pass. Fix: the patch made again against the present
+bias block, its text saying what the divider is fed from; on a patched copy stress_18dbm reads
+1.673 V at fast (1.59 V at tt), over the 1.65 V limit, as before.
