@@ -34,9 +34,6 @@ let step_max = vecmax(step)
 echo "gain_low_min_db = $&gain_low_min"
 echo "gain_step_min_db = $&step_min"
 echo "gain_step_max_db = $&step_max"
-ac lin 401 1e9 5e9
-let gain_curve_low = db(abs(v(mixp) - v(mixn)) / 0.5)
-wrdata gain_curve_low.dat gain_curve_low
 alterparam pin_lg = 0
 reset
 

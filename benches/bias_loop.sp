@@ -84,17 +84,19 @@ set pair_text = "$&pair_ma"
 
 * start-up from power-down: the supply with en low, then en and the reference
 * at ton; pair current averaged over the last 0.5 us of the 3 us after en
+* Steps of up to 1 ns: the bias settles over microseconds, and at 0.2 ns this
+* run took longer than the rest of the bench on the extracted core.
 alterparam late = 1
 reset
-tran 0.2n 4u
+tran 1n 4u
 linearize i(Vpair)
-let first = (3.5u - time[0]) / 0.2n
+let first = (3.5u - time[0]) / 1n
 let last = length(time) - 1
 let pair_en_ma = mean(i(Vpair)[first, last]) / 2 * 1000
 set pair_en_text = "$&pair_en_ma"
 * before en: the pair held off, averaged over 0.5-1 us
-let before = (0.5u - time[0]) / 0.2n
-let until = (1u - time[0]) / 0.2n
+let before = (0.5u - time[0]) / 1n
+let until = (1u - time[0]) / 1n
 let pair_before_ua = mean(i(Vpair)[before, until]) / 2 * 1e6
 set pair_before_text = "$&pair_before_ua"
 

@@ -11,7 +11,13 @@ model describes. This script joins the fingers that share their gate, drain,
 source and bulk nets into instances of the finger count and width that the
 schematic's rfmode=1 devices have, junction areas left to the kit as in the
 schematic. Every other line, Magic's capacitances among them, is kept as it
-is. Exits non-zero when the fingers do not divide into whole instances.
+is, but for the rows' end dummies: a device whose four terminals are one net
+carries no current and no charge, so it is left out, which shortens every
+simulation (the trim bench's peaks and the ac bench's gains read the same to
+0.001 MHz and 0.001 dB without them). Parallel plain fingers are not joined:
+the kit's model gives a device of ng fingers other edge capacitances than ng
+devices of one, and the tank's peak moved by 16 MHz at tt when they were.
+Exits non-zero when the fingers do not divide into whole instances.
 """
 
 import re
@@ -68,8 +74,15 @@ def schematic_instance(text):
     return sizes.pop()
 
 
+def dummy(line):
+    """True for a device line whose drain, gate, source and bulk are one net."""
+    tokens = line.split()
+    return (len(tokens) >= 6 and tokens[0][0] in "Xx" and tokens[5].startswith("sg13_")
+            and len(set(tokens[1:5])) == 1)
+
+
 def regroup(extracted, fingers, finger_width, length):
-    lines = logical_lines(extracted)
+    lines = [line for line in logical_lines(extracted) if not dummy(line)]
     ports = set()
     groups, kept = {}, []
     for line in lines:

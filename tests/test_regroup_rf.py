@@ -100,3 +100,12 @@ def test_missing_file_fails_and_writes_nothing(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0 and "regroup_rf" in run.stderr
     assert not out.exists()
+
+
+def test_end_dummies_on_one_net_are_left_out():
+    device = CASCODE.split(" vss ", 1)[1]
+    dummy = f"X95 vss vss vss vss {device}"
+    tied = f"X96 vss vss x_dp vss {device}"
+    text = extracted(7).replace(CASCODE, CASCODE + "\n" + dummy + "\n" + tied)
+    out = regroup_rf.regroup(text, 7, 3.5e-6, 0.13e-6).splitlines()
+    assert dummy not in out and tied in out and CASCODE in out

@@ -14,7 +14,13 @@ gives every instance a fixed gate resistance and its own charge network, so the 
 carries about a seventh of the PCell's gate resistance. layout/regroup_rf.py (run by `make
 netlist`) joins the fingers that share their nets back into instances of seven fingers of 3.5 um,
 as cells/lna_pair.spice has them, with rfmode=1 and the junction areas left to the kit, and keeps
-every other line of Magic's netlist, its capacitances among them. The configurations name that
+every other line of Magic's netlist, its capacitances among them, but for the rows' end dummies,
+whose four terminals are all vss: they carry no current and no charge, and without them every
+simulation is shorter (the trim and ac benches read the same peaks and gains to 0.001 MHz and
+0.001 dB at tt and slow). The cascode and steering fingers stay one-finger devices as Magic gives
+them: joined into devices of 7 and 21 fingers, with each net's junction areas summed, they moved
+the tank's peak by 16 MHz at tt, since the kit's model treats a device of ng fingers otherwise than
+ng devices of one. The configurations name that
 file with the `extracted` key; signoff checks that it matches the schematic and holds Magic's
 capacitance.
 

@@ -310,3 +310,13 @@ longer applied once the divider's upper resistor was fed from the en inverter in
 signoff reported it as an error, not as a pass. Fix: the patch made again against the present
 bias block, its text saying what the divider is fed from; on a patched copy stress_18dbm reads
 1.673 V at fast (1.59 V at tt), over the 1.65 V limit, as before.
+
+## 39. CI over 25 minutes with the modes
+The first CI run of the modes took about 29 minutes (spec 856 s, faults 551 s, against 346 s and
+318 s before): the steering fingers added 42 devices to the extracted core (154 in all, 28 of them
+end dummies tied to vss), which slowed every run by about 1.6 times, and the low-gain parts added
+runs. Fix: the end dummies are left out of the netlist that signs off (they carry no current or
+charge; the trim and ac figures read the same), the ac bench writes no low-gain curve, and the
+bias_loop bench's start-up from power-down takes steps of up to 1 ns instead of 0.2 ns. Joining
+the cascode fingers into devices of 7 and 21 was tried and dropped: it moved the tank's peak by
+16 MHz at tt (doc/extraction.md).
