@@ -232,11 +232,13 @@ def spice(folder, name, text):
     Raises BenchError on any failure."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
+    # stdout and stderr apart: ngspice buffers the one and not the other, and
+    # merged, a note on stderr can land in the middle of a figure's line
     with _SPICE_SLOTS:
         process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
-                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (folder / f"{name}.log").write_text(process.stdout)
-    if process.returncode != 0 or "Error" in process.stdout:
+                                 capture_output=True)
+    (folder / f"{name}.log").write_text(process.stdout + process.stderr)
+    if process.returncode != 0 or "Error" in process.stdout + process.stderr:
         raise BenchError(f"model: ngspice failed on {name}.sp, see {name}.log")
     return process.stdout
 

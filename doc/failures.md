@@ -320,3 +320,13 @@ charge; the trim and ac figures read the same), the ac bench writes no low-gain 
 bias_loop bench's start-up from power-down takes steps of up to 1 ns instead of 0.2 ns. Joining
 the cascode fingers into devices of 7 and 21 was tried and dropped: it moved the tank's peak by
 16 MHz at tt (doc/extraction.md).
+
+## 40. A figure cut by an ngspice note
+The second CI run of the modes (f7b580f) failed one fault entry: under the trim fault, the model
+bench at tt read no source_x_ohm, because its log line read "source_x_ohm = 26.6154Note: Starting
+dynamic gmin stepping". model/bench.py ran ngspice with stderr merged into stdout; ngspice buffers
+stdout when it is piped but not stderr, so a note could land inside a figure's line. It had been
+so since the bench was written, and showed once the fault's operating point needed gmin stepping.
+Fix: the two streams are captured apart and figures read from stdout alone, as benches/gate.py and
+benches/budget.py do; on a patched copy the model bench at tt then read model_tune_step_min at
+-35.0 MHz, failing as the fault entry expects.
