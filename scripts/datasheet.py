@@ -406,13 +406,22 @@ SAFE_INPUT = (
 SAFE_INPUT_RUN = "`make safe-input` on commit 9e7116d, extracted core"
 
 
+def temp_folder(run, bench, corner, temp):
+    """The run folder of a bench at a corner and a temperature set by the row's at key."""
+    found = [path.name for path in (run.folder / "spec" / bench).glob(f"{corner}_temp_*")
+             if float(path.name[len(f"{corner}_temp_"):]) == temp]
+    if len(found) != 1:
+        raise DatasheetError(f"the run has {len(found)} {bench} folders at {corner}, {temp:g} C")
+    return found[0]
+
+
 def off_rows(run, entries):
     """Power-down figures at -40 and 105 C: (name, label) each, a row a temperature."""
     rows = []
     for name, label in entries:
-        for temp in ("-40.0", "105.0"):
-            rows.append([f"{label}, {float(temp):g} C"]
-                        + [number(run.figure("off", f"{corner}_temp_{temp}", name))
+        for temp in (-40.0, 105.0):
+            rows.append([f"{label}, {temp:g} C"]
+                        + [number(run.figure("off", temp_folder(run, "off", corner, temp), name))
                            for corner in CORNERS])
     return rows
 
@@ -474,7 +483,8 @@ def section_modes(run):
         "chip's 100 uA falling with it, which the figure excludes; each branch is read from a "
         "copy of the top level with a zero-volt source in each block's supply (benches/off.sp). "
         "Wake-up is read from a -40 dBm tone in 8 ns windows every 100 ns after en rises "
-        "(benches/wake.sp).",
+        "(benches/wake.sp). The off rows are judged at -40 and 105 C at every corner; the "
+        "temperature then replaces the corner's own, so slow and slow_cold read alike.",
         table(("figure",) + CORNERS, off),
         f"**Largest safe input** ({SAFE_INPUT_RUN}; doc/safe_input.md): the largest tone at "
         "which no device passes the kit's ratings (SG13G2 Process Specification, sections 2.1 "
