@@ -226,8 +226,8 @@ The findings below are numbered as in the review.
 --------------------------------
 
 Held once the specification was built, on the extracted amplifier (A1-A4) and on the plan's next
-steps (P1-P5). P1, P3 and P5 belong to the modes (power-down and low gain), which are not built
-yet: no test or run covers them, and signoff/pending lists the modes.
+steps (P1-P5). P1, P3 and P5 belong to the modes (power-down and low gain), built since: their rows
+name the CI run of the modes (.ci/run on a clean clone, recorded in the README).
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +281,14 @@ yet: no test or run covers them, and signoff/pending lists the modes.
      - Power-down would leave the reference current flowing and lift iref past the thin oxide's
        rating
      - high
-     - Belongs to the power-down mode, not built yet
-     - None yet
+     - The reference now enters an nmos diode (D2), so it cannot lift iref; in power-down
+       footers open both of its diodes and a pmos holds iref at vdd, so that a chip's current
+       source there carries nothing. The off and wake benches drop and raise Iref with a real
+       edge together with en
+     - Row iref_off at every corner at -40 and 105 C (benches/off.sp): iref stays within
+       4.0 mV above vdd and 0.515 V, its on level, at the edge; margin to the -0.05 V / vdd +
+       0.05 V window at least 0.046 V. Row off_current excludes Iref and says so
+   * - P2
    * - P2
      - Drawing the bias and buffer would void the headroom bench, which probed their devices
      - high
@@ -295,8 +301,11 @@ yet: no test or run covers them, and signoff/pending lists the modes.
    * - P3
      - The low-gain intercept row asked for more than cutting the gain after M1 can give
      - medium
-     - Belongs to the low-gain mode, not built yet
-     - None yet
+     - Own row iip3_rise_low asks at least 5 dB, as the review says; low gain cuts after M1 by
+       steering 21 of each side's 28 cascode fingers to vdd (step 12.3-12.6 dB)
+     - Row iip3_rise_low at every corner (model bench in both gain modes): 8.4-12.6 dB, least
+       at slow; row model_gain_low (within 0.027 dB); ``model/iip3_check.py`` on transistors
+       gives 8.4-15.3 dB (doc/model.md)
    * - P4
      - An isolated p-well follower would fail LVS and lose its junction
      - medium
@@ -306,8 +315,11 @@ yet: no test or run covers them, and signoff/pending lists the modes.
    * - P5
      - A wake-up bench at a 5 ps step over 2 us would outrun signoff's 30 minutes
      - medium
-     - Belongs to the power-down mode, not built yet
-     - None yet
+     - benches/wake.sp reads a -40 dBm tone in 8 ns windows every 100 ns at a fine step, with
+       steps of up to 1 ns between them, and takes the end of the first window from which every
+       later one is within 1 dB of two settled windows at 4 and 4.3 us
+     - Row wake_up at every corner: 0.6-1.1 us (slow_cold the slowest); the bench took 97-99 s
+       a corner on the extracted core in the CI run of f7b580f, with eight runs at once
 
 5. Review of the low-supply amplifier
 -------------------------------------
@@ -355,5 +367,12 @@ against the voltages at a -18 dBm tone, and the bias currents under mismatch.
      - Power-down as planned misses its 1 uA row about 100 times: the rppd feeds from vdd
        and the followers, whose gates the load holds at vdd
      - high
-     - Belongs to the power-down mode, not built yet
-     - None yet
+     - The cascode gates are fed from logic outputs that fall to vss, the loop's pull-up has a
+       pmos switch in series (L 0.3 um) and its gate node a hold to vss, the mid-supply divider
+       hangs from the en inverter, and a pmos header (310/0.3 um, 15 ohm) opens the followers'
+       drains (design failures, note 37)
+     - Row off_current at every corner at -40 and 105 C, from a transient, both gain modes,
+       printed branch by branch (benches/off.sp): 0.923 uA at fast and 105 C, the most (bias
+       0.290, buffer 0.287, load's centre tap 0.243, steering drains 0.097 uA), 0.235 uA at tt
+       and 105 C; rows wake_up and bias_start_en (the pair current after en rises on a powered
+       supply, 2.83-2.88 mA)

@@ -580,6 +580,7 @@ def section_model(run):
     rows = figure_rows(run, (
         ("model", "trim_code", "best code"),
         ("model", "gain_err_db", "gain error over 2.40-2.48 GHz (dB)"),
+        ("model", "gain_err_low_db", "gain error in low gain (dB)"),
         ("model", "gain_244_model_db", "gain at 2.44 GHz, model (dB)"),
         ("model", "gain_244_transistor_db", "gain at 2.44 GHz, transistors (dB)"),
         ("model", "q_tank", "tank Q at the best code"),
@@ -603,7 +604,8 @@ def section_model(run):
         "corner: the input stage's gain, tank centre and Q at each code and third-order term, "
         "the buffer's gain and third-order term, and a noise density from .noise, so its noise "
         "figure is an estimate. The model bench compares its gain with the whole circuit's .ac "
-        "gain (row model_gain) and runs the model two-tone for IIP3 (row iip3_stretch).",
+        "gain (row model_gain, and model_gain_low in low gain) and runs the model two-tone for IIP3 "
+        "in each gain mode (rows iip3_stretch and iip3_rise_low; section 9 gives low gain's).",
         table(("figure",) + CORNERS, rows),
         "The model's noise figure is taken from the input stage's .noise at 2.44 GHz and leaves "
         "out the buffer, so it reads under the noise bench's figure. Two-tone transients of the "
