@@ -285,5 +285,6 @@ doc/model.md describes the real-number SystemVerilog model (model/duclna_model.s
 the bench that makes them and its check against the transistors' intercept.
 doc/design_review.rst holds the design review table and doc/failures.md the design failures met.
 doc/extraction.md compares the extracted core with its schematic, doc/kit-noise.md records the
-check that the kit's devices make noise in .noise, and doc/crossings.md the benches at five
-crossings of the ranges (`make crossings`).
+check that the kit's devices make noise in .noise, doc/crossings.md the benches at five
+crossings of the ranges (`make crossings`), and doc/safe_input.md the largest input within the
+devices' ratings in each gain mode (`make safe-input`).
