@@ -11,7 +11,7 @@ TEMP    ?= 27
 
 include inductor/Makefile.inc
 
-.PHONY: deps test signoff sim mc crossings safe-input gds rules netlist core layout model-check datasheet
+.PHONY: deps test signoff sim mc crossings safe-input gds rules netlist blocks layout model-check datasheet
 
 # process letter to the configuration's corner of that process
 corner_name = $(if $(filter ss,$(CORNER)),slow,$(if $(filter ff,$(CORNER)),fast,$(CORNER)))
@@ -22,12 +22,12 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core, then the top level on it, then the benches' trim codes compared at each corner,
+# the drawn blocks, then the top level on them, then the benches' trim codes compared at each corner,
 # then the open items; last, the trim codes' verdict and each run's verdict with the checks that
 # failed (signoff's own lines, repeated so that the end of a log shows them)
-CONFIGS := signoff/lna_core.toml signoff/duclna.toml
+CONFIGS := $(BLOCKS:%=signoff/%.toml) signoff/duclna.toml
 
-signoff: core
+signoff: blocks
 	@status=0; for config in $(CONFIGS); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \
 	    { signoff run $$config; echo $$? > $$log.status; } 2>&1 | tee $$log; \
@@ -66,30 +66,54 @@ crossings: netlist
 safe-input: netlist
 	signoff sim signoff/extra/safe_input.toml safe_input --corner fast,slow_cold --samples 0
 
-# drawn core: the script's GDS, the own wide-line spacing check, the netlist that signs off
-# Magic's netlist has the RF fingers apart; regroup_rf.py joins them into the PCells' instances.
+# drawn blocks: each one's script writes its GDS; the own wide-line spacing check reads it;
+# Magic extracts it and layout/join_fingers.py writes the netlist that signs off
+# (build/extracted/BLOCK_signed.spice); Magic writes its LEF view from the GDS.
+BLOCKS := lna_core bias sf_buffer decap
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# how each block's fingers are joined: the schematic that names its RF devices' size, then
+# --plain where its plain fingers sharing all four nets join (doc/extraction.md gives the choices)
+JOIN_lna_core  := cells/lna_pair.spice
+JOIN_bias      := cells/bias.spice --plain
+JOIN_sf_buffer := cells/sf_buffer.spice --plain
+JOIN_decap     := cells/decap.spice
+
+.PHONY: $(BLOCKS:%=gds-%) $(BLOCKS:%=netlist-%) $(BLOCKS:%=lef-%) $(BLOCKS:%=rules-%) lef
 
 # The kit's PCell library writes each preprocessed PCell to one fixed name in the temporary
 # folder, so KLayout runs at once (signoff builds its faults side by side) get their own.
-gds:
+gds: $(BLOCKS:%=gds-%)
+$(BLOCKS:%=gds-%): gds-%:
 	mkdir -p build/klayout-tmp
-	TMPDIR=$(CURDIR)/build/klayout-tmp klayout -zz -r layout/lna_core.py
+	TMPDIR=$(CURDIR)/build/klayout-tmp klayout -zz -r layout/$*.py
 
-rules: gds
-	$(PYTHON) layout/rules.py build/layout/lna_core.gds
+rules: $(BLOCKS:%=rules-%)
+$(BLOCKS:%=rules-%): rules-%: gds-%
+	$(PYTHON) layout/rules.py build/layout/$*.gds
 
-netlist: gds
-	signoff extract -D signed= signoff/lna_core.toml lna_core
-	$(PYTHON) layout/regroup_rf.py build/extracted/lna_core.spice cells/lna_pair.spice \
-	    build/extracted/lna_core_rf.spice
+netlist: $(BLOCKS:%=netlist-%)
+$(BLOCKS:%=netlist-%): netlist-%: gds-%
+	signoff extract -D signed= signoff/$*.toml $*
+	$(PYTHON) layout/join_fingers.py build/extracted/$*.spice build/extracted/$*_signed.spice \
+	    $(JOIN_$*)
 
-core: rules netlist
+# `port makeall` makes a pin of every labelled net; `lef write` alone writes none
+lef: $(BLOCKS:%=lef-%)
+$(BLOCKS:%=lef-%): lef-%: gds-%
+	mkdir -p build/lef
+	cd build/lef && LEF_CELL=$* LEF_GDS=$(CURDIR)/build/layout/$*.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > $*.magic.log 2>&1 \
+	    || { cat $*.magic.log; exit 1; }
+	test -s build/lef/$*.lef
 
-# then DRC, LVS, extraction and the trim row on the core
-layout: core
-	signoff run signoff/lna_core.toml
+blocks: rules netlist lef
+
+# then DRC, LVS, extraction, LEF and each block's own row
+layout: blocks
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 # the model's bench at one point of process, supply and temperature: its figures beside the transistors'
 model-check: netlist

@@ -18,17 +18,17 @@ Vsw    sw         0    DC 1 PWL(0 {1-late} {ton} {1-late} {ton+tedge} 1)
 Ben    end        0    V = v(bias_supply) * v(sw)
 Ren    end        en   1k
 * test current into the loop's dominant node, the replica drain
-Iloop  bias_supply xbias.replica DC 0 AC 1
+Iloop  bias_supply replica DC 0 AC 1
 
 * device under test and its loads
-xbias  iref gp gn vcas vcas_hg vcas_lg ibsf vmid en 0 bias_supply 0 bias
+xbias  iref gp gn vcas vcas_hg vcas_lg ibsf vmid replica rgate en 0 bias_supply 0 bias
 xbuf   vdd vdd mixp mixn ibsf en vdd 0 sf_buffer
 xloadp mixp 0 cap_cmim w=12.9u l=12.9u
 xloadn mixn 0 cap_cmim w=12.9u l=12.9u
 
-* input pair, sources grounded, drains straight to the supply, bank shorted
+* input pair and the loop's replica, sources grounded, drains straight to the supply, bank shorted
 Vpair  vdd pair_supply 0
-xcore  gp gn 0 0 pair_supply pair_supply vcas vcas_hg vcas_lg 0 0 0 vmid vdd 0 lna_core
+xcore  gp gn 0 0 pair_supply pair_supply vcas vcas_hg vcas_lg 0 0 0 vmid replica rgate vdd 0 lna_core
 
 * the 10 pF dc blocks as the gates see them at start-up, the port's 50 ohm shorted:
 * the pull-up charges them with the gates
@@ -37,7 +37,7 @@ xcbn   gn 0 cap_cmim w=82u l=82u
 
 * loop opener: with 1 F the replica gate is held at AC and the
 * replica drain sees its open-loop impedance, so T = Zopen/Zclosed - 1
-Chold  xbias.gate 0 1e-18
+Chold  rgate 0 1e-18
 
 .options method=gear reltol=1e-4
 
@@ -46,10 +46,10 @@ set num_threads=1
 
 * loop gain
 ac dec 40 1k 10g
-let closed = v(xbias.replica)
+let closed = v(replica)
 alter Chold c=1
 ac dec 40 1k 10g
-let loop = v(xbias.replica) / ac1.closed - 1
+let loop = v(replica) / ac1.closed - 1
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 

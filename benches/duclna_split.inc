@@ -21,8 +21,8 @@ XLsp sp vss source_inductor l=0.75n
 XLsn sn vss source_inductor l=0.75n
 
 * blocks
-Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid en lg vdd_bias vss bias
-Xcore gp gn sp sn outp outn vcas vcas_hg vcas_lg t0 t1 t2 vmid vdd_core vss lna_core
+Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid replica rgate en lg vdd_bias vss bias
+Xcore gp gn sp sn outp outn vcas vcas_hg vcas_lg t0 t1 t2 vmid replica rgate vdd_core vss lna_core
 Xbuf outp outn mixp mixn ibsf en vdd_buf vss sf_buffer
 Xdecap vdd_decap vss decap
 
@@ -41,4 +41,7 @@ XCwop outp vss cparasitic c=15f
 XCwon outn vss cparasitic c=15f
 XCwmp mixp vss cparasitic c=10f
 XCwmn mixn vss cparasitic c=10f
+* the replica's drain and gate, bias to core: about 150 um of Metal3 each
+XCwrep replica vss cparasitic c=20f
+XCwrg rgate vss cparasitic c=20f
 .ends duclna_split

@@ -37,7 +37,7 @@ Vsteer vsteer 0 DC {{vdd}}
 Vbank vmid 0 DC {{vdd/2}}
 Vgp gp 0 DC {vgate} AC 1
 Vgn gn 0 DC {vgate}
-Xcore gp gn 0 0 outp outn vcas vcas_hg 0 0 0 0 vmid vsteer 0 lna_core
+Xcore gp gn 0 0 outp outn vcas vcas_hg 0 0 0 0 vmid vsteer 0 vsteer 0 lna_core
 
 .control
 set num_threads=1

@@ -1,13 +1,17 @@
 * ---------------------------------------------------------------------------
-* bias.spice  replica-stack bias for input pair and buffer, mid-supply level,
+* bias.spice  replica-loop bias for input pair and buffer, mid-supply level,
 *             power-down (en) and the cascode gates of the gain step (lg)
 * ---------------------------------------------------------------------------
-.subckt bias iref gp gn vcas vcas_hg vcas_lg ibsf vmid en lg vdd vss
+.subckt bias iref gp gn vcas vcas_hg vcas_lg ibsf vmid replica rgate en lg vdd vss
 
 * The chip's 100 uA enters a cascoded diode and leaves as currents: 700 uA
 * into the replica stack and 400 uA into the buffer's sink diode, which sits
 * in sf_buffer beside the sinks it sets. Each reference is sized by area, so
 * that mismatch moves the pair and sink currents by a few percent.
+* The replica stack (seven fingers of M1 under seven of M2) is drawn in the
+* core, in M1's row, so that the loop matches M1 to a device beside it: this
+* block passes the 700 uA into its drain (replica) and drives its gate (rgate);
+* the sense stage and the 8.1 pF compensation stay here, on replica.
 
 * reference input: a low-voltage cascode mirror
 * iref drops 0.15 V across Xlv_shift, so the bottom devices' gates sit 0.15 V
@@ -42,9 +46,7 @@ Xp_sink          ibsf          pmirror       vdd      vdd sg13_lv_pmos w=240u l=
 Xpmirror_hold    pmirror       en_on         vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; off: the mirror's gates at vdd, every copy shut
 Xibsf_hold       ibsf          en_b          vss      vss sg13_lv_nmos w=1u l=0.13u ng=1    ; off: the buffer's sink gates at vss
 
-* replica stack
-Xreplica_cascode replica       vcas          gate_tap vss sg13_lv_nmos w=24.5u l=0.13u ng=7 ; seven fingers of M2, so the M1 replica drain sits at vdd - Vgs2 like M1's
-Xreplica_input   gate_tap      gate          vss      vss sg13_lv_nmos w=24.5u l=0.13u ng=7 ; seven fingers of M1, 1:4 of each side's 28
+* replica drain (the stack is in the core)
 Xreplica_hold    replica       en_on         vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; off: the sense pmos's gate at its source, no sense current
 
 * loop compensation
@@ -70,14 +72,14 @@ Xcompensation6   replica vdd cap_cmim w=30u l=30u                               
 Xsense_degen     vdd           sense_src     vss      rppd w=0.5u l=7.7u b=0                ; 4 kohm
 Xsense           mirror        replica       sense_src vdd sg13_lv_pmos w=64u l=0.3u ng=16  ; wide, weakly inverted: a low Vsg keeps the replica cascode saturated
 Xdiode           mirror        mirror        vss      vss sg13_lv_nmos w=2u l=0.5u ng=1     ; low-impedance load, its pole far above crossover
-Xdriver          gate          mirror        vss      vss sg13_lv_nmos w=4u l=0.5u ng=2     ; 1:2 copy of the sense current
+Xdriver          rgate         mirror        vss      vss sg13_lv_nmos w=4u l=0.5u ng=2     ; 1:2 copy of the sense current
 Xpullup_switch   pullup_top    en_b          vdd      vdd sg13_lv_pmos w=40u l=0.3u ng=8    ; 123 ohm at slow_cold, 0.5 % of the pull-up; opens in power-down (D3)
 *                L 0.3 for the off row: 37 nA off at fast and 105 C, against 133 nA at 20/0.13 um for the same on-resistance
-Xpullup          pullup_top    gate          vss      rppd w=0.5u l=46u b=0                 ; 24 kohm: 14 to 35 uA over the corners, which also charges the pair's gates and dc blocks (27 pF) within 1 us at start-up
-Xgate_hold       gate          en_b          vss      vss sg13_lv_nmos w=1u l=0.13u ng=1    ; off: the gate, and through the filter and feeds gp and gn, at vss
+Xpullup          pullup_top    rgate         vss      rppd w=0.5u l=46u b=0                 ; 24 kohm: 14 to 35 uA over the corners, which also charges the pair's gates and dc blocks (27 pF) within 1 us at start-up
+Xgate_hold       rgate         en_b          vss      vss sg13_lv_nmos w=1u l=0.13u ng=1    ; off: the gate, and through the filter and feeds gp and gn, at vss
 
 * gate filter and feeds
-Xfilter_series   gate          filtered      vss      rppd w=0.5u l=4.75u b=0               ; 2.5 kohm: with the 24 kohm pull-up it sets the loop's gain above 12 MHz
+Xfilter_series   rgate         filtered      vss      rppd w=0.5u l=4.75u b=0               ; 2.5 kohm: with the 24 kohm pull-up it sets the loop's gain above 12 MHz
 Xfilter1         filtered      vss           cap_cmim w=30u l=30u                           ; 5.4 pF in four: the 12 MHz zero with the 2.5 kohm, under the crossover
 Xfilter2         filtered      vss           cap_cmim w=30u l=30u                           ; one of four
 Xfilter3         filtered      vss           cap_cmim w=30u l=30u                           ; one of four

@@ -17,8 +17,8 @@ XLsp sp vss source_inductor l=0.75n
 XLsn sn vss source_inductor l=0.75n
 
 * blocks
-Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid en lg vdd vss bias
-Xcore gp gn sp sn outp outn vcas vcas_hg vcas_lg t0 t1 t2 vmid vdd vss lna_core
+Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid replica rgate en lg vdd vss bias
+Xcore gp gn sp sn outp outn vcas vcas_hg vcas_lg t0 t1 t2 vmid replica rgate vdd vss lna_core
 Xbuf outp outn mixp mixn ibsf en vdd vss sf_buffer
 Xdecap vdd vss decap
 
@@ -43,4 +43,7 @@ XCwop outp vss cparasitic c=15f
 XCwon outn vss cparasitic c=15f
 XCwmp mixp vss cparasitic c=10f
 XCwmn mixn vss cparasitic c=10f
+* the replica's drain and gate, bias to core: about 150 um of Metal3 each
+XCwrep replica vss cparasitic c=20f
+XCwrg rgate vss cparasitic c=20f
 .ends duclna

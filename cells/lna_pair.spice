@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * lna_pair.spice  inductively degenerated cascode differential pair
 * ---------------------------------------------------------------------------
-.subckt lna_pair gp gn sp sn dp dn outp outn vcas vcas_hg vcas_lg vdd vss
+.subckt lna_pair gp gn sp sn dp dn outp outn vcas vcas_hg vcas_lg replica rgate vdd vss
 
 * input devices
 * 4 x 7 fingers of 3.5 um a side: 2.8 mA at Vgs near 0.63 V, gm about 26 mS, Cgg 0.12 pF
@@ -39,4 +39,14 @@ XM2nb outn vcas_hg dn vss sg13_lv_nmos w=73.5u l=0.13u ng=21
 * a quarter of what a steering device beside all 28 fingers would.
 XM2ps vdd vcas_lg dp vss sg13_lv_nmos w=73.5u l=0.13u ng=21
 XM2ns vdd vcas_lg dn vss sg13_lv_nmos w=73.5u l=0.13u ng=21
+
+* replica of the pair for the bias loop
+* Seven fingers of M1 under seven of M2, drawn on the axis of M1's row between
+* the two sides, with M1's PCell, pitch and orientation and a dummy either
+* side, so that the loop sets M1's current from a device beside it. The bias
+* block feeds 700 uA into replica and drives rgate until the replica carries
+* it: 100 uA a finger, as M1's 2.8 mA over 28. The source is on vss, not on
+* an Ls: at DC the pair's sources sit at vss through Ls too.
+XMr1 gate_tap rgate   vss      vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 ; seven fingers of M1
+XMr2 replica  vcas    gate_tap vss sg13_lv_nmos w=24.5u l=0.13u ng=7          ; seven fingers of M2 on vcas: the replica's drain sits at vdd - Vgs2 like M1's
 .ends lna_pair

@@ -13,7 +13,7 @@ import re
 import sys
 from collections import defaultdict
 
-from regroup_rf import logical_lines
+from join_fingers import logical_lines
 
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

@@ -183,7 +183,7 @@ BUFFER = """\
 {preamble}.param amplitude={amplitude:.6g}
 Vdd vdd 0 DC {{vdd}}
 Iref vdd iref DC 100u
-Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid vdd 0 vdd 0 bias
+Xbias iref gp gn vcas vcas_hg vcas_lg ibsf vmid replica rgate vdd 0 vdd 0 bias
 
 * two tones across the tank's source resistance, centred on vdd like the tank
 Vtone1 tones tone2 DC 0 SIN(0 {{amplitude}} {f1:.6g}) AC 1

@@ -12,7 +12,7 @@ import gate  # noqa: E402
 
 # stand-in core: series 10 ohm and 100 fF at each gate, 20 mS into outp, 2.8 mA more at DC
 KNOWN_CORE = """\
-.subckt lna_core gp gn sp sn outp outn vcas vcas_hg vcas_lg t0 t1 t2 vmid vdd vss
+.subckt lna_core gp gn sp sn outp outn vcas vcas_hg vcas_lg t0 t1 t2 vmid replica rgate vdd vss
 Rgp gp xp 10
 Cgp xp sp 100f
 Rgn gn xn 10

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_regroup_rf.py  RF fingers joined into their PCell instances
+# test_join_fingers.py  extracted fingers joined into the devices that sign off
 # ---------------------------------------------------------------------------
 import subprocess
 import sys
@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
-import regroup_rf  # noqa: E402
+import join_fingers  # noqa: E402
 
 FINGER = "sg13_lv_nmos ad=0.6825p pd=3.89u as=0.6825p ps=3.89u w=3.5u l=0.13u pre_layout=0 rfmode=1"
 CASCODE = "X90 outp vcas x_dp vss sg13_lv_nmos ad=0.665p pd=3.88u as=0.665p ps=3.88u w=3.5u l=0.13u pre_layout=0"
@@ -19,6 +19,10 @@ XM1p1 dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1
 XM1p2 dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1
 .ends lna_pair
 """
+
+
+def join(text, fingers, width, length, **options):
+    return join_fingers.join(text, (fingers, width, length), **options)
 
 
 def extracted(fingers, flipped=0):
@@ -31,7 +35,7 @@ def extracted(fingers, flipped=0):
 
 
 def test_schematic_size_is_read():
-    fingers, width, length = regroup_rf.schematic_instance(SCHEMATIC)
+    fingers, width, length = join_fingers.schematic_instance(SCHEMATIC)
     assert (fingers, width, length) == (7, pytest.approx(3.5e-6), pytest.approx(0.13e-6))
 
 
@@ -39,7 +43,7 @@ def test_the_pairs_own_schematic_reads_as_one_rf_size():
     # The split cascodes and the steering devices are plain devices: only the
     # input devices set the size.
     text = (ROOT / "cells" / "lna_pair.spice").read_text()
-    fingers, width, length = regroup_rf.schematic_instance(text)
+    fingers, width, length = join_fingers.schematic_instance(text)
     assert (fingers, width, length) == (7, pytest.approx(3.5e-6), pytest.approx(0.13e-6))
 
 
@@ -48,7 +52,7 @@ def test_plain_cascode_and_steering_fingers_are_kept():
     plain = [f"X91 outp vcas x_dp vss {device}", f"X92 x_dp vcas_hg outp vss {device}",
              f"X93 vdd vcas_lg x_dp vss {device}"]
     text = extracted(7).replace(CASCODE, "\n".join(plain))
-    out = regroup_rf.regroup(text, 7, 3.5e-6, 0.13e-6)
+    out = join(text, 7, 3.5e-6, 0.13e-6)
     assert all(line in out.splitlines() for line in plain)
     assert [line for line in out.splitlines() if "rfmode=1" in line] == [
         "Xrf0_0 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1"]
@@ -56,7 +60,7 @@ def test_plain_cascode_and_steering_fingers_are_kept():
 
 @pytest.mark.parametrize("flipped", [0, 5, 14])
 def test_fourteen_fingers_make_two_instances_with_source_on_the_port(flipped):
-    text = regroup_rf.regroup(extracted(14, flipped), 7, 3.5e-6, 0.13e-6)
+    text = join(extracted(14, flipped), 7, 3.5e-6, 0.13e-6)
     instances = [line for line in text.splitlines() if "rfmode=1" in line]
     assert instances == [
         "Xrf0_0 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1",
@@ -65,7 +69,7 @@ def test_fourteen_fingers_make_two_instances_with_source_on_the_port(flipped):
 
 
 def test_other_lines_and_capacitances_are_kept():
-    text = regroup_rf.regroup(extracted(7), 7, 3.5e-6, 0.13e-6)
+    text = join(extracted(7), 7, 3.5e-6, 0.13e-6)
     assert CASCODE in text
     assert "Cw0 gp vss 1.84e-14" in text
     assert "Cw1 gp sp + 1.19e-14" not in text and "Cw1 gp sp 1.19e-14" in text
@@ -75,7 +79,7 @@ def test_other_lines_and_capacitances_are_kept():
 @pytest.mark.parametrize("fingers", [6, 8, 13])
 def test_fingers_that_do_not_divide_fail(fingers):
     with pytest.raises(ValueError):
-        regroup_rf.regroup(extracted(fingers), 7, 3.5e-6, 0.13e-6)
+        join(extracted(fingers), 7, 3.5e-6, 0.13e-6)
 
 
 def first_finger_with(width):
@@ -85,20 +89,20 @@ def first_finger_with(width):
 
 def test_finger_of_another_width_fails():
     with pytest.raises(ValueError):
-        regroup_rf.regroup(first_finger_with("2.5u"), 7, 3.5e-6, 0.13e-6)
+        join(first_finger_with("2.5u"), 7, 3.5e-6, 0.13e-6)
 
 
 def test_garbled_value_fails():
     with pytest.raises(ValueError):
-        regroup_rf.regroup(first_finger_with("3.5q"), 7, 3.5e-6, 0.13e-6)
+        join(first_finger_with("3.5q"), 7, 3.5e-6, 0.13e-6)
 
 
 def test_missing_file_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "out.spice"
-    run = subprocess.run([sys.executable, str(ROOT / "layout/regroup_rf.py"),
+    run = subprocess.run([sys.executable, str(ROOT / "layout/join_fingers.py"),
                           str(tmp_path / "none.spice"), str(tmp_path / "none2.spice"), str(out)],
                          capture_output=True, text=True)
-    assert run.returncode != 0 and "regroup_rf" in run.stderr
+    assert run.returncode != 0 and "join_fingers" in run.stderr
     assert not out.exists()
 
 
@@ -107,5 +111,50 @@ def test_end_dummies_on_one_net_are_left_out():
     dummy = f"X95 vss vss vss vss {device}"
     tied = f"X96 vss vss x_dp vss {device}"
     text = extracted(7).replace(CASCODE, CASCODE + "\n" + dummy + "\n" + tied)
-    out = regroup_rf.regroup(text, 7, 3.5e-6, 0.13e-6).splitlines()
+    out = join(text, 7, 3.5e-6, 0.13e-6).splitlines()
     assert dummy not in out and tied in out and CASCODE in out
+
+
+# plain fingers, as Magic writes a bias mirror of three fingers and a follower of two
+MIRROR = """\
+.subckt blk ibsf pmirror vdd vss
+X0 ibsf pmirror vdd vdd sg13_lv_pmos ad=0.9p pd=6.6u as=1.6p ps=12.6u w=5u l=1u pre_layout=0
+X1 vdd pmirror ibsf vdd sg13_lv_pmos ad=1.6p pd=12.6u as=0.9p ps=6.6u w=5u l=1u pre_layout=0
+X2 ibsf pmirror vdd vdd sg13_lv_pmos ad=0.9p pd=6.6u as=0.9p ps=6.6u w=5u l=1u pre_layout=0
+X3 vdd_f gate_p mixp vss sg13_lv_nmos ad=0.6p pd=4.2u as=0.6p ps=4.2u w=3.5u l=0.13u pre_layout=0
+X4 mixp gate_p vdd_f vss sg13_lv_nmos ad=0.6p pd=4.2u as=0.6p ps=4.2u w=3.5u l=0.13u pre_layout=0
+X5 ibsf pmirror vdd vdd sg13_lv_pmos ad=0.9p pd=6.6u as=0.9p ps=6.6u w=5u l=0.5u pre_layout=0
+C0 ibsf vss 1.5e-15
+.ends blk
+"""
+
+
+def test_plain_fingers_sharing_four_nets_join_with_their_areas():
+    out = join_fingers.join(MIRROR, None, plain=True).splitlines()
+    mirror = [line for line in out if "l=1u" in line]
+    # ibsf is a port and vdd too, so the joined drain is where most fingers have it;
+    # the flipped finger's drain area lands on the joined source
+    assert mirror == ["Xj0 ibsf pmirror vdd vdd sg13_lv_pmos ad=2.7p pd=19.8u as=4.1p ps=31.8u "
+                      "w=15u l=1u ng=3 pre_layout=0"]
+    assert [line for line in out if "l=0.5u" in line] == [
+        "Xj2 ibsf pmirror vdd vdd sg13_lv_pmos ad=0.9p pd=6.6u as=0.9p ps=6.6u "
+        "w=5u l=0.5u ng=1 pre_layout=0"]
+    assert "C0 ibsf vss 1.5e-15" in out
+    assert sum("sg13_lv" in line for line in out) == 3
+
+
+def test_plain_fingers_stay_split_without_plain_or_on_a_split_net():
+    lines = MIRROR.splitlines()
+    assert join_fingers.join(MIRROR, None).splitlines() == lines
+    out = join_fingers.join(MIRROR, None, plain=True, split=["mixp"]).splitlines()
+    assert lines[4] in out and lines[5] in out
+    assert sum("sg13_lv" in line for line in out) == 4
+
+
+def test_rf_finger_without_an_rf_schematic_fails():
+    with pytest.raises(ValueError):
+        join_fingers.join(extracted(7), None)
+
+
+def test_a_schematic_without_rf_devices_reads_as_none():
+    assert join_fingers.schematic_instance(MIRROR) is None
