@@ -14,9 +14,13 @@ TRUNK_WIDTH   = 3.2
 TM1_INSET     = 0.72
 
 # input row
+# Each side's six slots (a dummy at either end) end one pitch from the replica's
+# rfnmos on the axis, so that the inner dummies share their guard rings with
+# it and are its dummies too.
 RF_WIDTH      = 5.78
 RF_PITCH      = 5.40
-ROW_X         = -1.0 - 5 * RF_PITCH - RF_WIDTH
+RF_X          = -RF_WIDTH / 2
+ROW_X         = RF_X - 6 * RF_PITCH
 BAR_WIDTH     = 0.5
 S_STRIPES     = [1.30, 2.34, 3.38, 4.42]
 D_STRIPES     = [1.82, 2.86, 3.90, 4.94]
@@ -29,11 +33,11 @@ SP_X          = ROW_X + 3 * RF_PITCH + 0.19
 # (21) abut in one row of 49 fingers, far from the axis to near, sources on dp:
 # neighbours share a stripe, so the steering device's sources join dp on the
 # cascodes' comb, and of the row's two outer stripes dp takes only the far one.
-# The row ends 1.2 um from the axis, where the vdd comb and the steering gate
-# cross it.
+# The row ends 3.95 um from the axis: the replica's seven fingers sit on the
+# axis between the two rows, and the steering gate drops beside them.
 M2_Y          = 7.20
 M2_FINGERS    = (7, 21, 21)
-M2_NEAR       = -1.2
+M2_NEAR       = -3.95
 PITCH         = 0.51
 M2_LENGTH     = 0.30 + PITCH * sum(M2_FINGERS)
 # gate lines
@@ -52,6 +56,31 @@ GATE21_DROP_X = -4.4
 GATE7_DROP_X  = -5.4
 GATE21_PIN_Y  = -4.2
 GATE7_PIN_Y   = -3.0
+
+# supply and steering gate drops
+# vdd leaves each side's comb at VDD_DROP_X and the steering gate at LG_DROP_X,
+# both on Metal3 over the inner dummy (vss) down to the bottom edge, where each
+# pair joins across the axis on Metal3. Both reach Metal3 below the trunks'
+# level, so that nothing on Metal3 or above comes near a trunk even when a
+# layout fault moves the trunks to the axis.
+VDD_DROP_X    = -4.75
+LG_DROP_X     = -3.50
+DROP_VIA_Y    = M2_Y + 1.90
+LG_VIA_Y      = M2_Y
+VDD_JOIN_Y    = -5.40
+LG_JOIN_Y     = -2.20
+
+# replica stack
+# XMr1 is an rfnmos of M1's size on the axis of M1's row, XMr2 seven plain
+# fingers on the axis of the cascode row. XMr2's gate bar lies below it, so
+# that the steering gates still join across the axis above it; vcas reaches
+# it on Metal5 from the 7 fingers' drops.
+MR2_LEFT      = -(0.30 + PITCH * 7) / 2
+MR2_GATE_Y    = M2_Y - 0.39
+MR2_GATE_X    = 1.0
+TAP_X         = RF_X + 0.19
+RGATE_PIN_Y   = -0.50
+REPLICA_PIN_Y = -1.30
 
 # gate-source extension
 CEX_X         = ROW_X - 17.5
@@ -236,14 +265,22 @@ def cascode(side):
     box("Metal2", left, M2_Y + 2.55, last_outp + 0.25, M2_Y + 3.35, side)
     via("Metal2", "Metal3", last_outp - 0.10, M2_Y + 2.95, side=side)
     box("Metal3", last_outp - 0.45, M2_Y + 2.55, -TRUNK_X, M2_Y + 3.35, side)
-    # vdd comb, joined across the axis
-    box("Metal2", first_vdd - 0.25, M2_Y + 2.55, 0.0, M2_Y + 3.35, side)
+    # vdd comb, down on Metal2 below the trunks' level, then on Metal3 to the bottom
+    # edge: each side's drop carries its steering device's current, about 2.1 mA
+    box("Metal2", first_vdd - 0.25, M2_Y + 2.55, M2_NEAR + 0.10, M2_Y + 3.35, side)
+    box("Metal2", VDD_DROP_X - 0.35, DROP_VIA_Y - 0.30, VDD_DROP_X + 0.35, M2_Y + 2.55, side)
+    via("Metal2", "Metal3", VDD_DROP_X, DROP_VIA_Y, side=side)
+    box("Metal3", VDD_DROP_X - 0.5, VDD_JOIN_Y - 0.5, VDD_DROP_X + 0.5, DROP_VIA_Y, side)
     # gates: the steering bar on to the axis, the cascodes' bars up to their lines
     bar_y = M2_Y + 3.50
     rights = [x + 0.47 + PITCH * (fingers - 1) for x, fingers in zip(lefts, M2_FINGERS)]
     gate_bar(lefts[0], bar_y, M2_FINGERS[0], rights[0], side=side)
     gate_bar(lefts[1], bar_y, M2_FINGERS[1], rights[1], side=side)
     gate_bar(lefts[2], bar_y, M2_FINGERS[2], 0.0, side=side)
+    # steering gate down beside the replica on Metal1, then on Metal3 to the bottom edge
+    box("Metal1", LG_DROP_X - 0.15, LG_VIA_Y - 0.56, LG_DROP_X + 0.15, bar_y + 0.52, side)
+    via("Metal1", "Metal3", LG_DROP_X, LG_VIA_Y, 1, 3, side)
+    box("Metal3", LG_DROP_X - 0.15, LG_JOIN_Y - 0.15, LG_DROP_X + 0.15, LG_VIA_Y + 0.1, side)
     x21 = rights[1] - 0.25
     box("Via1", x21 - 0.095, bar_y + 0.275, x21 + 0.095, bar_y + 0.465, side)
     box("Metal2", x21 - 0.15, GATE21_LINE[0], x21 + 0.15, bar_y + 0.47, side)
@@ -359,24 +396,68 @@ def inverter(band_y, gate_y):
     via("Metal2", "Metal3", RISER_X, gate_y, 1, 1)
 
 
+# replica stack on the axis
+# XMr1 (gate rgate, source vss, drain gate_tap) under XMr2 (gate vcas, source
+# gate_tap, drain replica). At both ends of its stripes, in the guard rings
+# that it shares with the inner dummies, XMr1's sources drop on Via1 to the
+# ring and its drains rise on Metal3 bars to XMr2's source comb; its gate
+# leaves from the bottom of its gate ring like M1's.
+def replica_stack():
+    place(pcell("rfnmos", w="24.5u", l="0.13u", ng="7"), pya.DTrans(RF_X, 0))
+    for side in (P_SIDE, N_SIDE):
+        for y in S_STRIPES:
+            box("Metal2", TAP_X - 0.15, y, RF_X + 1.30, y + 0.2, side)
+            box("Via1", TAP_X - 0.095, y + 0.005, TAP_X + 0.095, y + 0.195, side)
+        for y in D_STRIPES:
+            box("Metal2", TAP_X - BAR_WIDTH / 2, y, RF_X + 1.30, y + 0.2, side)
+            box("Via2", TAP_X - 0.095, y + 0.005, TAP_X + 0.095, y + 0.195, side)
+        box("Metal3", TAP_X - BAR_WIDTH / 2, D_STRIPES[0], TAP_X + BAR_WIDTH / 2, M2_Y + 0.86, side)
+        via("Metal2", "Metal3", TAP_X, M2_Y + 0.55, side=side)
+    # gate: four vias on the bottom of the gate ring, centred on the axis, down to the pin
+    box("Metal2", RF_X + 2.00, RGATE_PIN_Y - 0.2, RF_X + 3.78, 1.01)
+    for k in range(4):
+        via_x = 0.41 * (k - 1.5)
+        box("Via1", via_x - 0.095, 0.765, via_x + 0.095, 0.955)
+    # guard ring to the substrate ring: XMr1's 0.7 mA leaves here
+    box("Metal1", -0.16, RING_BOTTOM + 1.0, 0.16, 0.2)
+    # XMr2: even stripes gate_tap (vias at the bottom), odd ones replica (at the top)
+    place(pcell("nmos", w="24.5u", l="0.13u", ng="7"), pya.DTrans(MR2_LEFT, M2_Y))
+    for k in range(8):
+        heights = [0.30, 0.71] if k % 2 == 0 else [2.79, 3.20]
+        stripe_vias(MR2_LEFT + 0.15 + PITCH * k, [M2_Y + y for y in heights])
+    box("Metal2", -TAP_X + BAR_WIDTH / 2, M2_Y + 0.10, TAP_X - BAR_WIDTH / 2, M2_Y + 1.00)
+    box("Metal2", MR2_LEFT, M2_Y + 2.55, -MR2_LEFT, M2_Y + 3.35)
+    # drain down on Metal2 below the trunks' level, then on Metal3 down the axis to its pin
+    box("Metal2", -0.35, DROP_VIA_Y - 0.30, 0.35, M2_Y + 2.55)
+    via("Metal2", "Metal3", 0.0, DROP_VIA_Y)
+    box("Metal3", -0.15, REPLICA_PIN_Y, 0.15, DROP_VIA_Y)
+    via("Metal2", "Metal3", 0.0, REPLICA_PIN_Y)
+    # gate bar below the fingers, up to Metal5 at two points, joined to the 7
+    # fingers' drops on vcas
+    gate_bar(MR2_LEFT, M2_Y, 7, -MR2_LEFT - 0.30, below=True)
+    for x in (-MR2_GATE_X, MR2_GATE_X):
+        via("Metal1", "Metal5", x, MR2_GATE_Y, 3, 1)
+    box("Metal5", GATE7_DROP_X - 0.15, MR2_GATE_Y - 0.15, -GATE7_DROP_X + 0.15, MR2_GATE_Y + 0.15)
+
+
 # pair, both halves
 for side in (P_SIDE, N_SIDE):
     input_row(side)
     cascode(side)
     cex(side)
+replica_stack()
 trunk(-TRUNK_X)
 trunk(TRUNK_X)
 
 # cascode gates and vdd to the bottom edge
-# The steering gate drops on Metal1 down the axis. vdd leaves its comb on
-# Metal2 and drops on Metal3 below the trunks' level, 1 um wide: with the
-# steering devices on, it carries 21/28 of both sides' pair current, about
-# 4.2 mA. The cascode lines' drops join across the axis on Metal4 and Metal5.
-box("Metal1", -0.15, RING_BOTTOM + 1.2, 0.15, M2_Y + 3.76)
-box("Metal2", -0.35, M2_Y + 1.6, 0.35, M2_Y + 2.55)
-via("Metal2", "Metal3", 0.0, M2_Y + 1.9)
-box("Metal3", -0.5, RING_BOTTOM + 0.6, 0.5, M2_Y + 1.9)
-via("Metal2", "Metal3", 0.0, RING_BOTTOM + 0.6)
+# The two vdd drops join across the axis on Metal3 1 um wide: with the steering
+# devices on, the join carries 21/28 of both sides' pair current, about 4.2 mA.
+# The steering gate's two drops join above it, the replica's pins above that.
+# The cascode lines' drops join across the axis on Metal4 and Metal5.
+box("Metal3", VDD_DROP_X - 0.5, VDD_JOIN_Y - 0.5, -VDD_DROP_X + 0.5, VDD_JOIN_Y + 0.5)
+via("Metal2", "Metal3", 0.0, VDD_JOIN_Y)
+box("Metal3", LG_DROP_X - 0.15, LG_JOIN_Y - 0.15, -LG_DROP_X + 0.15, LG_JOIN_Y + 0.15)
+via("Metal2", "Metal3", 0.0, LG_JOIN_Y)
 box("Metal4", GATE21_DROP_X - 0.15, GATE21_PIN_Y - 0.3, -GATE21_DROP_X + 0.15, GATE21_PIN_Y + 0.3)
 via("Metal2", "Metal4", 2.5, GATE21_PIN_Y)
 box("Metal5", GATE7_DROP_X - 0.15, GATE7_PIN_Y - 0.3, -GATE7_DROP_X + 0.15, GATE7_PIN_Y + 0.3)
@@ -421,8 +502,11 @@ label("outn", "Metal2 text", TRUNK_X, RING_TOP - 0.5)
 # steering fingers' on vcas_lg
 label("vcas", "Metal2 text", -2.5, GATE7_PIN_Y)
 label("vcas_hg", "Metal2 text", 2.5, GATE21_PIN_Y)
-label("vcas_lg", "Metal1 text", 0.0, RING_BOTTOM + 1.4)
-label("vdd", "Metal2 text", 0.0, RING_BOTTOM + 0.6)
+label("vcas_lg", "Metal2 text", 0.0, LG_JOIN_Y)
+label("vdd", "Metal2 text", 0.0, VDD_JOIN_Y)
+# the replica's drain, fed by the bias block, and its gate, driven by it
+label("replica", "Metal2 text", 0.0, REPLICA_PIN_Y)
+label("rgate", "Metal2 text", 0.0, RGATE_PIN_Y)
 label("vmid", "Metal2 text", -RISER_X, RING_TOP - 0.5)
 label("vss", "Metal1 text", -40.0, RING_BOTTOM + 0.5)
 
