@@ -26,7 +26,7 @@ XM3n        vdd_f  gate_n mixn vss sg13_lv_nmos w=168u l=0.13u ng=48  ; as XM3p
 * at slow_cold, of which the header takes 60 mV. L = 0.3 um: the least
 * off-state leakage for its on-resistance (1.2 nA/um at fast and 105 C, against
 * 8 nA/um at L = 0.13).
-Xheader     vdd_f  en_b   vdd  vdd sg13_lv_pmos w=310u l=0.3u ng=32   ; 15 ohm at slow_cold
+Xheader     vdd_f  en_b   vdd  vdd sg13_lv_pmos w=310.4u l=0.3u ng=32 ; 15 ohm at slow_cold; 9.7 um fingers (310u/32 is off the 5 nm grid)
 Xen_n       en_b   en     vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; inverter: en_b is vdd in power-down
 Xen_p       en_b   en     vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
