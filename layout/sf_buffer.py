@@ -26,12 +26,14 @@ F_HALF        = 48            # fingers of one half: 12 units of each side
 F_HALF_X      = 3.30          # the halves' inner edges from the axis
 HOLDER        = 10            # XM3d's fingers, on the axis
 ROW_GAP       = 0.6           # diffusion break between PCells of other nets
-# Metal2 tracks over the row (y of the bottom and top edge): one a net
-F_MIXN        = (0.15, 0.63)
-F_DIODE       = (0.88, 1.16)  # XM3d's sources, centre only
-F_MIXP        = (1.41, 1.91)
-F_IBSF        = (2.16, 2.44)  # XM3d's drains, centre only
-F_VDDF        = (2.70, 3.25)
+# Metal2 tracks over the row (y of the bottom and top edge): one a net. Each
+# side's output runs beside its own gate line (bootstrapped: the follower's
+# gain takes most of that coupling back), vdd_f between them as a shield.
+F_MIXN        = (0.15, 0.55)
+F_DIODE       = (0.92, 1.20)  # XM3d's sources, centre only
+F_VDDF        = (1.45, 2.05)
+F_IBSF        = (2.30, 2.58)  # XM3d's drains, centre only
+F_MIXP        = (2.95, 3.35)
 
 # sink row: M4p/M4n (40 fingers of 2.5 um a side) and XM4d (8), one PCell
 S_Y           = -6.0
@@ -40,9 +42,9 @@ S_LENGTH      = 0.20
 S_FINGER      = 2.5
 S_FINGERS     = 88
 DIODE_UNITS   = (20, 21, 22, 23)    # the four units on the axis
-S_MIXN        = (0.35, 0.85)
-S_DIODE       = (1.10, 1.38)
-S_MIXP        = (1.63, 2.13)
+S_MIXN        = (0.20, 0.50)
+S_DIODE       = (1.11, 1.39)
+S_MIXP        = (2.00, 2.30)
 
 # Metal3 between rows: the two sides' drops, the holder's
 MIXP_DROP_X   = 12.0
