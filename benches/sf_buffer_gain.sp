@@ -7,10 +7,10 @@ sf_buffer_gain: the buffer alone, from the tank's source resistance into 250 fF
 * the high-gain tank across outp - outn; 245-296 ohm over the corners). The
 * source sits on vdd, where the load's centre tap holds the tank. ibsf takes
 * the bias block's 400 uA, en is high, and each output carries the mixer's
-* 250 fF (cap_cmim as benches/fixture_ip.inc) and the top level's 10 fF of
-* wire. gain_db is the model's b1: mixer over tank, the differential voltage
-* on mixp - mixn over that on outp - outn, where the followers' input loads
-* the source; source_gain_db is mixer over the source's open voltage.
+* 250 fF (cap_cmim, as in the amplifier's fixture) and the top level's 10 fF
+* of wire. gain_db is the model's b1: mixer over tank, the differential
+* voltage on mixp - mixn over that on outp - outn, where the followers' input
+* loads the source; source_gain_db is mixer over the source's open voltage.
 
 .param rtank=272
 Vdd   vdd 0 DC {vdd}
