@@ -372,7 +372,10 @@ tie(RING_X - 1.0, RING_BOTTOM + 1.5, RING_X, RING_TOP - 1.5)
 box("Metal1", -RING_X, RING_BOTTOM, -RING_X + 1.0, RING_TOP)
 box("Metal1", RING_X - 1.0, RING_BOTTOM, RING_X, RING_TOP)
 
-# ports, and the nets that benches read
+# ports
+# vdd_f, gate_p, gate_n and en_b, which benches read, carry no label: signoff's
+# extraction names them after the schematic, and lef.tcl's `port makeall` would
+# make any label a LEF pin, which the lef check refuses for a net that is no port.
 label("outp", "Metal2 text", -RING_X + 0.5, STOP_P_Y + 2.0)
 label("outn", "Metal2 text", RING_X - 0.5, STOP_N_Y + 2.0)
 label("mixp", "Metal2 text", -20.0, centre(S_MIXP, S_Y))
