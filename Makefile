@@ -75,10 +75,11 @@ export KLAYOUT_PATH
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # how each block's fingers are joined: the schematic that names its RF devices' size, then
-# --plain where its plain fingers sharing all four nets join (doc/extraction.md gives the choices)
+# --plain where its plain fingers sharing all four nets join, --split for devices on nets whose
+# fingers stay as Magic writes them (doc/extraction.md gives the choices and their tank shifts)
 JOIN_lna_core  := cells/lna_pair.spice
 JOIN_bias      := cells/bias.spice --plain
-JOIN_sf_buffer := cells/sf_buffer.spice --plain
+JOIN_sf_buffer := cells/sf_buffer.spice --plain --split gate_p gate_n
 JOIN_decap     := cells/decap.spice
 
 .PHONY: $(BLOCKS:%=gds-%) $(BLOCKS:%=netlist-%) $(BLOCKS:%=lef-%) $(BLOCKS:%=rules-%) lef
@@ -100,13 +101,16 @@ $(BLOCKS:%=netlist-%): netlist-%: gds-%
 	$(PYTHON) layout/join_fingers.py build/extracted/$*.spice build/extracted/$*_signed.spice \
 	    $(JOIN_$*)
 
-# `port makeall` makes a pin of every labelled net; `lef write` alone writes none
+# each of the schematic's ports is made a pin (`lef write` alone writes none); labels of
+# inner nets stay labels
 lef: $(BLOCKS:%=lef-%)
 $(BLOCKS:%=lef-%): lef-%: gds-%
 	mkdir -p build/lef
 	cd build/lef && LEF_CELL=$* LEF_GDS=$(CURDIR)/build/layout/$*.gds \
+	    LEF_PORTS="$$(sed -n 's/^\.subckt $* //p' $(CURDIR)/cells/$*.spice)" \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl > $*.magic.log 2>&1 \
 	    || { cat $*.magic.log; exit 1; }
+	! grep "find label" build/lef/$*.magic.log
 	test -s build/lef/$*.lef
 
 blocks: rules netlist lef
