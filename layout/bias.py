@@ -29,13 +29,13 @@ TRACKS = ["vss", "ref_foot", "copy_foot", "ref_mid", "copy_mid", "ref_top", "ire
 CH_Y          = 14.0                                # lowest track's centre
 TRACK_PITCH   = 0.8
 TRACK_WIDTH   = 0.3
-CH_LEFT       = -4.0
+CH_LEFT       = -14.0
 CH_TOP        = CH_Y + TRACK_PITCH * (len(TRACKS) - 1)
 
 # nmos side: substrate strip, device base line
 PTAP_Y        = (0.0, 1.2)
 N_BASE        = 2.5
-LOGIC_X       = 205.0                               # the nmos half of the mode logic
+LOGIC_X       = 161.5                               # the nmos half of the mode logic, under no pmos pin
 # pmos side: top of the small devices' row and its n-tap strip above it
 P_BASE        = CH_TOP + 8.0
 NTAP_Y        = (P_BASE + 1.0, P_BASE + 2.0)
@@ -43,6 +43,7 @@ NTAP_Y        = (P_BASE + 1.0, P_BASE + 2.0)
 ARRAY_Y       = CH_TOP + 4.0
 ARRAY_PITCH   = 7.2
 ARRAY_ROWS    = 3
+ARRAY_TOP     = ARRAY_Y + ARRAY_PITCH * (ARRAY_ROWS - 1) + 5.0 + 1.2    # its upper n-tap strip
 HALF_ROW      = "RSRRSRRSRRSD"                       # left end to centre; the right half mirrors it
 
 UNIT_GAP      = 0.7                                 # active to active between separate units: 0.34 um of pSD apart
@@ -67,13 +68,15 @@ RESISTORS = [  # name,          bottom net,  top net,     length
     ("Xmid_lower",     "vss",       "vmid",       192.0),
 ]
 
-# caps: three columns of 30 um caps, rows from the channel up
+# caps: three columns of 30 um caps over the mirror array, rows from the bottom up;
+# their Metal3 drops run down the array's left side, vmid's down its right
 CAP_SIDE      = 30.0
 CAP_GAP       = 2.0
 CAP_PITCH     = CAP_SIDE + CAP_GAP
-CAP_X         = RES_X + len(RESISTORS) * RES_PITCH + 14.0
-CAP_Y         = CH_TOP + 4.0
-CAP_DROP_X    = CAP_X - 11.0                        # first of the caps' Metal3 drops, 1.5 um apart
+CAP_X         = 0.0
+CAP_Y         = ARRAY_TOP + 3.0
+CAP_DROP_X    = CAP_X - 12.0                        # first of the caps' Metal3 drops, 1.5 um apart
+VMID_DROP_X   = 101.0                               # between the array's lanes and the holds
 CAP_ROWS = [   # top plate of each column, bottom plate
     (("replica", "replica", "replica"), "vdd"),      # compensation, 8.1 pF in six
     (("replica", "replica", "replica"), "vdd"),
@@ -285,7 +288,7 @@ for row in range(ARRAY_ROWS):
     connect((net, point) for net, point in points.items() if net != "vdd")
     box("Via2", lanes["vdd"] - 0.095, points["vdd"].y - 0.095, lanes["vdd"] + 0.095, points["vdd"].y + 0.095)
 # vdd: n-tap strips under and over the rows, one wide Metal3 lane down to the track
-array_top = ARRAY_Y + ARRAY_PITCH * (ARRAY_ROWS - 1) + 5.0 + 1.2
+array_top = ARRAY_TOP
 for y1 in (ARRAY_Y - 2.2, array_top):
     place(pcell("ntap1", w=f"{array_right + 2.0:g}u", l="1u"), pya.DTrans(-1.0, y1))
     box("Metal1", -1.0, y1, lanes["vdd"] + 0.5, y1 + 1.0)
@@ -390,14 +393,14 @@ for row, net in ((4, "vcas_hg"), (5, "vcas_lg")):
 box("Metal5", CAP_X - 0.6, y2 - 0.6, FIELD_RIGHT + 0.6, CAP_Y + 5 * CAP_PITCH + CAP_SIDE + 0.6)
 m5_tab("vss", y2 + 5.0)
 # vmid's cap, right of row 3: its own tab and lane at the right edge
-vmid_x = FIELD_RIGHT + 3.0
+vmid_x = VMID_DROP_X
 box("TopMetal1", CAP_X + 2 * CAP_PITCH + 5.0, y3 + 12.0, vmid_x + 1.0, y3 + 14.0)
 place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2),
       pya.DTrans(vmid_x, y3 + 13.0))
 drop("vmid", vmid_x, y3 + 13.0, pad=False)
 
 # the channel
-ch_right = vmid_x + 1.0
+ch_right = max(LOGIC_X + 21.0, RES_X + RES_PITCH * len(RESISTORS))
 for net, y in track_y.items():
     box("Metal2", CH_LEFT, y - TRACK_WIDTH / 2, ch_right, y + TRACK_WIDTH / 2)
 
@@ -421,4 +424,4 @@ view.load_layout(OUT_GDS)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(OUT_PNG, 1000, 800)
+view.save_image(OUT_PNG, 800, 1000)
