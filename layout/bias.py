@@ -27,10 +27,18 @@ TRACKS = ["vss", "ref_foot", "copy_foot", "ref_mid", "copy_mid", "ref_top", "ire
           "sense_src", "pullup_top", "filtered", "gp", "gn", "vcas", "vcas_hg", "vcas_lg",
           "vdd"]
 CH_Y          = 14.0                                # lowest track's centre
-TRACK_PITCH   = 0.8
+TRACK_SPACE   = 0.5
 TRACK_WIDTH   = 0.3
+# The supply and the replica feed carry the block's currents (vdd 1.3 mA, the
+# replica 0.7 mA to the core, vss 0.3 mA): wider tracks, and via arrays at their lanes.
+TRACK_WIDE    = {"vss": 1.0, "replica": 1.0, "vdd": 2.0}
 CH_LEFT       = -14.0
-CH_TOP        = CH_Y + TRACK_PITCH * (len(TRACKS) - 1)
+
+track_w = {net: TRACK_WIDE.get(net, TRACK_WIDTH) for net in TRACKS}
+track_y = {TRACKS[0]: CH_Y}
+for below, net in zip(TRACKS, TRACKS[1:]):
+    track_y[net] = track_y[below] + (track_w[below] + track_w[net]) / 2 + TRACK_SPACE
+CH_TOP        = track_y[TRACKS[-1]] + track_w[TRACKS[-1]] / 2 - 0.15
 
 # nmos side: substrate strip, device base line
 PTAP_Y        = (0.0, 1.2)
@@ -76,7 +84,7 @@ CAP_PITCH     = CAP_SIDE + CAP_GAP
 CAP_X         = 0.0
 CAP_Y         = ARRAY_TOP + 3.0
 CAP_DROP_X    = CAP_X - 12.0                        # first of the caps' Metal3 drops, 1.5 um apart
-VMID_DROP_X   = 101.0                               # between the array's lanes and the holds
+VMID_DROP_X   = 101.8                               # between the array's lanes and the holds
 CAP_ROWS = [   # top plate of each column, bottom plate
     (("replica", "replica", "replica"), "vdd"),      # compensation, 8.1 pF in six
     (("replica", "replica", "replica"), "vdd"),
@@ -99,7 +107,6 @@ layers = {name: layout.layer(number, datatype) for name, (number, datatype) in {
     "NWell": (31, 0), "Metal1 text": (8, 25), "Metal2 text": (10, 25)}.items()}
 pcells = {}
 drops = []                                          # (net, x, y1, y2) of every Metal3 line
-track_y = {net: CH_Y + TRACK_PITCH * k for k, net in enumerate(TRACKS)}
 
 
 # drawing helpers
@@ -129,15 +136,27 @@ def via12(x, y, trans=pya.DTrans()):
     box("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25, trans)       # 0.15 um2, over Metal2's least area
 
 
-def drop(net, x, y, pad=True):
+def via2_grid(x, y, width, height):
+    # Via2 squares on a 0.48 um pitch, at least 0.05 um inside a width x height box at (x, y)
+    columns, rows = (max(1, int((size - 0.29) / 0.48) + 1) for size in (width, height))
+    for i in range(columns):
+        for j in range(rows):
+            cx, cy = x + 0.48 * (i - (columns - 1) / 2), y + 0.48 * (j - (rows - 1) / 2)
+            box("Via2", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+
+def drop(net, x, y, pad=True, width=0.3):
     # Metal3 from a Metal2 pad at (x, y) (or a via stack's Metal3) to the net's track
     end = track_y[net]
     if pad:
-        box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        box("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-    box("Via2", x - 0.095, end - 0.095, x + 0.095, end + 0.095)
-    box("Metal3", x - 0.15, min(y, end) - 0.15, x + 0.15, max(y, end) + 0.15)
-    drops.append((net, x, min(y, end) - 0.15, max(y, end) + 0.15))
+        via2_grid(x, y, width, 0.5)
+        box("Metal2", x - width / 2, y - 0.25, x + width / 2, y + 0.25)
+    via2_grid(x, end, width, track_w[net])
+    # past the via rows: half the track's width at its end, the pad's 0.25 um at the other
+    ends = sorted([(y, 0.25 if pad else 0.15), (end, max(0.25, track_w[net] / 2))])
+    y1, y2 = ends[0][0] - ends[0][1], ends[1][0] + ends[1][1]
+    box("Metal3", x - width / 2, y1, x + width / 2, y2)
+    drops.append((net, x - width / 2, x + width / 2, y1, y2))
 
 
 def gate_bar(x1, x2, y, trans, pad_x):
@@ -272,32 +291,30 @@ for kind, dx, w, l, ng, d, g, s in N_DEVICES:
 place(pcell("ptap1", w=f"{LOGIC_X + 23.0:g}u", l=f"{PTAP_Y[1] - PTAP_Y[0]:g}u"), pya.DTrans(-2.0, PTAP_Y[0]))
 box("Metal1", -2.0, PTAP_Y[0], LOGIC_X + 21.0, PTAP_Y[1])
 via12(-1.5, 0.6)
-drop("vss", -1.5, 0.6)
+drop("vss", -1.5, 0.6, width=0.8)
 
 # ---------------------------------------------------------------------------
 # pmos side
 # ---------------------------------------------------------------------------
 # mirror array
 pattern = HALF_ROW + HALF_ROW[::-1]
-lanes = {net: 96.0 + LANE * k for k, net in enumerate(["vdd", "pdiode", "replica", "ibsf", "pmirror"])}
+lanes = {"vdd": 96.0, "pdiode": 97.6, "replica": 98.6, "ibsf": 99.5, "pmirror": 100.9}
+lane_w = {"vdd": 2.0, "replica": 0.8}
 levels = {"vdd": 0.45, "pdiode": 1.75, "replica": 3.05, "ibsf": 4.35}
 for row in range(ARRAY_ROWS):
     points, array_right = unit_row(0.0, ARRAY_Y + ARRAY_PITCH * row, "pmos", 10.0, 1.0, 2, pattern,
                                    {"D": ("pdiode", "vdd"), "R": ("replica", "vdd"), "S": ("ibsf", "vdd")},
                                    "pmirror", levels, "vdd", lanes)
-    connect((net, point) for net, point in points.items() if net != "vdd")
-    box("Via2", lanes["vdd"] - 0.095, points["vdd"].y - 0.095, lanes["vdd"] + 0.095, points["vdd"].y + 0.095)
+    for net, point in points.items():
+        drop(net, point.x, point.y, width=lane_w.get(net, 0.3))
 # vdd: n-tap strips under and over the rows, one wide Metal3 lane down to the track
 array_top = ARRAY_TOP
 for y1 in (ARRAY_Y - 2.2, array_top):
     place(pcell("ntap1", w=f"{array_right + 2.0:g}u", l="1u"), pya.DTrans(-1.0, y1))
     box("Metal1", -1.0, y1, lanes["vdd"] + 0.5, y1 + 1.0)
     via12(lanes["vdd"], y1 + 0.5)
-    box("Via2", lanes["vdd"] - 0.095, y1 + 0.405, lanes["vdd"] + 0.095, y1 + 0.595)
+    drop("vdd", lanes["vdd"], y1 + 0.5, width=lane_w["vdd"])
 box("NWell", -1.3, ARRAY_Y - 2.5, array_right + 1.3, array_top + 1.3)
-box("Metal3", lanes["vdd"] - 0.5, track_y["vdd"] - 0.15, lanes["vdd"] + 0.5, array_top + 0.65)
-box("Via2", lanes["vdd"] - 0.095, track_y["vdd"] - 0.095, lanes["vdd"] + 0.095, track_y["vdd"] + 0.095)
-drops.append(("vdd", lanes["vdd"], track_y["vdd"] - 0.15, array_top + 0.65))
 
 # holds, the sense stage and the pull-up switch, flipped: the channel under their gates
 P_DEVICES = [  # kind, x, w, l, ng, drain, gate, source
@@ -402,7 +419,7 @@ drop("vmid", vmid_x, y3 + 13.0, pad=False)
 # the channel
 ch_right = max(LOGIC_X + 21.0, RES_X + RES_PITCH * len(RESISTORS))
 for net, y in track_y.items():
-    box("Metal2", CH_LEFT, y - TRACK_WIDTH / 2, ch_right, y + TRACK_WIDTH / 2)
+    box("Metal2", CH_LEFT, y - track_w[net] / 2, ch_right, y + track_w[net] / 2)
 
 # ports, on their tracks at the left end
 for net in ("iref", "gp", "gn", "vcas", "vcas_hg", "vcas_lg", "ibsf", "vmid", "replica", "rgate",
@@ -410,10 +427,10 @@ for net in ("iref", "gp", "gn", "vcas", "vcas_hg", "vcas_lg", "ibsf", "vmid", "r
     label(net, "Metal2 text", CH_LEFT + 0.5, track_y[net])
 
 # Metal3 lines of different nets must keep 0.21 um apart
-for i, (net_a, xa, a1, a2) in enumerate(drops):
-    for net_b, xb, b1, b2 in drops[i + 1:]:
-        if net_a != net_b and abs(xa - xb) < 0.509 and a1 < b2 + 0.21 and b1 < a2 + 0.21:
-            print(f"bias.py: Metal3 of {net_a} and {net_b} meet at x {xa:.2f}, {xb:.2f}")
+for i, (net_a, xa1, xa2, a1, a2) in enumerate(drops):
+    for net_b, xb1, xb2, b1, b2 in drops[i + 1:]:
+        if net_a != net_b and xa1 < xb2 + 0.209 and xb1 < xa2 + 0.209 and a1 < b2 + 0.209 and b1 < a2 + 0.209:
+            print(f"bias.py: Metal3 of {net_a} and {net_b} meet at x {xa1:.2f}, {xb1:.2f}")
 
 os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
 layout.write(OUT_GDS)
