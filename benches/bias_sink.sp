@@ -9,7 +9,8 @@ bias_sink: the block's sink-diode current and replica current, block alone
 * the amplifier; a plain diode would sit it a few tens of mV higher at tt and
 * fast, where XM3d runs in triode. The replica stack is the core's XMr1 and XMr2;
 * gp and gn carry the 10 pF dc blocks of bias_loop.sp. Zero-volt sources read
-* the currents out of ibsf and replica.
+* the currents out of ibsf and replica; vmid, the trim bank's mid-supply level, is
+* printed beside them.
 
 Vdd    vdd      0    DC {vdd}
 Iref   vdd      iref DC 100u
@@ -41,13 +42,16 @@ let ibsf_ua = i(Vsink) * 1e6
 let replica_ua = i(Vrep) * 1e6
 let vibsf = v(ibsf)
 let vreplica = v(replica)
+let vmid_level = v(vmid)
 set ibsf_text = "$&ibsf_ua"
 set replica_text = "$&replica_ua"
 set vibsf_text = "$&vibsf"
 set vreplica_text = "$&vreplica"
+set vmid_text = "$&vmid_level"
 echo "ibsf_ua = $ibsf_text"
 echo "replica_ua = $replica_text"
 echo "ibsf_v = $vibsf_text"
 echo "replica_v = $vreplica_text"
+echo "vmid_v = $vmid_text"
 .endc
 .end
