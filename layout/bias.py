@@ -24,7 +24,7 @@ import pya
 TRACKS = ["vss", "ref_foot", "copy_foot", "ref_mid", "copy_mid", "ref_top", "iref",
           "pmirror", "en_on", "en_b", "en", "lg", "lg_b", "ibsf", "mirror", "rgate",
           "drive_hg", "drive_lg", "vmid", "hg_mid", "lg_mid", "pdiode", "replica",
-          "sense_src", "pullup_top", "filtered", "gp", "gn", "vcas", "vcas_hg", "vcas_lg",
+          "sense_src", "pullup_top", "filtered", "vcas", "vcas_hg", "vcas_lg",
           "vdd"]
 CH_Y          = 14.0                                # lowest track's centre
 TRACK_SPACE   = 0.5
@@ -43,7 +43,7 @@ CH_TOP        = track_y[TRACKS[-1]] + track_w[TRACKS[-1]] / 2 - 0.15
 # nmos side: substrate strip, device base line
 PTAP_Y        = (0.0, 1.2)
 N_BASE        = 2.5
-LOGIC_X       = 161.5                               # the nmos half of the mode logic, under no pmos pin
+LOGIC_X       = 172.5                               # the nmos half of the mode logic, under no pmos pin
 # pmos side: top of the small devices' row and its n-tap strip above it
 P_BASE        = CH_TOP + 8.0
 NTAP_Y        = (P_BASE + 1.0, P_BASE + 2.0)
@@ -66,15 +66,20 @@ RESISTORS = [  # name,          bottom net,  top net,     length
     ("Xp_shift",       "pdiode",    "pmirror",    2.9),
     ("Xsense_degen",   "sense_src", "vdd",        7.7),
     ("Xfilter_series", "rgate",     "filtered",   4.75),
-    ("Xfeed_p",        "gp",        "filtered",   19.5),
-    ("Xfeed_n",        "gn",        "filtered",   19.5),
     ("Xpullup",        "rgate",     "pullup_top", 46.0),
     ("Xcascode_feed",  "vcas",      "en_on",      39.0),
     ("Xhg_feed",       "vcas_hg",   "drive_hg",   39.0),
     ("Xlg_feed",       "vcas_lg",   "drive_lg",   39.0),
     ("Xmid_upper",     "vmid",      "en_on",      192.0),
     ("Xmid_lower",     "vss",       "vmid",       192.0),
+    ("Xfeed_p",        "gp",        "filtered",   19.5),
+    ("Xfeed_n",        "gn",        "filtered",   19.5),
 ]
+
+# The gate feeds stand last: their ends on gp and gn, RF nodes of the pair's gates, leave on
+# short Metal2 stubs to the block's right edge, not along the channel (the core's gp/gn
+# budget is 20 fF): gn's, the last, straight from its head; gp's over gn's body.
+FEED_STUB_DY  = {"gp": 1.2, "gn": -0.28}            # from the resistors' base line
 
 # caps: three columns of 30 um caps over the mirror array, rows from the bottom up;
 # their Metal3 drops run down the array's left side, vmid's down its right
@@ -342,13 +347,20 @@ drop("vdd", 102.5, NTAP_Y[0] + 0.5)
 
 # ---------------------------------------------------------------------------
 # resistors in the open
+ch_right = max(LOGIC_X + 21.0, RES_X + RES_PITCH * len(RESISTORS))   # the block's right edge
 # ---------------------------------------------------------------------------
 for k, (name, bottom, top_net, length) in enumerate(RESISTORS):
     x = RES_X + RES_PITCH * k
     place(pcell("rppd", w="0.5u", l=f"{length:g}u", b="0"), pya.DTrans(x, RES_BASE))
-    # bottom head: via at its middle, down to the track
+    # bottom head: via at its middle, down to the track, or for a gate feed up to its stub
     via12(x + 0.25, RES_BASE - 0.28)
-    drop(bottom, x + 0.25, RES_BASE - 0.28)
+    if bottom in FEED_STUB_DY:
+        stub_y = RES_BASE + FEED_STUB_DY[bottom]
+        box("Metal2", x + 0.1, RES_BASE - 0.53, x + 0.4, stub_y + 0.15)
+        box("Metal2", x + 0.1, stub_y - 0.15, ch_right, stub_y + 0.15)
+        label(bottom, "Metal2 text", ch_right - 0.3, stub_y)
+    else:
+        drop(bottom, x + 0.25, RES_BASE - 0.28)
     # top head: Metal1 over to a line beside the body, down to the track
     head = RES_BASE + length + 0.28
     box("Metal1", x + 0.02, head - 0.15, x + 1.35, head + 0.15)
@@ -417,12 +429,11 @@ place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn
 drop("vmid", vmid_x, y3 + 13.0, pad=False)
 
 # the channel
-ch_right = max(LOGIC_X + 21.0, RES_X + RES_PITCH * len(RESISTORS))
 for net, y in track_y.items():
     box("Metal2", CH_LEFT, y - track_w[net] / 2, ch_right, y + track_w[net] / 2)
 
 # ports, on their tracks at the left end
-for net in ("iref", "gp", "gn", "vcas", "vcas_hg", "vcas_lg", "ibsf", "vmid", "replica", "rgate",
+for net in ("iref", "vcas", "vcas_hg", "vcas_lg", "ibsf", "vmid", "replica", "rgate",
             "en", "lg", "vdd", "vss"):
     label(net, "Metal2 text", CH_LEFT + 0.5, track_y[net])
 
