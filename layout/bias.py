@@ -5,17 +5,19 @@
 # nmos devices stand under it on a substrate strip, the pmos devices over it
 # under an n-tap strip; every terminal rises or drops to its net's track on a
 # straight Metal3 line. The resistors stand on the channel to the right, the
-# cap_cmim field beyond them, both in the open.
+# cap_cmim field over the mirror array, both in the open, away from the devices.
 # Matching:
-# - the reference cascodes and the diode/copy pair: each an ABBA row of equal
-#   units (A the reference side, B the copy), one dummy finger on vss at each
-#   end, the units' nets on Metal2 buses along the row;
+# - the reference cascodes (four-finger units) and the diode/copy pair
+#   (two-finger units): each an ABBA row of equal units (A the reference
+#   side, B the copy), one dummy finger on vss at each end, the units' nets on
+#   Metal2 buses along the row;
 # - the pmos mirror: 72 units of two 5 um fingers at L 1 um, all alike and in
 #   one orientation, in three equal rows of 24. Each row is the half pattern
 #   below and its mirror image, so every device's centroid is the array's
 #   centre: unit (D, 1 of 12 units), replica feed (R, 7 of 12), sink feed
 #   (S, 4 of 12); one dummy finger on vdd at each row's end.
-# - the mode logic stands apart, at the right of both device rows.
+# - the mode logic stands apart: its pmos at the right end of the pmos row,
+#   its nmos under the resistors, where none of their lines comes down.
 import os
 
 import pya
