@@ -6,8 +6,10 @@ bias_sink: the block's sink-diode current and replica current, block alone
 * The load on ibsf is the buffer's own: eight fingers of M4 as a diode, its
 * drain held by XM3d (ten M3 fingers, gate on vdd) as in cells/sf_buffer.spice.
 * The diode's gate is ibsf, so the pmos sink feed sees the Vsd that it sees in
-* the amplifier; a plain diode would sit it a few tens of mV higher at tt and
-* fast, where XM3d runs in triode. The replica stack is the core's XMr1 and XMr2;
+* the amplifier. A plain diode (drain on its gate) was tried on the extracted
+* block: ibsf sits 1 to 10 mV lower (10 mV at slow_cold, where XM3d holds the
+* drain lowest) and the current moves by 0.5 uA at most, so the load is kept as
+* the buffer draws it. The replica stack is the core's XMr1 and XMr2;
 * gp and gn carry the 10 pF dc blocks of bias_loop.sp. Zero-volt sources read
 * the currents out of ibsf and replica; vmid, the trim bank's mid-supply level, is
 * printed beside them.
