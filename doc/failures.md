@@ -330,3 +330,54 @@ so since the bench was written, and showed once the fault's operating point need
 Fix: the two streams are captured apart and figures read from stdout alone, as benches/gate.py and
 benches/budget.py do; on a patched copy the model bench at tt then read model_tune_step_min at
 -35.0 MHz, failing as the fault entry expects.
+
+## 41. The replica's sources on its gate
+When the pair's replica (XMr1) was drawn on the core's axis, its sources were first tied with
+the same Metal1 boxes that tie the row's dummies. Those boxes join the stripes to the rfnmos gate
+ring, harmless for a dummy whose four terminals are vss; LVS found port rgate with a source or drain
+on it and vss one short. Fix: the replica's sources cross the gate ring on Metal2 to a Via1 on the
+guard rings shared with the inner dummies, and its drains rise on Metal3 bars.
+
+## 42. Minimum-area errors on small via stacks
+Via stacks of 1 x 1 and 1 x 2 cuts used as landing pads in the redrawn core left Metal2-Metal4
+pads of 0.058 and 0.14 um2, under the kit's 0.144 um2 (M2.d-M4.d); in the buffer an isolated
+Metal1-Metal3 stack left 0.09 um2 of Metal2. Fix: stacks of 1 x 3 or 3 x 1 cuts in the core, and
+a 0.30 x 0.52 um Metal2 pad in the buffer.
+
+## 43. The bias block's first drawing: implant spacing, via arrays past their lines, nets touching
+The first drawing of layout/bias.py failed DRC 98 times: separate pmos units 0.6 um apart left
+their pSD 0.24 um apart (pSD.b asks 0.31 um; 75 errors), and via arrays on the wide channel
+tracks stood past the ends of their Metal3 lines (M3.c1, 23 errors, which also put LEF pins off
+their nets). The nmos mode logic first stood where pmos pins and resistor lines come down, joining
+Metal3 lines of different nets. Fix: the units 0.7 um apart; each vertical line runs half its
+track's width past the track; the logic moved to a free place, and the script prints any two
+lines of different nets that meet.
+
+## 44. The gate feeds' tracks over the core's budget
+On the bias block's 200 um channel tracks, gp and gn carried 40.8 fF each of extracted wiring,
+twice the core's 20 fF budget for the gate net. Fix: gp and gn leave the feed resistors on short
+Metal2 stubs to the block's edge: 1.4 and 1.0 fF.
+
+## 45. Inner labels made LEF pins
+Labelling the buffer's inner nets (vdd_f, gate_p, gate_n, en_b) failed the lef check, "PIN gate_p
+is no port of the schematic": layout/lef.tcl ran Magic's `port makeall`, which makes every label
+a port. Fix: lef.tcl makes a port of each of the schematic's ports only (the Makefile passes the
+.subckt line's ports, and a port with no label fails the build).
+
+## 46. Joined followers under-count their gate capacitance
+Written as one 48-finger instance per side (pre_layout=0, as the joining script writes plain
+devices), the kit's model gives a follower 134.5 fF of Cgg at tt and 2.44 GHz, against 200.1 fF
+for Magic's 48 one-finger devices and 196.4 fF for the schematic's device (Cgd 61.8, 95.5 and
+89.8 fF). The tank then peaked 29 MHz higher than with the followers split (trim bench at tt,
+code 4: 2.4591 against 2.4301 GHz, best code 5 against 4), more than the 10 fF wiring budget is
+worth. Fix: the followers stay split in the buffer's signed netlist (`--split gate_p gate_n`);
+every other device of the buffer and of the bias block is joined (design review E3,
+doc/extraction.md).
+
+## 47. The decoupling fault's first remake did not extract
+The damping-shorted fault was first remade with the layout's resistor heads joined but the
+schematic's resistor left between vdd and damped: Magic drops a resistor whose ends are one net,
+so LVS found no rppd in the layout and a damped net with one resistor end in the schematic, and
+`make netlist-decap` stopped. Fix: the patched schematic puts both of the resistor's ends on vdd,
+as the layout does; the extracted copy then holds the five caps on vdd and the fault is caught by
+k_cm_pkg (-1.01 at tt on a scratch run).
