@@ -372,10 +372,8 @@ tie(RING_X - 1.0, RING_BOTTOM + 1.5, RING_X, RING_TOP - 1.5)
 box("Metal1", -RING_X, RING_BOTTOM, -RING_X + 1.0, RING_TOP)
 box("Metal1", RING_X - 1.0, RING_BOTTOM, RING_X, RING_TOP)
 
-# ports
-# vdd_f, gate_p, gate_n and en_b, which benches read, carry no label: signoff's
-# extraction names them after the schematic, and lef.tcl's `port makeall` would
-# make any label a LEF pin, which the lef check refuses for a net that is no port.
+# ports, then the inner nets that benches read (vdd_f, gate_p, gate_n, en_b):
+# lef.tcl makes pins of the schematic's ports only
 label("outp", "Metal2 text", -RING_X + 0.5, STOP_P_Y + 2.0)
 label("outn", "Metal2 text", RING_X - 0.5, STOP_N_Y + 2.0)
 label("mixp", "Metal2 text", -20.0, centre(S_MIXP, S_Y))
@@ -384,6 +382,10 @@ label("ibsf", "Metal1 text", 10.0, sum(ibsf_y) / 2)
 label("en", "Metal2 text", INV_X + 4.8, y + 1.55)
 label("vdd", "Metal2 text", 0.0, sum(VDD_RAIL) / 2)
 label("vss", "Metal1 text", -RING_X + 0.5, 0.0 + RING_BOTTOM + 0.5)
+label("vdd_f", "Metal2 text", 0.0, centre(H_VDDF, H_Y))
+label("gate_p", "Metal1 text", -20.0, sum(gp_y) / 2)
+label("gate_n", "Metal1 text", 20.0, sum(gn_y) / 2)
+label("en_b", "Metal1 text", 0.0, en_b)
 
 os.makedirs(os.path.dirname(OUT_GDS), exist_ok=True)
 layout.write(OUT_GDS)
