@@ -6,11 +6,13 @@
 * compression bench finds them under the same names in the extracted netlist.
 
 * fixed part
-* 0.54 pF differential in all; sized on the extracted core so that 2.44 GHz lies between codes 3
-* and 4 at tt, the middle of the range, with equal reach left at the slow and fast corners
+* 0.52 pF differential in all; sized on the extracted blocks (the buffer's followers split) so
+* that the worst trim error over the four corners and both gain modes is the least the 3-bit
+* steps allow: there the high gain at slow and the low gain at tt sit equally far from a code
+* (doc/extraction.md, section 2)
 * Two plates facing opposite ways, so each side carries half the bottom-plate load.
-XCfixp outp outn cap_cmim w=13.4u l=13.4u
-XCfixn outn outp cap_cmim w=13.4u l=13.4u
+XCfixp outp outn cap_cmim w=13.2u l=13.2u
+XCfixn outn outp cap_cmim w=13.2u l=13.2u
 
 * bit 0
 * one 52 fF unit a side, 26 fF differential in series: steps of 26-38 MHz on the extracted core

@@ -87,7 +87,7 @@ CEX_X         = ROW_X - 17.5
 CEX_Y         = -4.0
 
 # trim bank
-CFIX_SIDE     = 13.4
+CFIX_SIDE     = 13.2
 UNIT_SIDE     = 5.9
 BANK_X        = 11.6
 BAND_Y        = 12.6
