@@ -143,6 +143,9 @@ def core_group(found):
             return "cascode"
         if gate in ("t0", "t1", "t2"):
             return "bank"
+        # the pair's replica, in the core beside M1, is part of the bias loop
+        if gate == "rgate":
+            return "gate_feeds"
     if any(net.startswith("xtrim_") or net in BANK_NETS for net in nets):
         return "bank"
     if found.model == "cap_cmim":

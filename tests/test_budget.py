@@ -58,6 +58,8 @@ SCHEMATIC_GROUPS = {
     "onoise_n.xdut.xcore.xpair.xm2na.nsg13_lv_nmos":      "cascode",
     "onoise_n.xdut.xcore.xpair.xm2ps.nsg13_lv_nmos":      "cascode",
     "onoise_r.xdut.xcore.xpair.xcexp.r1":                 "input_loop",
+    "onoise_n.xdut.xcore.xpair.xmr1.nsg13_lv_nmos":       "gate_feeds",
+    "onoise_n.xdut.xcore.xpair.xmr2.nsg13_lv_nmos":       "cascode",
     "onoise_n.xdut.xcore.xtrim.xs0.nsg13_lv_nmos":        "bank",
     "onoise_n.xdut.xcore.xtrim.xr2b.nr1":                 "bank",
     "onoise_n.xdut.xcore.xtrim.xp1.nsg13_lv_pmos":        "bank",
