@@ -619,44 +619,72 @@ def section_model(run):
 
 
 CAVEATS = """\
-- Extraction is C-only: Magic extracts the core's wiring capacitance, not its resistance. The
-  input devices are signed off as the kit's rfnmos PCells with Magic's capacitances, their
-  fingers joined again (doc/extraction.md).
+- Extraction is C-only: Magic extracts each drawn block's wiring capacitance, not its
+  resistance. The input devices are signed off as the kit's rfnmos PCells with Magic's
+  capacitances, their fingers joined again; the bias block's and the buffer's plain fingers are
+  joined where that moves no figure, and the buffer's followers stay split (doc/extraction.md).
 - The load inductor's coupling between its halves is assumed: k = 0.6 in every row, with the
   stability rows also at k = 0.3.
-- {schematic} are judged as schematics with estimated wire loads; the drawn core is extracted.
+- {schematic}
 - The noise figure is from .noise; the model's noise figure is an estimate from the input
   stage's .noise.
 - The gate and source inductors are series models with a Q of 10 at 2.44 GHz, and the load is
   a fit to a published measurement; none of them is drawn."""
 
+# what each drawn block holds, for the layout section
+BLOCK_TEXT = {
+    "lna_core":  "input pair with its replica on the axis, cascodes and steering fingers, trim bank",
+    "bias":      "reference, pmos mirror array, loop, feeds, cascode-gate drivers, mode logic",
+    "sf_buffer": "followers, sinks with their diode, power-down header, gate stoppers",
+    "decap":     "five cap_cmim behind the damping rppd",
+}
+
 
 def section_caveats(run):
     notes = run.report["checks"]["spec"].get("notes", [])
     schematic = sorted(set(results.config()["library"]["cells"]) - set(results.drawn_cells(notes)))
-    named = " and ".join(schematic) if schematic else "No blocks"
+    if schematic:
+        named = (" and ".join(schematic) + " are judged as schematics with estimated wire loads; "
+                 "the drawn blocks are extracted.")
+    else:
+        named = ("Every block is drawn and judged on its extracted netlist; the wires between "
+                 "blocks are the top level's estimated loads until the blocks are assembled.")
     return "## 13. Caveats\n\n" + CAVEATS.format(schematic=named)
 
 
+def block_report(run, block):
+    """A drawn block's own sign-off, beside the core's folder (build/signoff/BLOCK)."""
+    path = run.core_folder.parent / block / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; run `make signoff` first")
+    return json.loads(path.read_text())
+
+
 def section_layout(run):
-    checks = run.core_report["checks"]
     rows = []
-    for name in ("drc", "lvs", "pex"):
-        if name not in checks:
-            raise DatasheetError(f"the core's run has no {name} check")
-        for item in checks[name].get("items", []):
-            rows.append((name.upper() if name != "pex" else "extraction", item["status"],
-                         item["text"].replace("|", "/")))
-    figures = run.core_report.get("figures", {})
-    if "lna_core.area_um2" not in figures:
-        raise DatasheetError("the core's run has no area figure")
+    for block in BLOCK_TEXT:
+        report = block_report(run, block)
+        checks = report["checks"]
+        results_of = []
+        for name in ("drc", "lvs", "pex", "lef"):
+            if name not in checks:
+                raise DatasheetError(f"{block}'s run has no {name} check")
+            items = checks[name].get("items", [])
+            if not items:
+                raise DatasheetError(f"{block}'s {name} check has no item")
+            results_of.append("; ".join(f"{item['status']} {item['text']}".replace("|", "/")
+                                        for item in items))
+        area = report.get("figures", {}).get(f"{block}.area_um2")
+        if area is None:
+            raise DatasheetError(f"{block}'s run has no area figure")
+        rows.append((block, BLOCK_TEXT[block], f"{area:.0f}", report["verdict"]) + tuple(results_of))
     return "\n\n".join((
         "## 14. Layout",
-        f"The drawn core, written by layout/lna_core.py, covers {figures['lna_core.area_um2']:.0f} "
-        f"um2. The same run's sign-off of the core (signoff/lna_core.toml, verdict "
-        f"{run.core_report['verdict']}) gave the following.",
-        table(("check", "status", "result"), rows),
-        "![lna_core layout](plots/lna_core_layout.png)",
+        "Each block is drawn by its own script, layout/BLOCK.py, and signed off on its own "
+        "configuration, signoff/BLOCK.toml, in the same run: DRC in the kit's deck, LVS, C-only "
+        "extraction, the LEF view that Magic writes from the GDS, and one row on the block alone.",
+        table(("block", "holds", "area (um2)", "verdict", "DRC", "LVS", "extraction", "LEF"), rows),
+        "\n\n".join(f"![{block} layout](plots/{block}_layout.png)" for block in BLOCK_TEXT),
     ))
 
 
