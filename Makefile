@@ -25,7 +25,7 @@ test:
 # the drawn blocks, then the top level on them, then the benches' trim codes compared at each corner,
 # then the open items; last, the trim codes' verdict and each run's verdict with the checks that
 # failed (signoff's own lines, repeated so that the end of a log shows them)
-CONFIGS := $(BLOCKS:%=signoff/%.toml) signoff/duclna.toml
+CONFIGS = $(BLOCKS:%=signoff/%.toml) signoff/duclna.toml
 
 signoff: blocks
 	@status=0; for config in $(CONFIGS); do \

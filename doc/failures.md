@@ -381,3 +381,9 @@ so LVS found no rppd in the layout and a damped net with one resistor end in the
 `make netlist-decap` stopped. Fix: the patched schematic puts both of the resistor's ends on vdd,
 as the layout does; the extracted copy then holds the five caps on vdd and the fault is caught by
 k_cm_pkg (-1.01 at tt on a scratch run).
+
+## 48. The blocks' own sign-offs left out of `make signoff`
+The first CI run with every block drawn (c8fe0e9) ran only signoff/duclna.toml: the Makefile set
+CONFIGS with `:=` from BLOCKS, which it assigns further down, so the list of configurations held
+the top level alone and the blocks' own DRC, LVS, LEF, rows and faults were not judged in CI. Fix:
+CONFIGS is expanded where it is used (`=`); `make -n signoff` lists all five configurations.
