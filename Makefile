@@ -75,11 +75,12 @@ export KLAYOUT_PATH
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # how each block's fingers are joined: the schematic that names its RF devices' size, then
-# --plain where its plain fingers sharing all four nets join, --split for devices on nets whose
-# fingers stay as Magic writes them (doc/extraction.md gives the choices and their tank shifts)
+# --plain where its plain fingers sharing all four nets join, --copies for devices on nets whose
+# fingers keep Magic's one-finger form, written once with m (doc/extraction.md gives the choices
+# and their tank shifts)
 JOIN_lna_core  := cells/lna_pair.spice
 JOIN_bias      := cells/bias.spice --plain
-JOIN_sf_buffer := cells/sf_buffer.spice --plain --split gate_p gate_n
+JOIN_sf_buffer := cells/sf_buffer.spice --plain --copies gate_p gate_n
 JOIN_decap     := cells/decap.spice
 
 .PHONY: $(BLOCKS:%=gds-%) $(BLOCKS:%=netlist-%) $(BLOCKS:%=lef-%) $(BLOCKS:%=rules-%) lef

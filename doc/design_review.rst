@@ -4,10 +4,12 @@ duclna design review
 The plan was reviewed before any circuit existed, by reading and hand calculation. A second
 reading of the plan and the specification added two cases (S1, S2), and a review of the first
 circuit, with scratch simulations, added C1-C9, a review of the built amplifier and of the
-next steps added A1-A4 and P1-P5, and a review of the low-supply amplifier added D1-D3. Each row keeps the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it. "Row X" names a row of
+next steps added A1-A4 and P1-P5, a review of the low-supply amplifier added D1-D3, and a
+review of the drawn-blocks step added E1-E5. Each row keeps the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. "Row X" names a row of
 ``signoff run signoff/duclna.toml``, judged at the four corners tt, slow, slow_cold and fast on
-the extracted core unless the row says otherwise. No requirement was eased.
+the extracted core (since section 6, on all four extracted blocks) unless the row says
+otherwise. No requirement was eased.
 
 1. Review of the plan
 ---------------------
@@ -376,3 +378,65 @@ against the voltages at a -18 dBm tone, and the bias currents under mismatch.
        0.290, buffer 0.287, load's centre tap 0.243, steering drains 0.097 uA), 0.235 uA at tt
        and 105 C; rows wake_up and bias_start_en (the pair current after en rises on a powered
        supply, 2.83-2.88 mA)
+
+6. Review of the drawn-blocks step
+----------------------------------
+
+Held once the modes had landed, before the bias block, the buffer and the decoupling were drawn:
+the plan's step 6, the cells, the configurations, the fault patches and the benches that read
+nets inside blocks, with scratch runs of bias and buffer written one finger per device. E4 and E5
+belong to the next issue and are open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - Extracting bias and sf_buffer finger by finger would triple every run (about 580 MOS
+       instances instead of 169; CI about 54 minutes)
+     - high
+     - Each block signs off through the ``extracted`` key on a netlist that
+       layout/join_fingers.py writes at build time: fingers sharing all four nets joined into one
+       device with Magic's capacitances, except where the joined form moves a figure (E3). The
+       signed netlists hold 134 MOS in the core, 32 in bias (228 split) and 11 in the buffer,
+       whose followers keep Magic's one-finger form written once with m;
+       bias_sink reads the same currents joined and split to five digits at the four corners
+     - tests/test_join_fingers.py on a known netlist; each bench timed at slow_cold on the
+       extracted set before CI (tran 60 s, kick 57 s, bias_loop 61 s, wake 160 s, the others
+       20-41 s, six cores); @CI_TIME@
+   * - E2
+     - fault_circuit_stress and fault_circuit_decap edited only the schematics, so on the
+       extracted blocks neither would be caught
+     - high
+     - tests/faults/vmid_on_vdd.patch and decap_damping_shorted.patch now change the schematic
+       and the layout script together, and their entries rebuild the block (``make
+       netlist-bias``, ``make netlist-decap``)
+     - On patched copies with the blocks extracted: stress_18dbm 1.667 V at fast (1.341 V clean,
+       limit 1.65 V), k_cm_pkg -1.01 at tt (limit 1); faults check of @CI_RUN@
+   * - E3
+     - The follower's netlist form moves the tank more than its wiring budget
+     - high
+     - The followers keep Magic's one-finger form in the buffer's signed netlist, alike fingers
+       written once with m (joined, the kit's model gives a
+       48-finger instance 134.5 fF of Cgg against 200.1 fF for 48 one-finger devices, and the
+       tank peaked 29 MHz higher at tt); every other buffer device is joined. Cfix was then
+       re-centred once on the final netlists, 13.4 to 13.2 um a plate
+     - trim bench at the four corners on the final form (doc/extraction.md, section 2): worst
+       trim error 12.80 MHz over the corners and both gain modes (15.5 MHz before),
+       trim_range_margin 22.78 MHz at slow; rows trim and trim_low in @CI_RUN@
+   * - E4
+     - No safe input is stated for power-down
+     - medium
+     - Not built yet: `make safe-input` is to step the tone with en low as well
+     - open in signoff/pending (review_e4)
+   * - E5
+     - The crossings predate the modes: off and wake were never run there
+     - medium
+     - Not built yet: `make crossings` is to run every bench, doc/crossings.md re-run on the
+       drawn blocks
+     - open in signoff/pending (review_e5)

@@ -2,6 +2,7 @@
 # join_fingers.py  extracted fingers joined into the devices that sign off
 # ---------------------------------------------------------------------------
 """Usage: python3 layout/join_fingers.py EXTRACTED OUT SCHEMATIC [--plain] [--split NET ...]
+       [--copies NET ...]
 
 Magic extracts every finger of a PCell as a device of its own. This script
 writes the netlist that signs off from Magic's:
@@ -21,6 +22,12 @@ writes the netlist that signs off from Magic's:
   --split, plain fingers stay as Magic wrote them: the kit's model gives a
   device of ng fingers other edge capacitances than ng devices of one, and
   the core's tank peak moved by 16 MHz at tt when its cascodes were joined.
+- With --copies, the fingers on a net named after --copies that are alike
+  (model, length, width, nets and junction areas, once turned the same way
+  round) are written as one instance with m, the count: the kit's model then
+  sees each finger as Magic wrote it, as the split form does, in one device
+  (its threshold mismatch scales with the copies' whole area, as the split
+  fingers' does on average).
 - A device whose four terminals are one net (a row's end dummy) carries no
   current and no charge and is left out.
 Every other line, Magic's capacitances among them, is kept as it is.
@@ -107,7 +114,13 @@ def orientation(pair, members, ports):
     return max(sorted(set(members)), key=members.count)
 
 
-def join(extracted, rf_size, plain=False, split=()):
+def turned(params):
+    """A finger's parameters with its drain and source sides swapped."""
+    swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+    return {swap.get(name, name): text for name, text in params.items()}
+
+
+def join(extracted, rf_size, plain=False, split=(), copies=()):
     """The netlist that signs off, from Magic's text; rf_size is (fingers, width, length) or None."""
     lines = [line for line in logical_lines(extracted) if not dummy(line)]
     ports = set()
@@ -128,6 +141,16 @@ def join(extracted, rf_size, plain=False, split=()):
                     or abs(value(params["l"]) - length) > 1e-12:
                 raise ValueError(f"join_fingers: an RF finger of another size: {line}")
             key = ("rf", gate, frozenset((drain, source)), bulk)
+        elif {drain, gate, source, bulk} & set(copies):
+            # one way round for every finger of the pair of nets: the lower-named net as drain
+            if drain > source:
+                drain, source, params = source, drain, turned(params)
+            key = ("copies", model, gate, drain, source, bulk, tuple(sorted(params.items())))
+            if key not in groups:
+                groups[key] = []
+                kept.append(key)
+            groups[key].append((drain, source, params))
+            continue
         elif plain and not {drain, gate, source, bulk} & set(split):
             key = ("plain", model, value(params["l"]), gate, frozenset((drain, source)), bulk)
         else:
@@ -144,6 +167,11 @@ def join(extracted, rf_size, plain=False, split=()):
             continue
         members = groups[entry]
         index = list(groups).index(entry)
+        if entry[0] == "copies":
+            _, model, gate, drain, source, bulk, params = entry
+            sizes = " ".join(f"{name}={text}" for name, text in params)
+            out.append(f"Xc{index} {drain} {gate} {source} {bulk} {model} {sizes} m={len(members)}")
+            continue
         ends = [(drain, source) for drain, source, _ in members]
         drain, source = orientation(entry[-2], ends, ports)
         if entry[0] == "rf":
@@ -186,6 +214,12 @@ def main(argv):
     args = argv[1:]
     plain = "--plain" in args
     args = [arg for arg in args if arg != "--plain"]
+    copies = []
+    if "--copies" in args:
+        at = args.index("--copies")
+        args, copies = args[:at], args[at + 1:]
+        if not copies:
+            raise SystemExit(__doc__)
     split = []
     if "--split" in args:
         at = args.index("--split")
@@ -197,7 +231,7 @@ def main(argv):
     extracted, out, schematic = (Path(arg) for arg in args)
     try:
         rf_size = schematic_instance(schematic.read_text())
-        text = join(extracted.read_text(), rf_size, plain, split)
+        text = join(extracted.read_text(), rf_size, plain, split, copies)
     except (OSError, ValueError, KeyError) as error:
         raise SystemExit(f"join_fingers: {error}")
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -151,6 +151,23 @@ def test_plain_fingers_stay_split_without_plain_or_on_a_split_net():
     assert sum("sg13_lv" in line for line in out) == 4
 
 
+def test_alike_fingers_on_a_copies_net_are_written_once_with_m():
+    # X3 and X4 are one finger turned both ways round: one instance of two copies;
+    # an end finger with other junction areas is an instance of its own
+    text = MIRROR.replace(
+        "C0 ibsf vss", "X6 mixp gate_p vdd_f vss sg13_lv_nmos ad=0.6p pd=4.2u as=1.1p ps=7.7u "
+        "w=3.5u l=0.13u pre_layout=0\nC0 ibsf vss")
+    out = join_fingers.join(text, None, plain=True, copies=["gate_p"]).splitlines()
+    copies = [line for line in out if "gate_p" in line]
+    assert copies == [
+        "Xc1 mixp gate_p vdd_f vss sg13_lv_nmos ad=0.6p as=0.6p l=0.13u pd=4.2u pre_layout=0 "
+        "ps=4.2u w=3.5u m=2",
+        "Xc3 mixp gate_p vdd_f vss sg13_lv_nmos ad=0.6p as=1.1p l=0.13u pd=4.2u pre_layout=0 "
+        "ps=7.7u w=3.5u m=1"]
+    # the mirror's fingers join as before
+    assert any(line.startswith("Xj0 ibsf pmirror vdd vdd") and "ng=3" in line for line in out)
+
+
 def test_rf_finger_without_an_rf_schematic_fails():
     with pytest.raises(ValueError):
         join_fingers.join(extracted(7), None)

@@ -1,30 +1,83 @@
-# duclna drawn core, extracted
+# duclna drawn blocks, extracted
 
-The drawn core, lna_core, holds the input pair, its cascodes and the trim bank with its bit
-inverters in one cell of 114 x 44.6 um (5094 um2), drawn by layout/lna_core.py with the kit's
-PCells and straight wires.
-`signoff run signoff/lna_core.toml` finds no DRC error, matches its LVS (43 devices and 12 ports)
-and extracts capacitance only. Every row of signoff/duclna.toml is judged on the netlist described
-here, with the bias, the buffer and the decoupling as schematics.
+All four blocks are drawn, each by one klayout.db script (layout/lna_core.py, layout/bias.py,
+layout/sf_buffer.py, layout/decap.py), and each has its own configuration, signoff/BLOCK.toml:
+DRC in the kit's deck, LVS, C-only extraction, a LEF view that Magic writes from the GDS
+(layout/lef.tcl: each of the schematic's ports made a pin, then `lef write`), and one row on the
+block alone from a short bench with its real load. Every row of signoff/duclna.toml is judged on
+the four extracted netlists; the wires between blocks stay the top level's estimated loads
+(cells/duclna.spice) until the blocks are assembled into one macro. The table gives the blocks as
+@BLOCK_RUN@ signed them off.
 
-## 1. The netlist that signs off
+@BLOCK_TABLE@
 
-Magic extracts each rfnmos PCell of seven fingers as seven one-finger devices. The kit's RF model
-gives every instance a fixed gate resistance and its own charge network, so the split netlist
-carries about a seventh of the PCell's gate resistance. layout/regroup_rf.py (run by `make
-netlist`) joins the fingers that share their nets back into instances of seven fingers of 3.5 um,
-as cells/lna_pair.spice has them, with rfmode=1 and the junction areas left to the kit, and keeps
-every other line of Magic's netlist, its capacitances among them, but for the rows' end dummies,
-whose four terminals are all vss: they carry no current and no charge, and without them every
-simulation is shorter (the trim and ac benches read the same peaks and gains to 0.001 MHz and
-0.001 dB at tt and slow). The cascode and steering fingers stay one-finger devices as Magic gives
-them: joined into devices of 7 and 21 fingers, with each net's junction areas summed, they moved
-the tank's peak by 16 MHz at tt, since the kit's model treats a device of ng fingers otherwise than
-ng devices of one. The configurations name that
-file with the `extracted` key; signoff checks that it matches the schematic and holds Magic's
-capacitance.
+## 1. The netlists that sign off
 
-## 2. Gate admittance and match
+Magic writes every finger of a PCell as a device of its own. layout/join_fingers.py (run by
+`make netlist-BLOCK`) writes the netlist that signs off from Magic's, keeping every line that it
+does not join, Magic's capacitances among them, and leaving out devices whose four terminals are
+one net (the rows' end dummies, which carry no current and no charge). The configurations name
+that file with the `extracted` key; signoff checks that it matches the schematic and holds
+Magic's capacitance. Each block's form, as the Makefile's JOIN_BLOCK gives it:
+
+| block | joined | kept as Magic writes them | MOS in the signed netlist |
+|---|---|---|---|
+| lna_core | each rfnmos PCell (M1 and the replica XMr1) back into one instance of seven 3.5 um fingers, rfmode=1, junctions left to the kit | the cascode, steering and replica-cascode fingers | 134 |
+| bias | every plain device's fingers (w summed, ng the count, junction areas summed on their nets) | none | 32 (228 split) |
+| sf_buffer | sinks, sink diode and its drain holder, header, inverter | the followers, each alike set of one-finger devices written once with m (`--copies gate_p gate_n`) | 11 |
+| decap | (no MOS) | | 0 |
+
+The kit's RF model gives every instance a fixed gate resistance and its own charge network, so
+the core split finger by finger would carry about a seventh of each PCell's gate resistance
+(section 3). The core's cascode and steering fingers stay one-finger devices: joined into devices
+of 7 and 21 fingers, with each net's junction areas summed, they moved the tank's peak by 16 MHz
+at tt, since the kit's model treats a device of ng fingers otherwise than ng devices of one. In
+the bias block no figure moves: benches/bias_sink.sp reads the same sink and replica currents
+joined and split to five digits at the four corners (1.9-2.1 s a corner joined, 2.5-2.8 s split).
+
+## 2. The followers' form and the tank (design review E3)
+
+The followers, 48 fingers a side, sit on the tank. Joined into one 48-finger instance a side
+(pre_layout=0, as the joining script writes plain devices), the kit's model gives a follower
+134.5 fF of Cgg at tt and 2.44 GHz, against 200.1 fF for Magic's 48 one-finger devices and
+196.4 fF for the schematic's single device (Cgd 61.8, 95.5 and 89.8 fF). The trim bench at tt,
+on a scratch configuration with the core as its schematic and the buffer extracted in each form,
+read:
+
+| buffer form | code 4 peak, high / low gain (GHz) | best code, high / low | shift from the schematic buffer | trim bench time |
+|---|---|---|---|---|
+| schematic | 2.4497 / 2.4630 | 4 / 5 | - | 12.0 s |
+| joined | 2.4591 / 2.4726 | 5 / 5 | +9.4 / +9.6 MHz | 11.8 s |
+| followers split | 2.4301 / 2.4431 | 4 / 4 | -19.6 / -19.9 MHz | 22.9 s |
+
+The joined form under-counts each finger's edge capacitance and moves the tank 29 MHz above the
+split form, which agrees with the schematic's device within 2% of Cgg (the rest of the split
+form's shift is the extracted wiring on gate_p, 17.8 fF). So the followers keep Magic's
+one-finger form, and the buffer's other devices, off the tank, are joined. The split followers
+doubled the time of the benches that run the buffer (trim 12 to 23 s at tt, off 10.8 to 20.5 s),
+and the first CI run with every block drawn (c8fe0e9) spent 1030 s on the top level's rows. So
+the joining script writes each side's alike one-finger followers as one instance with m, the
+count (46 inner fingers and 2 end fingers a side, whose junction areas differ): the model sees the
+same fingers, and the trim bench at tt and slow reads the same errors as the split form to the
+last printed digit (4.66 and 12.08 MHz high gain, 12.80 and 4.67 MHz low gain). On the drawn core and buffer the tank then sat
+about 20 MHz lower than before: trim_range_margin read -2.4 MHz at slow (code 0 peaked below
+2.44 GHz). Cfix was re-centred once on these final netlists, from 13.4 to 13.2 um a plate (a
+first step to 13.165 um overshot: the worst error rose to 16.7 MHz, low gain at tt). With 13.2 um
+the trim bench at the four corners (`signoff sim signoff/duclna.toml trim --corner
+tt,slow,slow_cold,fast --samples 0` on commit @CFIX_COMMIT@) read these errors, in MHz:
+
+| corner | high gain | low gain |
+|---|---|---|
+| tt | 4.66 | 12.80 |
+| slow | 12.08 | 4.67 |
+| slow_cold | 7.62 | 2.95 |
+| fast | 0.51 | 7.78 |
+
+The worst, 12.80 MHz, is within 0.3 MHz of the least that the 3-bit steps allow for one Cfix
+(12.5 MHz by interpolating each code's peak, where high gain at slow and low gain at tt sit
+equally far from a code); it was 15.5 MHz before. trim_range_margin is 22.78 MHz at slow.
+
+## 3. Gate admittance and match
 
 The gate bench (benches/gate.py) drives the core's gates alone at 0.63 V with the sources
 grounded and the drains, cascode gates and bank at the supply, and reads Y11 at 2.44 GHz. Cex stays
@@ -53,21 +106,49 @@ Rows gate_cin_ratio (0.98-1.10), gate_rin_ratio (0.85-1.25) and gate_gm_ratio (0
 netlist that signs off to the schematic at every corner in CI. Magic's netlist with the fingers
 apart reads a gate_rin_ratio of 0.52 at tt and fails that row.
 
-## 3. Wiring capacitance
+## 4. Wiring capacitance
 
-signoff prints the whole extracted wiring as lna_core.wiring_fF: 366 fF with the bank's inverters
-and their return lines (332 fF before them). The table gives each net's
-sum, every coupling counted on both of its nets (`python3 layout/net_caps.py
-build/extracted/lna_core_rf.spice`, commit e69d3f3), against the wiring budget per side.
+signoff prints each block's whole extracted wiring as BLOCK.wiring_fF (the table at the top). The
+tables below give each net's sum, every coupling counted on both of its nets (`python3
+layout/net_caps.py build/extracted/BLOCK.spice`, Magic's netlist, on the build of commit
+4592bb8), against the plan's wiring budget per side.
 
-| net | extracted (fF) | budget (fF) | largest parts |
+The core:
+
+| net | extracted (fF) | budget (fF) | largest parts (as read on commit e69d3f3) |
 |---|---|---|---|
 | gp, gn | 33.2 | 20 | to vss 18, to the source 9-12, to the drain 6 |
-| sp, sn | 47.8 | 15 | to the drain 29 (the rfnmos stripes), to vss 9 |
-| dp, dn | 50.2 | 10 | to the source 29, to the output 12 |
-| outp, outn | 46.0 | 25 | to vss 15-19, to the drain 12, to the other output 7 |
+| sp, sn | 48.0-48.1 | 15 | to the drain 29 (the rfnmos stripes), to vss 9 |
+| dp, dn | 60.6 | 10 | to the source 29, to the output 12; the steering fingers since |
+| outp, outn | 48.5-48.8 | 25 | to vss 15-19, to the drain 12, to the other output 7 |
+| replica, rgate | 5.7, 7.2 | - | the replica's drain and gate, DC nets of the bias loop |
 
 Magic counts the PCells' metal as wiring: a seven-finger rfnmos alone extracts 7.15 fF from drain
-to source on its stripes, and the 28-finger cascode 10.0 fF. The joining wires themselves carry
-about 7, 8, 5 and 21 fF of these sums (each PCell extracted alone, outside CI, and its share taken
-off). Every row holds with the whole extracted capacitance (design failures, note 18).
+to source on its stripes, and the 28-finger cascode 10.0 fF. The joining wires themselves carried
+about 7, 8, 5 and 21 fF of these sums on commit e69d3f3 (each PCell extracted alone, outside CI,
+and its share taken off). Every row holds with the whole extracted capacitance (design failures,
+note 18).
+
+The buffer, whose budget is its input within 10 fF beyond the gate stopper and its output within
+15 fF beside the mixer's 250 fF:
+
+| net | extracted (fF) | the PCells' own (fF) | budget (fF) |
+|---|---|---|---|
+| gate_p, gate_n | 17.8, 17.3 | 5.7 | 10 |
+| mixp, mixn | 48.4, 47.2 | 28.0 | 15 |
+
+The PCells' share is a Magic extraction of the followers' and sinks' PCells alone, their stripes
+labelled by net. The output's stripes alone exceed its budget, so the budget is missed and stands
+open in signoff/pending (buffer_wiring_budget) with both attempts: the outputs beside their own
+gate lines with vdd_f between as a shield (mixp 52.1 to 48.4 fF, kept), and the followers folded
+into two mirrored rows with both gate lines between them (gate 15.5 fF, output 41.9-43.9 fF, not
+kept: the two gate lines side by side doubled the gate-to-gate coupling, so the tank's load rose
+and its peak fell 1.0 MHz at tt, and the DC output tracks narrowed to 0.2 um). The buffer's own
+row, its gain from the tank's source impedance into 250 fF, and every row of the amplifier are
+judged with the whole extracted capacitance.
+
+In the bias block, the gate feeds leave the feed resistors on short stubs: gp and gn carry 1.4 and
+1.0 fF there, within the core's 20 fF for the gate net. The loop's nodes carry more: replica 177
+fF (beside its 8.1 pF of compensation) and rgate 49 fF; row bias_phase_margin is judged with them
+(56.1 deg at slow_cold on a run of the bias_loop bench on commit d52ccd2, 65.4 deg with the bias
+block as its schematic).

@@ -370,8 +370,9 @@ devices), the kit's model gives a follower 134.5 fF of Cgg at tt and 2.44 GHz, a
 for Magic's 48 one-finger devices and 196.4 fF for the schematic's device (Cgd 61.8, 95.5 and
 89.8 fF). The tank then peaked 29 MHz higher than with the followers split (trim bench at tt,
 code 4: 2.4591 against 2.4301 GHz, best code 5 against 4), more than the 10 fF wiring budget is
-worth. Fix: the followers stay split in the buffer's signed netlist (`--split gate_p gate_n`);
-every other device of the buffer and of the bias block is joined (design review E3,
+worth. Fix: the followers keep Magic's one-finger form in the buffer's signed netlist, each alike
+set written once with m (`--copies gate_p gate_n`; the trim bench reads the same as with them
+split); every other device of the buffer and of the bias block is joined (design review E3,
 doc/extraction.md).
 
 ## 47. The decoupling fault's first remake did not extract
@@ -387,3 +388,10 @@ The first CI run with every block drawn (c8fe0e9) ran only signoff/duclna.toml: 
 CONFIGS with `:=` from BLOCKS, which it assigns further down, so the list of configurations held
 the top level alone and the blocks' own DRC, LVS, LEF, rows and faults were not judged in CI. Fix:
 CONFIGS is expanded where it is used (`=`); `make -n signoff` lists all five configurations.
+
+## 49. Two core faults stopped applying after the redraw
+In the first CI run with every block drawn (c8fe0e9), fault_circuit_mode's patch failed to apply
+(its hunks named the core's old label lines and the pair's old comment) and signoff counted it as
+no catch; trim_bit2_half.patch applied only with fuzz, after the Cfix comment grew. Fix: both made
+again against the redrawn core; on a patched copy the mode fault reads 7.82 dB at slow and
+9.18 dB at tt on the ac bench, under the gain row's 12 dB.
