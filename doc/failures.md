@@ -395,3 +395,12 @@ In the first CI run with every block drawn (c8fe0e9), fault_circuit_mode's patch
 no catch; trim_bit2_half.patch applied only with fuzz, after the Cfix comment grew. Fix: both made
 again against the redrawn core; on a patched copy the mode fault reads 7.82 dB at slow and
 9.18 dB at tt on the ac bench, under the gain row's 12 dB.
+
+## 50. CI over 30 minutes with the followers split
+The first CI run with every block drawn (c8fe0e9, the blocks' own configurations left out by
+note 48) took about 33 minutes: the top level's rows 1030 s and its faults 815 s. The buffer's
+96 follower fingers, written one device each so that the tank sees their edge capacitance
+(note 46), made every run that holds the buffer slower; the model bench took 263-314 s a corner.
+Fix: layout/join_fingers.py writes each set of alike follower fingers once with m (--copies), the
+same fingers to the model in 11 devices instead of 103: the trim bench reads the same errors, and
+the model bench took 128 s at tt on two cores.
