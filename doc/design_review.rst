@@ -407,8 +407,8 @@ belong to the next issue and are open in signoff/pending.
        whose followers keep Magic's one-finger form written once with m;
        bias_sink reads the same currents joined and split to five digits at the four corners
      - tests/test_join_fingers.py on a known netlist; each bench timed at slow_cold on the
-       extracted set before CI (tran 60 s, kick 57 s, bias_loop 61 s, wake 160 s, the others
-       20-41 s, six cores); @CI_TIME@
+       extracted set before CI, the followers then split (tran 60 s, kick 57 s, bias_loop 61 s, wake 160 s, the others
+       20-41 s, six cores); the CI run of 9e5ab48 took 1457 s (top-level rows 763 s, faults 542 s)
    * - E2
      - fault_circuit_stress and fault_circuit_decap edited only the schematics, so on the
        extracted blocks neither would be caught
@@ -417,7 +417,7 @@ belong to the next issue and are open in signoff/pending.
        and the layout script together, and their entries rebuild the block (``make
        netlist-bias``, ``make netlist-decap``)
      - On patched copies with the blocks extracted: stress_18dbm 1.667 V at fast (1.341 V clean,
-       limit 1.65 V), k_cm_pkg -1.01 at tt (limit 1); faults check of @CI_RUN@
+       limit 1.65 V), k_cm_pkg -1.01 at tt (limit 1); both caught in the faults check of the CI run of 9e5ab48 (8 of 8)
    * - E3
      - The follower's netlist form moves the tank more than its wiring budget
      - high
@@ -428,7 +428,7 @@ belong to the next issue and are open in signoff/pending.
        re-centred once on the final netlists, 13.4 to 13.2 um a plate
      - trim bench at the four corners on the final form (doc/extraction.md, section 2): worst
        trim error 12.80 MHz over the corners and both gain modes (15.5 MHz before),
-       trim_range_margin 22.78 MHz at slow; rows trim and trim_low in @CI_RUN@
+       trim_range_margin 22.78 MHz at slow; rows trim and trim_low in the CI run of 9e5ab48
    * - E4
      - No safe input is stated for power-down
      - medium

@@ -167,8 +167,9 @@ whose input device carries an explicit gate-source cap_cmim, so that noise and i
 met together at a current set by noise. The load is the measured centre-tapped inductor, fitted
 to a Yue pi model and tuned by a 3-bit capacitor bank on static trim pins; a source-follower
 buffer drives the mixer, and a damped decoupling block holds the supply against the package's
-bond wires. The input pair, its cascodes and the bank form the drawn core, lna_core. Two static
-pins set the mode: en powers the amplifier down, and lg steps its gain down by about 12 dB by
+bond wires. All four blocks are drawn and extracted: the core, lna_core (the input pair with its
+bias replica beside M1, the cascodes and the bank), the bias block, the buffer and the
+decoupling. Two static pins set the mode: en powers the amplifier down, and lg steps its gain down by about 12 dB by
 steering three quarters of the pair's current to vdd through a second set of cascode fingers.
 
 ```
@@ -181,7 +182,8 @@ steering three quarters of the pair's current to vdd through a second set of cas
                                     Rshunt across the tank
                              sf_buffer: outp -> mixp, outn -> mixn (250 fF each)
  rfin_n  (mirror image)
- iref --> bias: 100 uA diode, pmos mirror -> replica stack and loop -> gp, gn (rppd feeds), vcas
+ iref --> bias: 100 uA diode, pmos mirror -> 700 uA into the replica (in lna_core, beside M1)
+                loop: replica drain -> sense -> rgate (replica's gate) -> gp, gn (rppd feeds); vcas
                 pmos mirror -> ibsf, 400 uA into the sink diode in sf_buffer
                 divider -> vmid, vdd/2, where the bank's off switches rest
  en, lg --> bias: mode logic -> vcas, vcas_hg, vcas_lg feeds; power-down holds and switches

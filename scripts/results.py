@@ -27,6 +27,10 @@ def config():
     return tomllib.loads((ROOT / "signoff/duclna.toml").read_text())
 
 
+# benches whose rows stay "configured": the inductor fit and the gate comparison
+NO_NETLIST = ("fit", "gate")
+
+
 def rows():
     own = config()
     limits = tomllib.loads((ROOT / own["include"]).read_text())
@@ -104,7 +108,14 @@ def table(folder, run_name):
                 continue
             worst = min if "min" in row and "max" not in row else max
             value, netlist = worst(found, key=lambda entry: entry[0])
-            kinds.add(extracted if netlist == "schematic" else netlist)
+            # signoff marks a run "schematic" while a listed block has no layout and
+            # "configured" once every block is drawn; either way the bench ran on the drawn
+            # blocks' extracted netlists, but for the commands that read no netlist of
+            # their own (fit) or compare the core with its schematic (gate)
+            bench = row["figure"].split(".")[0]
+            if netlist in ("schematic", "configured") and bench not in NO_NETLIST:
+                netlist = extracted
+            kinds.add(netlist)
             cells.append(f"{value:.4g}")
         state = {"pass": "met", "fail": "not met"}.get(status[name], status[name])
         if name in pending:

@@ -93,6 +93,21 @@ def test_netlist_names_the_extracted_core(tmp_path, note, label):
     assert line.endswith(f"| met | {label} |")
 
 
+@pytest.mark.parametrize("row, figure, label", [
+    ("s11", -12.0, "extracted bias, decap, lna_core, sf_buffer"),
+    ("fit_l", 0.15, "configured"),
+    ("gate_rin_ratio", 1.07, "configured"),
+])
+def test_every_block_drawn_names_them_all_but_for_the_own_commands(tmp_path, row, figure, label):
+    # with every block drawn, signoff marks each run "configured"
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    folder = run_folder(tmp_path, [[row, "tt", figure, "", "configured"]])
+    results.main(["results.py", str(folder), str(readme), "run"])
+    line = next(line for line in readme.read_text().splitlines() if line.startswith(f"| {row} |"))
+    assert line.endswith(f"| {label} |")
+
+
 @pytest.mark.parametrize("damage", ["no report", "no values", "no markers", "missing row"])
 def test_bad_input_fails(tmp_path, damage):
     folder = run_folder(tmp_path, [["nf", "tt", 2.0, "dB", "schematic"]])

@@ -105,111 +105,115 @@ capacitance (doc/extraction.md, section 4).
 ## 2. Results
 
 <!-- results: made by scripts/datasheet.py -->
-Figures are from the CI run of commit ad363e6 (.ci/run on a clean clone, empty HOME).
+Figures are from the CI run of commit 9e5ab48 (.ci/run on a clean clone, empty HOME, 1457 s).
 Each corner shows the worst value, and mismatch rows the worst of their samples.
-'extracted lna_core' means the drawn core's extracted netlist (its RF fingers joined into
-their PCell instances, Magic's capacitances kept) with the other blocks as SPICE netlists;
-'schematic' means every block's SPICE netlist. 'configured' rows come from the project's
-own commands: gate compares the signed-off core with its schematic, fit reads the measured
-table. 'pending' rows stand in signoff/pending with their reasons.
+'extracted' names the drawn blocks whose extracted netlists the row ran on (fingers
+joined as doc/extraction.md gives, Magic's capacitances kept), any other block being its
+SPICE netlist; 'schematic' means every block's SPICE netlist. 'configured' rows come from
+the project's own commands: gate compares the signed-off core with its schematic, fit
+reads the measured table. 'pending' rows stand in signoff/pending with their reasons.
 
 | row | limit | tt | slow | slow_cold | fast | status | netlist |
 |---|---|---|---|---|---|---|---|
-| main_tt | >= 12 dB | 22.21 |  |  |  | met | extracted lna_core |
-| main | >= 12 dB | 22.21 | 20.38 | 22.78 | 22.56 | met | extracted lna_core |
-| gain | >= 12 dB | 22.02 | 20.31 | 22.99 | 22.36 | met | extracted lna_core |
-| nf | <= 4.5 dB | 2.336 | 3.411 | 1.684 | 1.632 | met | extracted lna_core |
-| nf_stretch | <= 3.5 dB | 2.336 | 3.411 | 1.684 | 1.632 | met (stretch) | extracted lna_core |
-| s11 | <= -8 dB | -17.02 | -17.35 | -15.38 | -14.92 | met | extracted lna_core |
-| k_dm | >= 1 | 71.46 | 90.23 | 74.62 | 71.16 | met | extracted lna_core |
-| delta_dm | <= 1 | 0.4143 | 0.4603 | 0.4325 | 0.3718 | met | extracted lna_core |
-| k_cm | >= 1 | 128.3 | 174.1 | 137.7 | 99.49 | met | extracted lna_core |
-| delta_cm | <= 1 | 0.2998 | 0.3984 | 0.3329 | 0.2302 | met | extracted lna_core |
-| trim | <= 20 MHz | 2.19 | 15.54 | 11.91 | 1.925 | met | extracted lna_core |
-| mc_gain | >= 12 dB |  | 20.04 | 22.67 |  | met | extracted lna_core |
-| mc_imbalance | <= 0.5 dB |  | 0.03221 | 0.021 |  | met | extracted lna_core |
-| power | <= 17 mW | 13.44 |  |  |  | met | extracted lna_core |
-| model_gain | <= 1 dB | 0.02147 | 0.01664 | 0.02437 | 0.01543 | met | extracted lna_core |
-| iip3_stretch | >= -10 dBm | -5.871 | -4.763 | -7.623 | -5.826 | met (stretch) | extracted lna_core |
+| main_tt | >= 12 dB | 21.95 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
+| main | >= 12 dB | 21.95 | 20.1 | 22.46 | 22.35 | met | extracted bias, decap, lna_core, sf_buffer |
+| gain | >= 12 dB | 21.74 | 20.09 | 22.76 | 22.17 | met | extracted bias, decap, lna_core, sf_buffer |
+| nf | <= 4.5 dB | 2.347 | 3.427 | 1.692 | 1.642 | met | extracted bias, decap, lna_core, sf_buffer |
+| nf_stretch | <= 3.5 dB | 2.347 | 3.427 | 1.692 | 1.642 | met (stretch) | extracted bias, decap, lna_core, sf_buffer |
+| s11 | <= -8 dB | -16.93 | -17.14 | -15.2 | -14.88 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_dm | >= 1 | 80.82 | 100.3 | 86.95 | 82.03 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_dm | <= 1 | 0.4627 | 0.5076 | 0.4809 | 0.4205 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm | >= 1 | 153.2 | 206.4 | 166.4 | 119.1 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm | <= 1 | 0.3817 | 0.4727 | 0.414 | 0.2839 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim | <= 20 MHz | 4.661 | 12.08 | 7.616 | 0.5052 | met | extracted bias, decap, lna_core, sf_buffer |
+| mc_gain | >= 12 dB |  | 19.91 | 22.54 |  | met | extracted bias, decap, lna_core, sf_buffer |
+| mc_imbalance | <= 0.5 dB |  | 0.03889 | 0.03025 |  | met | extracted bias, decap, lna_core, sf_buffer |
+| power | <= 17 mW | 13.44 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
+| model_gain | <= 1 dB | 0.01761 | 0.01489 | 0.02359 | 0.01278 | met | extracted bias, decap, lna_core, sf_buffer |
+| iip3_stretch | >= -10 dBm | -6.365 | -5.165 | -8.079 | -5.915 | met (stretch) | extracted bias, decap, lna_core, sf_buffer |
 | fit_l | <= 5 % | 0.148 | 0.148 | 0.148 | 0.148 | met | configured |
 | fit_q | <= 5 % | 0.084 | 0.084 | 0.084 | 0.084 | met | configured |
 | fit_srf | <= 5 % | 0.387 | 0.387 | 0.387 | 0.387 | met | configured |
-| bias_phase_margin | >= 45 deg | 67.31 | 68.66 | 65.89 | 66.62 | met | extracted lna_core |
-| bias_start_up | >= 2.52 and <= 3.08 mA | 2.859 | 2.832 | 2.849 | 2.877 | met | extracted lna_core |
-| nf_known_answer | >= 3 and <= 3.02 dB | 3.01 | 3.01 | 3.01 | 3.01 | met | extracted lna_core |
-| pair_current_p | >= 2.52 and <= 3.08 mA | 2.767 | 2.726 | 2.776 | 2.801 | met | extracted lna_core |
-| pair_current_n | >= 2.52 and <= 3.08 mA | 2.767 | 2.726 | 2.776 | 2.801 | met | extracted lna_core |
-| power_op_agrees | >= -1 and <= 1 % | 0 | 0.001835 | 0.002746 | 0 | met | extracted lna_core |
-| trim_step | <= 40 MHz | 37.23 | 36.76 | 36.97 | 37.32 | met | extracted lna_core |
-| trim_step_min | >= 0 MHz | 26.03 | 26.04 | 26.19 | 25.64 | met | extracted lna_core |
-| model_tune_step_min | >= 0 MHz | 25.91 | 25.92 | 26.06 | 25.53 | met | extracted lna_core |
-| trim_range_margin | >= 0 MHz | 103.1 | 19.15 | 22.91 | 27.57 | met | extracted lna_core |
+| bias_phase_margin | >= 45 deg | 58.29 | 59.45 | 56.09 | 58.12 | met | extracted bias, decap, lna_core, sf_buffer |
+| bias_start_up | >= 2.52 and <= 3.08 mA | 2.859 | 2.832 | 2.849 | 2.877 | met | extracted bias, decap, lna_core, sf_buffer |
+| nf_known_answer | >= 3 and <= 3.02 dB | 3.01 | 3.01 | 3.01 | 3.01 | met | extracted bias, decap, lna_core, sf_buffer |
+| pair_current_p | >= 2.52 and <= 3.08 mA | 2.767 | 2.726 | 2.776 | 2.801 | met | extracted bias, decap, lna_core, sf_buffer |
+| pair_current_n | >= 2.52 and <= 3.08 mA | 2.767 | 2.726 | 2.776 | 2.801 | met | extracted bias, decap, lna_core, sf_buffer |
+| power_op_agrees | >= -1 and <= 1 % | 0 | 0.002753 | 0.002746 | 0 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_step | <= 40 MHz | 37.29 | 36.88 | 37.12 | 37.32 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_step_min | >= 0 MHz | 26.1 | 26.14 | 26.31 | 25.67 | met | extracted bias, decap, lna_core, sf_buffer |
+| model_tune_step_min | >= 0 MHz | 25.99 | 26.02 | 26.17 | 25.57 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_range_margin | >= 0 MHz | 105.8 | 22.78 | 27.38 | 26.18 | met | extracted bias, decap, lna_core, sf_buffer |
 | gate_cin_ratio | >= 0.98 and <= 1.1 | 1.068 | 1.064 | 1.063 | 1.072 | met | configured |
-| gate_rin_ratio | >= 0.85 and <= 1.25 | 1.068 | 1.102 | 1.12 | 1.033 | met | configured |
+| gate_rin_ratio | >= 0.85 and <= 1.25 | 1.068 | 1.102 | 1.12 | 1.034 | met | configured |
 | gate_gm_ratio | >= 0.98 and <= 1.02 | 0.9966 | 0.9945 | 0.989 | 0.9978 | met | configured |
-| budget_ungrouped | <= 1 % | 0.001077 | 0.00106 |  |  | met | extracted lna_core |
-| cascode_headroom | >= 0.15 V | 0.3741 | 0.381 | 0.4411 | 0.3736 | met | extracted lna_core |
-| sink_headroom | >= 0.1 V | 0.3073 | 0.1712 | 0.1356 | 0.4482 | met | extracted lna_core |
-| compression_18dbm | <= 1 dB | 0.218 | 0.2865 | 0.6156 | 0.1411 | met | extracted lna_core |
-| stress_18dbm | <= 1.65 V | 1.227 | 1.114 | 1.116 | 1.342 | met | extracted lna_core |
-| pair_current_mc | >= 2.52 and <= 3.08 mA |  |  | 2.973 |  | met | extracted lna_core |
-| pair_current_mc_n | >= 2.52 and <= 3.08 mA |  |  | 2.995 |  | met | extracted lna_core |
-| compression_18dbm_mc | <= 1 dB |  |  | 0.6913 |  | met | extracted lna_core |
-| ring_dm | <= 0.5 | 0.0003878 | 0.0004116 | 0.0005636 | 0.0002548 | met | extracted lna_core |
-| ring_cm | <= 0.5 | 3.94e-06 | 1.24e-05 | 5.009e-06 | 2.192e-06 | met | extracted lna_core |
-| ring_dm_k03 | <= 0.5 | 0.0003878 | 0.0004116 | 0.0005637 | 0.0002548 | met | extracted lna_core |
-| ring_cm_k03 | <= 0.5 | 1.899e-05 | 6.157e-06 | 2.389e-05 | 5.319e-05 | met | extracted lna_core |
-| k_dm_k03 | >= 1 | 71.46 | 90.23 | 74.62 | 71.16 | met | extracted lna_core |
-| delta_dm_k03 | <= 1 | 0.4143 | 0.4603 | 0.4325 | 0.3718 | met | extracted lna_core |
-| k_cm_k03 | >= 1 | 45.82 | 61.56 | 46.5 | 36.01 | met | extracted lna_core |
-| delta_cm_k03 | <= 1 | 0.5311 | 0.5875 | 0.5576 | 0.4777 | met | extracted lna_core |
-| k_dm_pkg | >= 1 | 71.46 | 90.23 | 74.62 | 71.16 | met | extracted lna_core |
-| delta_dm_pkg | <= 1 | 0.4143 | 0.4603 | 0.4325 | 0.3718 | met | extracted lna_core |
-| k_cm_pkg | >= 1 | 7.415 | 9.837 | 7.264 | 5.649 | met | extracted lna_core |
-| delta_cm_pkg | <= 1 | 0.4016 | 0.4777 | 0.433 | 0.3283 | met | extracted lna_core |
-| k_cm_pkg_k03 | >= 1 | 6.584 | 8.754 | 6.348 | 5.009 | met | extracted lna_core |
-| delta_cm_pkg_k03 | <= 1 | 0.5007 | 0.5595 | 0.5224 | 0.4469 | met | extracted lna_core |
-| supply_sparam | <= 14.16 mA | 11.2 |  |  |  | met | extracted lna_core |
-| supply_power | <= 14.16 mA | 11.2 |  |  |  | met | extracted lna_core |
-| gain_step | >= 10 dB | 12.38 | 12.27 | 12.31 | 12.37 | met | extracted lna_core |
-| gain_step_max | <= 14 dB | 12.55 | 12.46 | 12.45 | 12.53 | met | extracted lna_core |
-| s11_low | <= -8 dB | -16.44 | -17.68 | -15.78 | -14.03 | met | extracted lna_core |
-| k_dm_low | >= 1 | 920.1 | 1144 | 874.9 | 890.4 | met | extracted lna_core |
-| delta_dm_low | <= 1 | 0.414 | 0.4598 | 0.4322 | 0.3717 | met | extracted lna_core |
-| k_cm_low | >= 1 | 1065 | 1385 | 1031 | 836.2 | met | extracted lna_core |
-| delta_cm_low | <= 1 | 0.296 | 0.3948 | 0.3314 | 0.2305 | met | extracted lna_core |
-| trim_low | <= 20 MHz | 10.48 | 8.008 | 7.09 | 6.536 | met | extracted lna_core |
-| trim_step_low | <= 40 MHz | 37.42 | 36.94 | 37.06 | 37.5 | met | extracted lna_core |
-| trim_step_min_low | >= 0 MHz | 26.2 | 26.19 | 26.28 | 25.81 | met | extracted lna_core |
-| trim_range_margin_low | >= 0 MHz | 112 | 26.86 | 27.8 | 19.28 | met | extracted lna_core |
-| off_current | <= 1 uA | 0.235 | 0.07037 | 0.07037 | 0.9234 | met | extracted lna_core |
-| iref_off | >= 0 V | 0.04683 | 0.04597 | 0.04597 | 0.04863 | met | extracted lna_core |
-| wake_up | <= 2 us | 0.8 | 1 | 1.1 | 0.6 | met | extracted lna_core |
-| bias_start_en | >= 2.52 and <= 3.08 mA | 2.859 | 2.832 | 2.849 | 2.877 | met | extracted lna_core |
-| model_gain_low | <= 1 dB | 0.01912 | 0.01712 | 0.02662 | 0.01324 | met | extracted lna_core |
-| iip3_rise_low | >= 5 dB | 12.57 | 8.446 | 9.578 | 12.34 | met | extracted lna_core |
+| budget_ungrouped | <= 1 % | 0.001083 | 0.001071 |  |  | met | extracted bias, decap, lna_core, sf_buffer |
+| cascode_headroom | >= 0.15 V | 0.3766 | 0.3831 | 0.4443 | 0.3756 | met | extracted bias, decap, lna_core, sf_buffer |
+| sink_headroom | >= 0.1 V | 0.31 | 0.1735 | 0.139 | 0.4504 | met | extracted bias, decap, lna_core, sf_buffer |
+| compression_18dbm | <= 1 dB | 0.2468 | 0.3111 | 0.662 | 0.1598 | met | extracted bias, decap, lna_core, sf_buffer |
+| stress_18dbm | <= 1.65 V | 1.226 | 1.113 | 1.115 | 1.341 | met | extracted bias, decap, lna_core, sf_buffer |
+| pair_current_mc | >= 2.52 and <= 3.08 mA |  |  | 2.983 |  | met | extracted bias, decap, lna_core, sf_buffer |
+| pair_current_mc_n | >= 2.52 and <= 3.08 mA |  |  | 2.985 |  | met | extracted bias, decap, lna_core, sf_buffer |
+| compression_18dbm_mc | <= 1 dB |  |  | 0.7495 |  | met | extracted bias, decap, lna_core, sf_buffer |
+| ring_dm | <= 0.5 | 0.0003685 | 0.0003963 | 0.0005218 | 0.0002375 | met | extracted bias, decap, lna_core, sf_buffer |
+| ring_cm | <= 0.5 | 1.76e-05 | 1.654e-05 | 2.183e-05 | 2.525e-05 | met | extracted bias, decap, lna_core, sf_buffer |
+| ring_dm_k03 | <= 0.5 | 0.0003685 | 0.0003963 | 0.0005218 | 0.0002376 | met | extracted bias, decap, lna_core, sf_buffer |
+| ring_cm_k03 | <= 0.5 | 2.937e-05 | 2.45e-05 | 3.902e-05 | 3.079e-05 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_dm_k03 | >= 1 | 80.82 | 100.3 | 86.95 | 82.03 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_dm_k03 | <= 1 | 0.4627 | 0.5076 | 0.4809 | 0.4205 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm_k03 | >= 1 | 62.35 | 83.61 | 64.6 | 48.49 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm_k03 | <= 1 | 0.5535 | 0.6107 | 0.5783 | 0.4997 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_dm_pkg | >= 1 | 80.82 | 100.3 | 86.95 | 82.03 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_dm_pkg | <= 1 | 0.4627 | 0.5076 | 0.4809 | 0.4205 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm_pkg | >= 1 | 7.49 | 9.966 | 7.366 | 5.689 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm_pkg | <= 1 | 0.4435 | 0.5191 | 0.4727 | 0.3702 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm_pkg_k03 | >= 1 | 6.669 | 8.886 | 6.455 | 5.063 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm_pkg_k03 | <= 1 | 0.5266 | 0.5875 | 0.5471 | 0.4709 | met | extracted bias, decap, lna_core, sf_buffer |
+| supply_sparam | <= 14.16 mA | 11.2 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
+| supply_power | <= 14.16 mA | 11.2 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
+| gain_step | >= 10 dB | 12.39 | 12.29 | 12.33 | 12.38 | met | extracted bias, decap, lna_core, sf_buffer |
+| gain_step_max | <= 14 dB | 12.55 | 12.46 | 12.45 | 12.52 | met | extracted bias, decap, lna_core, sf_buffer |
+| s11_low | <= -8 dB | -16.45 | -17.53 | -15.65 | -14.08 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_dm_low | >= 1 | 1086 | 1325 | 1067 | 1074 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_dm_low | <= 1 | 0.4624 | 0.5071 | 0.4807 | 0.4204 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm_low | >= 1 | 1282 | 1657 | 1256 | 1007 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm_low | <= 1 | 0.3782 | 0.4695 | 0.4125 | 0.2802 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_low | <= 20 MHz | 12.8 | 4.669 | 2.953 | 7.775 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_step_low | <= 40 MHz | 37.48 | 37.06 | 37.21 | 37.49 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_step_min_low | >= 0 MHz | 26.26 | 26.29 | 26.4 | 25.84 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_range_margin_low | >= 0 MHz | 110.5 | 30.35 | 32.11 | 18.06 | met | extracted bias, decap, lna_core, sf_buffer |
+| off_current | <= 1 uA | 0.2344 | 0.064 | 0.064 | 0.9181 | met | extracted bias, decap, lna_core, sf_buffer |
+| iref_off | >= 0 V | 0.0468 | 0.0471 | 0.0471 | 0.04835 | met | extracted bias, decap, lna_core, sf_buffer |
+| wake_up | <= 2 us | 0.8 | 1 | 1.1 | 0.6 | met | extracted bias, decap, lna_core, sf_buffer |
+| bias_start_en | >= 2.52 and <= 3.08 mA | 2.859 | 2.832 | 2.849 | 2.877 | met | extracted bias, decap, lna_core, sf_buffer |
+| model_gain_low | <= 1 dB | 0.01657 | 0.01603 | 0.02508 | 0.01179 | met | extracted bias, decap, lna_core, sf_buffer |
+| iip3_rise_low | >= 5 dB | 12.8 | 8.754 | 9.915 | 12.32 | met | extracted bias, decap, lna_core, sf_buffer |
 <!-- /results -->
 
 In the same run the buffer's outputs rest at 0.408 V (slow_cold) to 0.713 V (fast), 0.589 V at
 tt, the DC level that the passive mixer's switches see; a -18 dBm tone compresses the gain by
-0.62 dB at slow_cold and by 0.29 dB or less at the other corners (row compression_18dbm). During
+0.66 dB at slow_cold and by 0.31 dB or less at the other corners (row compression_18dbm). During
 that tone no thin gate oxide of the signal path sees more than 1.34 V (fast), set by an on trim
-switch's gate at the supply; an off switch's nodes rest at vmid, 0.54-0.66 V (row stress_18dbm,
-against the kit's 1.65 V), and no device more than 1.15 V from drain to source. Over 40
-fixed-seed mismatch samples at slow_cold the pair current stays within 2.528-2.995 mA (sigma
-0.091-0.093 mA), the sink current within 1.78-2.29 mA (sigma 0.12 mA a side) and the -18 dBm
-compression within 0.53-0.69 dB (rows pair_current_mc, pair_current_mc_n, compression_18dbm_mc).
-Through a package of 1 nH in vdd and 0.5 nH in vss, the common-mode K is 5.6 or more at k = 0.6
-and 5.0 or more at k = 0.3 (the _pkg rows).
+switch's gate at the supply; an off switch's nodes rest at vmid (row stress_18dbm, against the
+kit's 1.65 V), and no device more than 1.14 V from drain to source. Over 40 fixed-seed mismatch
+samples at slow_cold the pair current stays within 2.579-2.985 mA (sigma 0.083 mA), the sink
+current within 1.69-2.28 mA (sigma 0.12-0.13 mA a side) and the -18 dBm compression within
+0.59-0.75 dB (rows pair_current_mc, pair_current_mc_n, compression_18dbm_mc). Through a package of
+1 nH in vdd and 0.5 nH in vss, the common-mode K is 5.6 or more at k = 0.6 and 5.0 or more at
+k = 0.3 (the _pkg rows). The bias loop, now closed through the replica beside M1 and the drawn
+bias block, keeps 56.1 deg of phase margin or more (slow_cold; 65.9 deg with the bias block as its
+schematic, before), and the Cfix re-centred on the drawn blocks leaves every code's peak within
+12.8 MHz of 2.44 GHz at every corner in both modes (15.5 MHz before).
 
-In low gain the gain falls by 12.27-12.55 dB over the band at every corner (rows gain_step and
-gain_step_max), S11 stays at -14.0 dB or less and K above 800; the model's IIP3 rises by 8.4 dB
-(slow) to 12.6 dB (tt) over high gain's (row iip3_rise_low), and the noise figure is 6.2-9.6 dB,
+In low gain the gain falls by 12.29-12.55 dB over the band at every corner (rows gain_step and
+gain_step_max), S11 stays at -14.1 dB or less and K above 1000; the model's IIP3 rises by 8.8 dB
+(slow) to 12.8 dB (tt) over high gain's (row iip3_rise_low), and the noise figure is 6.2-9.7 dB,
 bound by no row. In power-down the amplifier draws 0.92 uA from vdd at fast and 105 C, its most,
-and 0.24 uA at tt and 105 C (row off_current, the chip's Iref excluded); it wakes to within 1 dB
+and 0.23 uA at tt and 105 C (row off_current, the chip's Iref excluded); it wakes to within 1 dB
 of its gain in 0.6-1.1 us (row wake_up). The largest input within the devices' ratings is -6.6
 dBm (fast) and -5.6 dBm (slow_cold) in high gain, +4.5 and +3.4 dBm in low gain
-(doc/safe_input.md, a run outside CI).
+(doc/safe_input.md, a run outside CI on the amplifier before its bias, buffer and decoupling were
+drawn; power-down's is not stated yet, design review E4).
 
 The datasheet, doc/datasheet.md, gives the same run in full: the noise and gain budget, every
 trim code's peak and each bench's chosen code, stability with and without the package, the
@@ -233,10 +237,9 @@ the model's parameters file), KLayout, Magic, netgen and `signoff` must
 already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project needs all of them.
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
-list after the run. On this 8-core machine a whole CI run on a clean clone of commit ad363e6, with
-an empty HOME, took 1143 s (19 minutes), of which the sign-off's rows took 609 s and the eight
-planted circuit and model faults 445 s;
-held to two cores (`taskset -c 0,1`), the CI run of an earlier commit, ee6c17c, took 1506 s.
+list after the run. On this 8-core machine a whole CI run on a clean clone of commit 9e5ab48, with an empty HOME,
+took 1457 s (24 minutes), of which the blocks' own sign-offs' checks took 88 s, the top
+level's rows 763 s and its eight planted circuit and model faults 542 s.
 
 The make targets are these.
 

@@ -7,9 +7,17 @@ DRC in the kit's deck, LVS, C-only extraction, a LEF view that Magic writes from
 block alone from a short bench with its real load. Every row of signoff/duclna.toml is judged on
 the four extracted netlists; the wires between blocks stay the top level's estimated loads
 (cells/duclna.spice) until the blocks are assembled into one macro. The table gives the blocks as
-@BLOCK_RUN@ signed them off.
+the CI run of commit 9e5ab48 signed them off.
 
-@BLOCK_TABLE@
+| block | size (um) | LVS | wiring (fF) | own row | worst over the corners |
+|---|---|---|---|---|---|
+| lna_core | 114.3 x 44.9 | 49 devices, 17 ports | 447 | trim, at most 20 MHz (the other blocks as schematics) | 13.44 MHz (tt) |
+| bias | 207.6 x 258.3 | 62 devices, 14 ports | 1477 | bias_sink_current, 380-440 uA | 401.2-419.2 uA |
+| sf_buffer | 72.3 x 27.1 | 11 devices, 8 ports | 198 | sf_buffer_gain, at least -2.2 dB | -1.99 dB (slow) |
+| decap | 341.0 x 79.6 | 6 devices, 2 ports | 144 | decap_z, at most 10 ohm | 8.60 ohm (slow_cold) |
+
+LVS counts devices after signoff merges parallel fingers. Each block's run also passed its planted
+faults (two layout faults in the core, one in bias, one in decap).
 
 ## 1. The netlists that sign off
 
@@ -64,7 +72,7 @@ about 20 MHz lower than before: trim_range_margin read -2.4 MHz at slow (code 0 
 2.44 GHz). Cfix was re-centred once on these final netlists, from 13.4 to 13.2 um a plate (a
 first step to 13.165 um overshot: the worst error rose to 16.7 MHz, low gain at tt). With 13.2 um
 the trim bench at the four corners (`signoff sim signoff/duclna.toml trim --corner
-tt,slow,slow_cold,fast --samples 0` on commit @CFIX_COMMIT@) read these errors, in MHz:
+tt,slow,slow_cold,fast --samples 0` on commit 4592bb8) read these errors, in MHz:
 
 | corner | high gain | low gain |
 |---|---|---|
@@ -150,5 +158,5 @@ judged with the whole extracted capacitance.
 In the bias block, the gate feeds leave the feed resistors on short stubs: gp and gn carry 1.4 and
 1.0 fF there, within the core's 20 fF for the gate net. The loop's nodes carry more: replica 177
 fF (beside its 8.1 pF of compensation) and rgate 49 fF; row bias_phase_margin is judged with them
-(56.1 deg at slow_cold on a run of the bias_loop bench on commit d52ccd2, 65.4 deg with the bias
-block as its schematic).
+(56.1 deg at slow_cold in the CI run of 9e5ab48, against 65.4 deg with the bias block as its
+schematic on a run of the bias_loop bench on the redrawn core).
