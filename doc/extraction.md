@@ -67,8 +67,9 @@ and the first CI run with every block drawn (c8fe0e9) spent 1030 s on the top le
 the joining script writes each side's alike one-finger followers as one instance with m, the
 count (46 inner fingers and 2 end fingers a side, whose junction areas differ): the model sees the
 same fingers, and the trim bench at tt and slow reads the same errors as the split form to the
-last printed digit (4.66 and 12.08 MHz high gain, 12.80 and 4.67 MHz low gain). On the drawn core and buffer the tank then sat
-about 20 MHz lower than before: trim_range_margin read -2.4 MHz at slow (code 0 peaked below
+last printed digit (4.66 and 12.08 MHz high gain, 12.80 and 4.67 MHz low gain).
+
+On the drawn core and buffer the tank sat about 20 MHz lower than before: trim_range_margin read -2.4 MHz at slow (code 0 peaked below
 2.44 GHz). Cfix was re-centred once on these final netlists, from 13.4 to 13.2 um a plate (a
 first step to 13.165 um overshot: the worst error rose to 16.7 MHz, low gain at tt). With 13.2 um
 the trim bench at the four corners (`signoff sim signoff/duclna.toml trim --corner
