@@ -13,8 +13,14 @@ duclna off: supply current in power-down, block by block, and the reference pin
 * current is a few nA.
 *
 * Iref is excluded from the figure: it comes from the chip's supply (Vchip),
-* not through Vdd, and it is zero in power-down. So are the pins' drivers (en,
-* lg, t0-t2), which the chip's logic feeds from its own supply as well.
+* not through Vdd, and it is zero in power-down. The pins' drivers (en, lg,
+* t0-t2) are ideal sources, the chip's logic, whose current no supply carries.
+*
+* The fixture gives the edge and the chip's supply (ten, iref_chip). The port
+* is 50 ohm to vss a side, no source: the fixture's port source with no tone
+* (benches/source.inc) holds the same nodes through ideal sources, and in a
+* scratch run at tt moved the figures in their sixth digit and the fA of the
+* decoupling's current by 3%: solver noise, kept out.
 *
 * The top level has one vdd pin. To read each block's share, the deck holds a
 * second copy of the top level (benches/duclna_split.inc, the same netlist with
@@ -37,38 +43,15 @@ duclna off: supply current in power-down, block by block, and the reference pin
 * level left at the end on the held gates (gp, gn, vcas, vcas_hg, vcas_lg,
 * ibsf), which must sit at vss.
 
-.param code=4 kload=0.6 pin_lg=0 tup=100n toff=3u tedge=100p
-.param bit0={code - 2*floor(code/2)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit2={floor(code/4)}
-
-* supplies: the IP's vdd for the whole amplifier, another for the split copy,
-* and the chip's for its reference current
-Vdd    vdd   0 DC {vdd} PWL(0 0 {tup} {vdd})
-Vdds   vdds  0 DC {vdd} PWL(0 0 {tup} {vdd})
-Vchip  chip  0 DC {vdd} PWL(0 0 {tup} {vdd})
-
-* the chip's logic: en high with the supply, falling at toff; lg static
-Vsw    sw    0 DC 1 PWL(0 1 {toff} 1 {toff+tedge} 0)
-Ben    end   0 V = v(chip) * v(sw)
-Elg    lgd   0 chip 0 {pin_lg}
-Et0    t0d   0 chip 0 {bit0}
-Et1    t1d   0 chip 0 {bit1}
-Et2    t2d   0 chip 0 {bit2}
-Rt0    t0d   t0 1k
-Rt1    t1d   t1 1k
-Rt2    t2d   t2 1k
-
-* whole amplifier
-Ren    end   en 1k
-Rlg    lgd   lg 1k
-Iref   chip  iref PWL(0 0 {tup} 100u {toff} 100u {toff+tedge} 0)
+.param code=4 kload=0.6 tup=100n start=0 toff=3u
+.include benches/fixture.inc
+* en falls at toff with the chip's 100 uA, which comes from Vchip
+.param pin_en=0 ten={toff} iref_chip=1
 Rsp    rfin_p 0 50
 Rsn    rfin_n 0 50
-XCmixp mixp  0 cap_cmim w=12.9u l=12.9u
-XCmixn mixn  0 cap_cmim w=12.9u l=12.9u
-.include cells/duclna.spice
-Xdut rfin_p rfin_n mixp mixn iref t0 t1 t2 en lg vdd 0 duclna kload={kload}
+
+* a second supply for the split copy
+Vdds   vdds  0 DC {vdd} PWL(0 0 {tup} {vdd})
 
 * split copy, a 0 V source in each block's supply
 Rens   end   ens 1k

@@ -22,29 +22,14 @@ duclna wake: from en rising to the gain within 1 dB of its settled value
 * search runs in high gain whatever the mode, since a radio steps its gain
 * without trimming again.
 
-.param code=4 kload=0.6 pin_lg=0 tup=100n ton=1u tedge=100p vs_peak=8.94m
+.param code=4 kload=0.6 tup=100n start=0 ton=1u vs_peak=8.94m
 .param tlast={ton+2.5u} tref1={ton+4u} tref2={ton+4.3u}
-.param bit0={code - 2*floor(code/2)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit2={floor(code/4)}
 
-* supply, en low until ton, then the chip's logic edge; the reference with it
-* DC values are the on state, for the trim search's .ac
-Vdd    vdd   0 DC {vdd} PWL(0 0 {tup} {vdd})
-Vsw    sw    0 DC 1 PWL(0 0 {ton} 0 {ton+tedge} 1)
-Ben    end   0 V = v(vdd) * v(sw)
-Ren    end   en 1k
-Elg    lgd   0 vdd 0 {pin_lg}
-Rlg    lgd   lg 1k
-Iref   vdd   iref DC 100u PWL(0 0 {ton} 0 {ton+tedge} 100u)
-
-* static trim levels through a driver's resistance
-Et0    t0d   0 vdd 0 {bit0}
-Et1    t1d   0 vdd 0 {bit1}
-Et2    t2d   0 vdd 0 {bit2}
-Rt0    t0d   t0 1k
-Rt1    t1d   t1 1k
-Rt2    t2d   t2 1k
+* the fixture: the supply from zero; en low until ton, then the chip's logic
+* edge, and the reference with it. DC values are the on state, for the trim
+* search's .ac.
+.include benches/fixture.inc
+.param pin_en=1 ten={ton}
 
 * windows: 8 ns of tone ending at ton + 0.1 us, + 0.2 us, ... + 2.5 us, then
 * two late windows ending at tref1 and tref2
@@ -61,14 +46,6 @@ Esp    vsp   0 vs 0 0.5
 Esn    vsn   0 vs 0 -0.5
 Rsp    vsp   rfin_p 50
 Rsn    vsn   rfin_n 50
-
-* passive mixer input, 250 fF a side
-XCmixp mixp  0 cap_cmim w=12.9u l=12.9u
-XCmixn mixn  0 cap_cmim w=12.9u l=12.9u
-
-* amplifier
-.include cells/duclna.spice
-Xdut rfin_p rfin_n mixp mixn iref t0 t1 t2 en lg vdd 0 duclna kload={kload}
 
 .options method=gear reltol=1e-4
 .csparam ton={ton}

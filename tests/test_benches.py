@@ -17,12 +17,36 @@ LOOPS = ("while", "repeat", "dowhile", "foreach")
 BLOCKS = LOOPS + ("if",)
 
 
-def expanded(path):
+# a control variable set to a word, and where a line reads it: set fig_sfx = _low, {$fig_sfx}
+SET = re.compile(r'^\s*set\s+(\w+)\s*=\s*"?([A-Za-z0-9_.]*)"?\s*$', re.IGNORECASE)
+VARIABLE = re.compile(r"\{\$(\w+)\}")
+# decks on the fixture that hold the trim code fixed, each with its reason
+FIXED_CODE = {"off": "in power-down the bank's switches and returns reach no supply but vmid, "
+                     "which the en_on inverter drops to vss"}
+
+
+def inlined(path):
     lines = []
     for line in path.read_text().splitlines():
         match = INCLUDE.match(line)
-        lines += expanded(ROOT / match.group(1)) if match else [line]
+        lines += inlined(ROOT / match.group(1)) if match else [line]
     return lines
+
+
+def substituted(lines):
+    """{$name} read from the last `set name = word` above it: an include inlined
+    in the control section runs with the variables set just before it."""
+    values, out = {}, []
+    for line in lines:
+        out.append(VARIABLE.sub(lambda match: values.get(match.group(1), match.group(0)), line))
+        match = SET.match(line)
+        if match:
+            values[match.group(1)] = match.group(2)
+    return out
+
+
+def expanded(path):
+    return substituted(inlined(path))
 
 
 def control(lines):
@@ -67,7 +91,7 @@ def device_probes(text):
 
 
 def uses_trim(deck):
-    return "benches/fixture" in deck.read_text()
+    return "benches/fixture" in deck.read_text() and deck.stem not in FIXED_CODE
 
 
 def test_there_are_decks():
@@ -80,6 +104,8 @@ def test_each_figure_once_and_outside_loops(deck):
     found = figures(lines)
     names = [name for name, _ in found]
     assert names, "the deck prints no figure"
+    assert not [line for line in lines if line.strip().startswith("echo") and "{$" in line], \
+        "a figure's suffix is set nowhere above it"
     assert len(names) == len(set(names)), f"printed twice: {names}"
     assert not [name for name, looped in found if looped], "a figure is printed inside a loop"
     if uses_trim(deck):
@@ -99,6 +125,20 @@ def test_trim_search_runs_before_the_figures(deck):
     chosen = max(i for i, line in enumerate(lines) if line.strip() == "alterparam code = $&trim_code")
     first = min(i for i, line in enumerate(lines) if FIGURE.match(line))
     assert chosen < first
+
+
+@pytest.mark.parametrize("name", sorted(FIXED_CODE))
+def test_fixed_code_decks_run_no_trim_search(name):
+    deck = ROOT / "benches" / f"{name}.sp"
+    assert "benches/fixture" in deck.read_text()
+    assert "trim_select" not in "\n".join(expanded(deck))
+
+
+def test_suffix_known_answer():
+    lines = ['set fig_sfx = ""', 'echo "step_min{$fig_sfx}_mhz = $&x"',
+             "set fig_sfx = _low", 'echo "step_min{$fig_sfx}_mhz = $&x"', 'echo "a{$unset} = 1"']
+    assert [name for name, _ in figures(substituted(lines))] == ["step_min_mhz", "step_min_low_mhz"]
+    assert substituted(lines)[-1] == 'echo "a{$unset} = 1"'
 
 
 def test_there_are_bench_files():
