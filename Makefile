@@ -54,12 +54,20 @@ mc: netlist
 	signoff sim $(CONFIG) ac --corner slow,slow_cold --samples 40 --at vdd=$(VDD)
 	signoff sim $(CONFIG) power compression --corner slow_cold --samples 40 --at vdd=$(VDD)
 
-# every bench once at the crossings of the ranges, outside CI
-CROSSINGS := fast_hot_low slow_mos_fast_passives fast_mos_slow_passives fs_cold_low sf_hot_high
+# every bench of the amplifier once at the crossings of the ranges, outside CI, both gain modes
+# (each bench reads both); the off bench at each crossing's own temperature, in place of its
+# rows' -40 and 105 C (doc/crossings.md records the run)
+CROSSINGS_HOT  := fast_hot_low,slow_mos_fast_passives,sf_hot_high
+CROSSINGS_COLD := fast_mos_slow_passives,fs_cold_low
+BENCHES         = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in \
+                      tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 crossings: netlist
-	@for corner in $(CROSSINGS); do \
-	    signoff sim signoff/extra/crossings.toml tran ac noise trim headroom bias_loop sparam sparam_pkg kick power gate compression \
-	        --corner $$corner --samples 0 || exit 1; done
+	signoff sim signoff/extra/crossings.toml $(filter-out off,$(BENCHES)) \
+	    --corner $(CROSSINGS_HOT),$(CROSSINGS_COLD) --samples 0 --out build/signoff/crossings
+	signoff sim signoff/extra/crossings.toml off --corner $(CROSSINGS_HOT) --at temp=105 \
+	    --samples 0 --out build/signoff/crossings_off_hot
+	signoff sim signoff/extra/crossings.toml off --corner $(CROSSINGS_COLD) --at temp=-40 \
+	    --samples 0 --out build/signoff/crossings_off_cold
 
 # the largest input tone within the devices' ratings, in each gain mode at fast and
 # slow_cold, outside CI (doc/safe_input.md records its run)
