@@ -11,7 +11,7 @@ TEMP    ?= 27
 
 include inductor/Makefile.inc
 
-.PHONY: deps test signoff sim mc crossings safe-input gds rules netlist blocks layout model-check datasheet
+.PHONY: deps test signoff sim mc crossings safe-input pad-sweep gds rules netlist blocks layout model-check datasheet
 
 # process letter to the configuration's corner of that process
 corner_name = $(if $(filter ss,$(CORNER)),slow,$(if $(filter ff,$(CORNER)),fast,$(CORNER)))
@@ -73,6 +73,11 @@ crossings: netlist
 # slow_cold, outside CI (doc/safe_input.md records its run)
 safe-input: netlist
 	signoff sim signoff/extra/safe_input.toml safe_input --corner fast,slow_cold --samples 0
+
+# the largest pad capacitance a side that keeps S11 and the noise figure, at tt and at fast
+# (the corner of the worst S11), outside CI (doc/pad.md records its run)
+pad-sweep: netlist
+	signoff sim signoff/extra/pad.toml pad_sparam pad_noise --corner tt,fast --samples 0
 
 # drawn blocks: each one's script writes its GDS; the own wide-line spacing check reads it;
 # Magic extracts it and layout/join_fingers.py writes the netlist that signs off
