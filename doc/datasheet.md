@@ -41,7 +41,7 @@ The top level (cells/duclna.spice) has the following ports.
 
 | port | direction | function |
 |---|---|---|
-| `rfin_p, rfin_n` | in | 100 ohm differential RF input, AC-coupled through 10 pF |
+| `rfin_p, rfin_n` | in | 100 ohm differential RF input, AC-coupled through 10 pF; takes up to 300 fF a side to vss from the pad and its ESD devices, the sweep's top (at fast S11 -10.5 dB, noise figure +0.11 dB; doc/pad.md, `make pad-sweep` on commit 6ad5e85, landed as f285211) |
 | `mixp, mixn` | out | RF output into the passive mixer, 250 fF a side |
 | `iref` | in | bias reference, 100 uA sourced from vdd into a diode (about 0.6 V) |
 | `t0, t1, t2` | in | static trim code, binary, t2 the most significant bit; 1 = vdd |
