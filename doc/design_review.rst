@@ -385,7 +385,7 @@ against the voltages at a -18 dBm tone, and the bias currents under mismatch.
 Held once the modes had landed, before the bias block, the buffer and the decoupling were drawn:
 the plan's step 6, the cells, the configurations, the fault patches and the benches that read
 nets inside blocks, with scratch runs of bias and buffer written one finger per device. E4 and E5
-belong to the next issue and are open in signoff/pending.
+were taken up in the issue after the drawing.
 
 .. list-table::
    :header-rows: 1
@@ -437,6 +437,8 @@ belong to the next issue and are open in signoff/pending.
    * - E5
      - The crossings predate the modes: off and wake were never run there
      - medium
-     - Not built yet: `make crossings` is to run every bench, doc/crossings.md re-run on the
-       drawn blocks
-     - open in signoff/pending (review_e5)
+     - ``make crossings`` runs every bench of signoff/duclna.toml at the five crossings in one
+       run, and the off bench at each crossing's own temperature
+     - doc/crossings.md, re-run on the four drawn blocks (sources of 496bbaa with the target of
+       295214f): every row met at every crossing in both gain modes, off current 0.80 uA at most
+       (fast_hot_low), wake-up 0.6-0.8 us

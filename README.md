@@ -215,6 +215,11 @@ dBm (fast) and -5.6 dBm (slow_cold) in high gain, +4.5 and +3.4 dBm in low gain
 (doc/safe_input.md, a run outside CI on the amplifier before its bias, buffer and decoupling were
 drawn; power-down's is not stated yet, design review E4).
 
+Outside CI, every bench ran at five crossings of the ranges on the drawn blocks, in both gain
+modes and in power-down, and every row held (doc/crossings.md); and the input takes up to 300 fF
+a side from the pad and its ESD devices to vss, the sweep's top, with S11 at -10.5 dB or less and
+the noise figure within 0.11 dB at tt and fast (doc/pad.md).
+
 The datasheet, doc/datasheet.md, gives the same run in full: the noise and gain budget, every
 trim code's peak and each bench's chosen code, stability with and without the package, the
 output level and compression, mismatch, the inductor fit, the model's agreement and the plots.
@@ -256,13 +261,14 @@ The make targets are these.
 | `make layout` | the blocks, then `signoff run signoff/BLOCK.toml` on each: DRC, LVS, C-only extraction, LEF, its own row and faults |
 | `make test` | pytest: the fitter, the RF measurements, the benches' structure and the layout scripts |
 | `make signoff` | the blocks, then `signoff run` on each block's configuration and on signoff/duclna.toml, the benches' trim codes compared at each corner, the pending list, and each run's verdict with the checks that failed |
-| `make crossings` | every bench once at five crossings of the ranges, outside CI (signoff/extra/crossings.toml) |
+| `make crossings` | every bench once at five crossings of the ranges, both gain modes, the off bench at each crossing's temperature, outside CI (signoff/extra/crossings.toml, doc/crossings.md) |
+| `make pad-sweep` | outside CI: 0-300 fF from each input pin to vss at tt and fast, S11 in both gain modes and the noise figure at each step (signoff/extra/pad.toml, doc/pad.md) |
 | `make safe-input` | outside CI: a tone stepped from -24 to +10 dBm at fast and slow_cold in each gain mode, the largest input within the devices' ratings (signoff/extra/safe_input.toml, doc/safe_input.md) |
 | `make model-check CORNER=ss VDD=1.08 TEMP=-40` | the model bench at that point: block benches, the model in Icarus, its figures beside the transistors' |
 | `make iip3-check` | outside CI: the model bench at tt (or CORNER), then a two-tone transient of the whole circuit at the model's tones and level (model/iip3_check.py) |
 | `make datasheet` | doc/datasheet.md, its plots in doc/plots and the README's results table, from the last `make signoff` (RUN names the run) |
 
-`make sim`, `make mc`, `make crossings` and `make safe-input` build the blocks' netlists first.
+`make sim`, `make mc`, `make crossings`, `make safe-input` and `make pad-sweep` build the blocks' netlists first.
 
 Another inductor can be fitted from a short table: `python3 inductor/fit.py TABLE.csv OUT.spice`.
 The table needs at least one inductance row (Im(1/Y11)/w) and a Q (the peak Q with its frequency,
@@ -327,5 +333,6 @@ doc/design_review.rst holds the design review table and doc/failures.md the desi
 doc/extraction.md gives each drawn block's signed-off netlist, the followers' form and the tank, the
 re-centred Cfix and the wiring against its budget; doc/kit-noise.md records the
 check that the kit's devices make noise in .noise, doc/crossings.md the benches at five
-crossings of the ranges (`make crossings`), and doc/safe_input.md the largest input within the
+crossings of the ranges (`make crossings`), doc/pad.md the pad capacitance the input allows
+(`make pad-sweep`), and doc/safe_input.md the largest input within the
 devices' ratings in each gain mode (`make safe-input`).
