@@ -69,8 +69,9 @@ crossings: netlist
 	signoff sim signoff/extra/crossings.toml off --corner $(CROSSINGS_COLD) --at temp=-40 \
 	    --samples 0 --out build/signoff/crossings_off_cold
 
-# the largest input tone within the devices' ratings, in each gain mode at fast and
-# slow_cold, outside CI (doc/safe_input.md records its run)
+# the largest input tone within the devices' ratings, in each gain mode and in power-down
+# (en low, the chip's reference off) at fast and slow_cold, outside CI (doc/safe_input.md
+# records its run)
 safe-input: netlist
 	signoff sim signoff/extra/safe_input.toml safe_input --corner fast,slow_cold --samples 0
 

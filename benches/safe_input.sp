@@ -10,7 +10,7 @@
 * every signal device is read from node voltages (SG13G2 Process
 * Specification, sections 2.1 and 2.2). The largest safe input is where the
 * first of the two crosses its rating, interpolated in dB between the two
-* levels around the crossing.
+* levels around the crossing. Each state is stepped up to its first crossing.
 * Available power from 100 ohm: Vs = 2 sqrt(2 R P) peak.
 *
 * Power-down is the state in which the strongest tone reaches the port: the
@@ -85,13 +85,24 @@ while mode < 3
     save $stress_nodes
     tran $&tone_step $&tone_stop $&tone_read $&tone_step
 .include benches/stress.inc
-    echo "mode $&mode level $&dbm dBm: gate $&stress_most V ($stress_by), drain-source $&stress_ds_most V ($stress_ds_by)"
-    * the gate feeds' far end and the held gate: how much of the tone gets past the feeds
-    let feed_far = vecmax(abs(v(xdut.xbias.filtered)))
-    let feed_across = vecmax(abs(v(xdut.gp) - v(xdut.xbias.filtered)))
-    let held_gate = vecmax(abs(v(xdut.rgate)))
-    let bias_most = max(stress_each[16], stress_each[17])
-    echo "mode $&mode level $&dbm dBm: feeds' far end $&feed_far V, across a feed $&feed_across V, rgate $&held_gate V, gate hold and driver $&bias_most V"
+    * a transient that stops leaves no vectors, and stress.inc reads 0 V: say so,
+    * and if no rating was crossed yet, the level before is the most that is known
+    if stress_most = 0
+      echo "mode $&mode level $&dbm dBm: the transient stopped, no reading"
+      if found = 0
+        let found = 1
+        let safe = dbm - 2
+        set safe_by = "no device up to the level before; the transient stopped at the next"
+      end
+    else
+      echo "mode $&mode level $&dbm dBm: gate $&stress_most V ($stress_by), drain-source $&stress_ds_most V ($stress_ds_by)"
+      * the gate feeds' far end and the held gate: how much of the tone gets past the feeds
+      let feed_far = vecmax(abs(v(xdut.xbias.filtered)))
+      let feed_across = vecmax(abs(v(xdut.gp) - v(xdut.xbias.filtered)))
+      let held_gate = vecmax(abs(v(xdut.rgate)))
+      let bias_most = max(stress_each[16], stress_each[17])
+      echo "mode $&mode level $&dbm dBm: feeds' far end $&feed_far V, across a feed $&feed_across V, rgate $&held_gate V, gate hold and driver $&bias_most V"
+    end
     * each rating's margin; at the first level past either, interpolate from the level before
     let gate_margin = gate_limit - stress_most
     let ds_margin = ds_limit - stress_ds_most
@@ -128,6 +139,11 @@ while mode < 3
     let last_ds = ds_margin
     destroy
     let level = level + 1
+    * past the first crossing no level adds to the figure: the state ends there
+    * (in power-down the transient stopped at +8 and +10 dBm, beyond M1's rating)
+    if found = 1
+      let level = levels
+    end
   end
   let safe_at[mode] = safe
   if mode = 0
