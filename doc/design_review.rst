@@ -432,8 +432,12 @@ were taken up in the issue after the drawing.
    * - E4
      - No safe input is stated for power-down
      - medium
-     - Not built yet: `make safe-input` is to step the tone with en low as well
-     - open in signoff/pending (review_e4)
+     - ``make safe-input`` also steps the tone with en low and the chip's reference off, at
+       fast and slow_cold, reading the signal devices and the bias devices on rgate, and each
+       state stops at its first crossing
+     - doc/safe_input.md (``make safe-input`` on c6a01d3, landed as 05202b3): power-down's limit
+       is +5.3 dBm (fast) and +5.9 dBm (slow_cold), set by M1p's gate to source, above both gain
+       modes' (-6.4 and -5.2 dBm in high gain); datasheet section 9
    * - E5
      - The crossings predate the modes: off and wake were never run there
      - medium

@@ -438,6 +438,9 @@ for net, y in track_y.items():
 for net in ("iref", "vcas", "vcas_hg", "vcas_lg", "ibsf", "vmid", "replica", "rgate",
             "en", "lg", "vdd", "vss"):
     label(net, "Metal2 text", CH_LEFT + 0.5, track_y[net])
+# inner nets that the safe-input bench reads: labels only, no LEF pins (layout/lef.tcl)
+for net in ("filtered", "en_b", "mirror"):
+    label(net, "Metal2 text", CH_LEFT + 0.5, track_y[net])
 
 # Metal3 lines of different nets must keep 0.21 um apart
 for i, (net_a, xa1, xa2, a1, a2) in enumerate(drops):

@@ -404,10 +404,12 @@ def section_large_signal(run):
 
 # The largest safe input is a run outside CI (`make safe-input`), recorded in doc/safe_input.md.
 SAFE_INPUT = (
-    ("fast", "-6.6 dBm (an off trim switch's gate oxide)", "+4.5 dBm (M1's gate to source)"),
-    ("slow_cold", "-5.6 dBm (an off trim switch's drain to source)", "+3.4 dBm (M1's gate to source)"),
+    ("fast", "-6.4 dBm (an off trim switch's gate oxide)", "+4.6 dBm (M1's gate to source)",
+     "+5.3 dBm (M1's gate to source)"),
+    ("slow_cold", "-5.2 dBm (an off trim switch's drain to source)", "+3.4 dBm (M1's gate to source)",
+     "+5.9 dBm (M1's gate to source)"),
 )
-SAFE_INPUT_RUN = "`make safe-input` on commit 9e7116d, extracted core"
+SAFE_INPUT_RUN = "`make safe-input` on commit c6a01d3, landed as 05202b3, every block extracted"
 
 
 def temp_folder(run, bench, corner, temp):
@@ -461,7 +463,7 @@ def section_modes(run):
         ("wake", "wake_up_us", "wake-up to within 1 dB of the settled gain (us)"),
         ("wake", "wake_gain_db", "settled gain after wake-up (dB)"),
         ("bias_loop", "pair_current_en_ma", "pair current, en rising after the supply (mA)")))
-    safe = [(corner, high_text, low_text) for corner, high_text, low_text in SAFE_INPUT]
+    safe = list(SAFE_INPUT)
     return "\n\n".join((
         "## 9. Modes",
         "Two static pins from the chip's logic set the mode: en (1 = on) and lg (1 = low gain); "
@@ -492,8 +494,10 @@ def section_modes(run):
         table(("figure",) + CORNERS, off),
         f"**Largest safe input** ({SAFE_INPUT_RUN}; doc/safe_input.md): the largest tone at "
         "which no device passes the kit's ratings (SG13G2 Process Specification, sections 2.1 "
-        "and 2.2: VGS at most 1.65 V, BVDSS at least 2.0 V), and the device that sets it.",
-        table(("corner", "high gain", "low gain"), safe),
+        "and 2.2: VGS at most 1.65 V, BVDSS at least 2.0 V), and the device that sets it. In "
+        "power-down, when the radio's own transmitter leaks into the port, en is low and the "
+        "chip's reference off.",
+        table(("corner", "high gain", "low gain", "power-down"), safe),
     ))
 
 

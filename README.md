@@ -74,7 +74,7 @@ it gp and gn, is held at vss; the mid-supply divider is fed from the en inverter
 the reference's two diodes while a pmos holds iref at vdd, so that the chip's current source
 carries nothing; the buffer's sink gates are held at vss and a pmos header opens the followers'
 drains, whose gates the load holds at vdd. The datasheet's section 9 gives both modes at every
-corner and the largest safe input in each (doc/safe_input.md).
+corner and the largest safe input in each, power-down included (doc/safe_input.md).
 
 Every block is drawn by one short klayout.db script, layout/BLOCK.py (the kit's PCells placed one
 at a time, straight typed wires, named constants), and signed off on its own configuration,
@@ -210,10 +210,10 @@ gain_step_max), S11 stays at -14.1 dB or less and K above 1000; the model's IIP3
 (slow) to 12.8 dB (tt) over high gain's (row iip3_rise_low), and the noise figure is 6.2-9.7 dB,
 bound by no row. In power-down the amplifier draws 0.92 uA from vdd at fast and 105 C, its most,
 and 0.23 uA at tt and 105 C (row off_current, the chip's Iref excluded); it wakes to within 1 dB
-of its gain in 0.6-1.1 us (row wake_up). The largest input within the devices' ratings is -6.6
-dBm (fast) and -5.6 dBm (slow_cold) in high gain, +4.5 and +3.4 dBm in low gain
-(doc/safe_input.md, a run outside CI on the amplifier before its bias, buffer and decoupling were
-drawn; power-down's is not stated yet, design review E4).
+of its gain in 0.6-1.1 us (row wake_up). The largest input within the devices' ratings is -6.4
+dBm (fast) and -5.2 dBm (slow_cold) in high gain, +4.6 and +3.4 dBm in low gain, and +5.3 and
++5.9 dBm in power-down, when the radio's own transmitter leaks into the port (doc/safe_input.md,
+a run outside CI on the drawn blocks).
 
 Outside CI, every bench ran at five crossings of the ranges on the drawn blocks, in both gain
 modes and in power-down, and every row held (doc/crossings.md); and the input takes up to 300 fF
@@ -263,7 +263,7 @@ The make targets are these.
 | `make signoff` | the blocks, then `signoff run` on each block's configuration and on signoff/duclna.toml, the benches' trim codes compared at each corner, the pending list, and each run's verdict with the checks that failed |
 | `make crossings` | every bench once at five crossings of the ranges, both gain modes, the off bench at each crossing's temperature, outside CI (signoff/extra/crossings.toml, doc/crossings.md) |
 | `make pad-sweep` | outside CI: 0-300 fF from each input pin to vss at tt and fast, S11 in both gain modes and the noise figure at each step (signoff/extra/pad.toml, doc/pad.md) |
-| `make safe-input` | outside CI: a tone stepped from -24 to +10 dBm at fast and slow_cold in each gain mode, the largest input within the devices' ratings (signoff/extra/safe_input.toml, doc/safe_input.md) |
+| `make safe-input` | outside CI: a tone stepped from -24 dBm in 2 dB steps at fast and slow_cold in each gain mode and in power-down, the largest input within the devices' ratings (signoff/extra/safe_input.toml, doc/safe_input.md) |
 | `make model-check CORNER=ss VDD=1.08 TEMP=-40` | the model bench at that point: block benches, the model in Icarus, its figures beside the transistors' |
 | `make iip3-check` | outside CI: the model bench at tt (or CORNER), then a two-tone transient of the whole circuit at the model's tones and level (model/iip3_check.py) |
 | `make datasheet` | doc/datasheet.md, its plots in doc/plots and the README's results table, from the last `make signoff` (RUN names the run) |
@@ -335,4 +335,4 @@ re-centred Cfix and the wiring against its budget; doc/kit-noise.md records the
 check that the kit's devices make noise in .noise, doc/crossings.md the benches at five
 crossings of the ranges (`make crossings`), doc/pad.md the pad capacitance the input allows
 (`make pad-sweep`), and doc/safe_input.md the largest input within the
-devices' ratings in each gain mode (`make safe-input`).
+devices' ratings in each gain mode and in power-down (`make safe-input`).

@@ -404,3 +404,12 @@ note 48) took about 33 minutes: the top level's rows 1030 s and its faults 815 s
 Fix: layout/join_fingers.py writes each set of alike follower fingers once with m (--copies), the
 same fingers to the model in 11 devices instead of 103: the trim bench reads the same errors, and
 the model bench took 128 s at tt on two cores.
+
+## 51. A stopped transient read as a safe level
+The first run of the safe-input bench with power-down (7fdb865) stopped its power-down transient
+with "timestep too small" at +10 dBm at fast and at +8 and +10 dBm at slow_cold, past the crossing
+(M1's gate above 2 V there), and `make safe-input` failed. Reading why showed a worse fault:
+benches/stress.inc took the vectors of a transient that had stopped as 0 V, which the bench would
+have judged within the ratings. Fix: each state is stepped only up to its first crossing, and a
+transient that stops is reported as such; where one stops before any crossing, the level before
+it is given as the most that is known (doc/safe_input.md).
