@@ -80,7 +80,7 @@ Every block is drawn by one short klayout.db script, layout/BLOCK.py (the kit's 
 at a time, straight typed wires, named constants), and signed off on its own configuration,
 signoff/BLOCK.toml, before the top level: DRC in the kit's deck, LVS, C-only extraction, a LEF
 view written by Magic from the GDS, and one row on the block alone from a short bench with its
-real load. In the CI run of commit 9e5ab48 every block's run ended SIGNOFF PASS:
+real load. In the CI run of commit 2055c69 every block's run ended SIGNOFF PASS:
 
 | block | size (um, from its LEF) | matching | own row | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ capacitance (doc/extraction.md, section 4).
 ## 2. Results
 
 <!-- results: made by scripts/datasheet.py -->
-Figures are from the CI run of commit 9e5ab48 (.ci/run on a clean clone, empty HOME, 1457 s).
+Figures are from the CI run of commit 2055c69 (.ci/run on a clean clone, empty HOME, 1397 s).
 Each corner shows the worst value, and mismatch rows the worst of their samples.
 'extracted' names the drawn blocks whose extracted netlists the row ran on (fingers
 joined as doc/extraction.md gives, Magic's capacitances kept), any other block being its
@@ -242,9 +242,9 @@ the model's parameters file), KLayout, Magic, netgen and `signoff` must
 already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project needs all of them.
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
-list after the run. On this 8-core machine a whole CI run on a clean clone of commit 9e5ab48, with an empty HOME,
-took 1457 s (24 minutes), of which the blocks' own sign-offs' checks took 88 s, the top
-level's rows 763 s and its eight planted circuit and model faults 542 s.
+list after the run. On this 8-core machine a whole CI run on a clean clone of commit 2055c69, with an empty HOME,
+took 1397 s (23 minutes), of which the blocks' own sign-offs' checks took 80 s, the top level's
+rows 733 s and its eight planted circuit and model faults 529 s.
 
 The make targets are these.
 
