@@ -146,11 +146,6 @@ def join(extracted, rf_size, plain=False, split=(), copies=()):
             if drain > source:
                 drain, source, params = source, drain, turned(params)
             key = ("copies", model, gate, drain, source, bulk, tuple(sorted(params.items())))
-            if key not in groups:
-                groups[key] = []
-                kept.append(key)
-            groups[key].append((drain, source, params))
-            continue
         elif plain and not {drain, gate, source, bulk} & set(split):
             key = ("plain", model, value(params["l"]), gate, frozenset((drain, source)), bulk)
         else:
@@ -210,22 +205,23 @@ def plain_instance(index, entry, drain, source, members):
             f"w={microns(width)} l={microns(length)} ng={fingers} pre_layout=0")
 
 
+def nets_after(args, flag):
+    """The arguments before FLAG and the nets after it (none without FLAG); FLAG with no net
+    after it is a usage error."""
+    if flag not in args:
+        return args, []
+    at = args.index(flag)
+    if at + 1 == len(args):
+        raise SystemExit(__doc__)
+    return args[:at], args[at + 1:]
+
+
 def main(argv):
     args = argv[1:]
     plain = "--plain" in args
     args = [arg for arg in args if arg != "--plain"]
-    copies = []
-    if "--copies" in args:
-        at = args.index("--copies")
-        args, copies = args[:at], args[at + 1:]
-        if not copies:
-            raise SystemExit(__doc__)
-    split = []
-    if "--split" in args:
-        at = args.index("--split")
-        args, split = args[:at], args[at + 1:]
-        if not split:
-            raise SystemExit(__doc__)
+    args, copies = nets_after(args, "--copies")
+    args, split = nets_after(args, "--split")
     if len(args) != 3:
         raise SystemExit(__doc__)
     extracted, out, schematic = (Path(arg) for arg in args)
