@@ -427,7 +427,7 @@ were taken up in the issue after the drawing.
        tank peaked 29 MHz higher at tt); every other buffer device is joined. Cfix was then
        re-centred once on the final netlists, 13.4 to 13.2 um a plate
      - trim bench at the four corners on the final form (doc/extraction.md, section 2): worst
-       trim error 12.80 MHz over the corners and both gain modes (15.5 MHz before),
+       trim error 12.80 MHz over the corners and both gain modes (15.5 MHz in the CI run of ad363e6),
        trim_range_margin 22.78 MHz at slow; rows trim and trim_low in the CI run of 9e5ab48
    * - E4
      - No safe input is stated for power-down

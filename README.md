@@ -201,9 +201,10 @@ current within 1.69-2.28 mA (sigma 0.12-0.13 mA a side) and the -18 dBm compress
 0.59-0.75 dB (rows pair_current_mc, pair_current_mc_n, compression_18dbm_mc). Through a package of
 1 nH in vdd and 0.5 nH in vss, the common-mode K is 5.6 or more at k = 0.6 and 5.0 or more at
 k = 0.3 (the _pkg rows). The bias loop, now closed through the replica beside M1 and the drawn
-bias block, keeps 56.1 deg of phase margin or more (slow_cold; 65.9 deg with the bias block as its
-schematic, before), and the Cfix re-centred on the drawn blocks leaves every code's peak within
-12.8 MHz of 2.44 GHz at every corner in both modes (15.5 MHz before).
+bias block, keeps 56.1 deg of phase margin or more (slow_cold; 65.9 deg in the CI run of ad363e6,
+with the bias block as its schematic), and the Cfix re-centred on the drawn blocks puts the chosen
+code's peak within 12.8 MHz of 2.44 GHz at every corner in both modes (15.5 MHz in the CI run of
+ad363e6).
 
 In low gain the gain falls by 12.29-12.55 dB over the band at every corner (rows gain_step and
 gain_step_max), S11 stays at -14.1 dB or less and K above 1000; the model's IIP3 rises by 8.8 dB

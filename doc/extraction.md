@@ -84,7 +84,7 @@ tt,slow,slow_cold,fast --samples 0` on commit 4592bb8) read these errors, in MHz
 
 The worst, 12.80 MHz, is within 0.3 MHz of the least that the 3-bit steps allow for one Cfix
 (12.5 MHz by interpolating each code's peak, where high gain at slow and low gain at tt sit
-equally far from a code); it was 15.5 MHz before. trim_range_margin is 22.78 MHz at slow.
+equally far from a code); it was 15.5 MHz in the CI run of ad363e6. trim_range_margin is 22.78 MHz at slow.
 
 ## 3. Gate admittance and match
 

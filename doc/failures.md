@@ -413,3 +413,19 @@ benches/stress.inc took the vectors of a transient that had stopped as 0 V, whic
 have judged within the ratings. Fix: each state is stepped only up to its first crossing, and a
 transient that stops is reported as such; where one stops before any crossing, the level before
 it is given as the most that is known (doc/safe_input.md).
+
+## 52. The buffer's second wiring attempt loaded the tank more
+To bring the buffer's wiring toward its budget, the followers were folded into two mirrored rows
+with both gate lines in the gap. The nets' sums fell (gate_p 17.8 to 15.5 fF, mixp 48.4 to
+41.9 fF), but the two gate lines side by side raised the gate-to-gate coupling from 1.3 to 3.1 fF,
+which the differential tank sees twice, so its load rose by about 0.8 fF a side and its peak fell
+1.0 MHz at tt; the output tracks also narrowed to 0.2 um while carrying DC. Widening the gap
+further first ran the holder's gate bar into the header (the extraction's match caught the short).
+Fix: the attempt was not kept; the budget stands open in signoff/pending (buffer_wiring_budget).
+
+## 53. Cfix's first re-centring overshot
+Re-centred by the code steps' own sensitivity, Cfix's first new size (13.165 um a plate) moved
+the tank 1.2 times further than that estimate: the worst trim error rose to 16.7 MHz (low gain,
+tt) where 12.5 MHz was aimed at. The plates' extracted wiring and bottom-plate load scale with
+their size too. Fix: the step was scaled by the measured ratio, to 13.2 um, and the trim bench at
+the four corners read 12.80 MHz worst (doc/extraction.md, section 2).
