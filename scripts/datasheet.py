@@ -199,7 +199,7 @@ PORTS = (
     ("iref", "in", "bias reference, 100 uA sourced from vdd into a diode (about 0.6 V)"),
     ("t0, t1, t2", "in", "static trim code, binary, t2 the most significant bit; 1 = vdd"),
     ("en", "in", "static enable from the chip's logic: 1 = on (vdd), 0 = power-down, under 1 uA"),
-    ("lg", "in", "static gain step from the chip's logic: 1 = low gain, about 12 dB less"),
+    ("lg", "in", "static gain step from the chip's logic, changed between receptions: the step into low gain settles over microseconds; 1 = low gain, about 12 dB less"),
     ("vdd", "supply", "1.08 to 1.32 V"),
     ("vss", "ground", ""),
 )

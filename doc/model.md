@@ -61,8 +61,9 @@ When it is not awake, or t or lg is unknown, vout and the tank's state are zero.
   a1 b1 peak |H| from 2.40 to 2.48 GHz; tests/test_model.py holds it within 0.2 % at two
   centres in each mode, and the self-checking testbench within 0.5 % at 2.44 GHz.
 - A change of lg switches the coefficients at the next step and keeps the tank's state. The
-  circuit's cascode gates follow lg through their 20 kohm feeds (81 ns with their bypass), which
-  the model leaves out: lg is a static level.
+  circuit's step into low gain settles over microseconds, longest at low supply and cold, because
+  the pull-down that takes vcas_hg to vmid has only half the supply on its gate; the model leaves
+  this out: lg is a static level.
 - e_m is white Gaussian noise from `$dist_normal` with the fixed seed, one-sided density
   (F_m - 1) k T0 100 ohm at the incident voltage, F_m from nf_est_db (high gain) or
   nf_est_low_db (low gain), T0 = 290 K; its variance per sample is that density times 1/(2T).
