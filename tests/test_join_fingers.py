@@ -68,6 +68,15 @@ def test_fourteen_fingers_make_two_instances_with_source_on_the_port(flipped):
     ]
 
 
+def test_joined_rf_instances_carry_pre_layout_0_as_magics_fingers_do():
+    # Magic writes pre_layout=0 on every finger: the extraction supplies the layout's
+    # parasitics, so the kit's model must not add its own estimate (its default, 1) on top
+    instances = [line.split() for line in join(extracted(14, 5), 7, 3.5e-6, 0.13e-6).splitlines()
+                 if "rfmode=1" in line]
+    assert len(instances) == 2
+    assert all("pre_layout=0" in tokens for tokens in instances)
+
+
 def test_other_lines_and_capacitances_are_kept():
     text = join(extracted(7), 7, 3.5e-6, 0.13e-6)
     assert CASCODE in text
