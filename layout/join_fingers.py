@@ -10,9 +10,12 @@ writes the netlist that signs off from Magic's:
 - RF fingers (rfmode=1) that share their gate, drain, source and bulk nets
   are joined into instances of the finger count and width that the
   schematic's rfmode=1 devices have, junction areas left to the kit as in the
-  schematic. The kit's RF model gives every instance a fixed gate resistance
-  and a per-instance charge model, so the split netlist would carry about a
-  seventh of the gate resistance of the PCell that the model describes.
+  schematic, and the fingers' own pre_layout (Magic writes 0: the extraction
+  supplies the layout's parasitics, so the model must not add its estimate
+  of them, its default, on top). The kit's RF model gives every instance a
+  fixed gate resistance and a per-instance charge model, so the split netlist
+  would carry about a seventh of the gate resistance of the PCell that the
+  model describes.
 - With --plain, plain fingers of one model and length that share all four
   nets are joined into one device: w summed, ng the finger count, and the
   junction areas and perimeters summed on the net each belongs to (the kit
@@ -31,8 +34,8 @@ writes the netlist that signs off from Magic's:
 - A device whose four terminals are one net (a row's end dummy) carries no
   current and no charge and is left out.
 Every other line, Magic's capacitances among them, is kept as it is.
-Exits non-zero when RF fingers do not divide into whole instances or a
-value cannot be read.
+Exits non-zero when RF fingers do not divide into whole instances, the
+fingers of one instance differ in pre_layout, or a value cannot be read.
 """
 
 import re
@@ -181,8 +184,12 @@ def rf_instances(index, gate, drain, source, bulk, members, rf_size):
     if len(members) % fingers:
         raise ValueError(f"join_fingers: {len(members)} fingers on gate {gate} "
                          f"do not make instances of {fingers}")
+    layout = {params.get("pre_layout") for _, _, params in members}
+    if len(layout) > 1:
+        raise ValueError(f"join_fingers: the RF fingers on gate {gate} differ in pre_layout")
+    written = "" if layout == {None} else f" pre_layout={layout.pop()}"
     return [f"Xrf{index}_{k} {drain} {gate} {source} {bulk} {DEVICE} "
-            f"w={microns(fingers * finger_width)} l={microns(length)} ng={fingers} rfmode=1"
+            f"w={microns(fingers * finger_width)} l={microns(length)} ng={fingers} rfmode=1{written}"
             for k in range(len(members) // fingers)]
 
 

@@ -55,7 +55,7 @@ def test_plain_cascode_and_steering_fingers_are_kept():
     out = join(text, 7, 3.5e-6, 0.13e-6)
     assert all(line in out.splitlines() for line in plain)
     assert [line for line in out.splitlines() if "rfmode=1" in line] == [
-        "Xrf0_0 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1"]
+        "Xrf0_0 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 pre_layout=0"]
 
 
 @pytest.mark.parametrize("flipped", [0, 5, 14])
@@ -63,8 +63,8 @@ def test_fourteen_fingers_make_two_instances_with_source_on_the_port(flipped):
     text = join(extracted(14, flipped), 7, 3.5e-6, 0.13e-6)
     instances = [line for line in text.splitlines() if "rfmode=1" in line]
     assert instances == [
-        "Xrf0_0 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1",
-        "Xrf0_1 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1",
+        "Xrf0_0 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 pre_layout=0",
+        "Xrf0_1 x_dp gp sp vss sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 pre_layout=0",
     ]
 
 
@@ -75,6 +75,13 @@ def test_joined_rf_instances_carry_pre_layout_0_as_magics_fingers_do():
                  if "rfmode=1" in line]
     assert len(instances) == 2
     assert all("pre_layout=0" in tokens for tokens in instances)
+
+
+def test_rf_fingers_that_differ_in_pre_layout_fail():
+    first = f"X0 x_dp gp sp vss {FINGER}"
+    text = extracted(7).replace(first, first.replace("pre_layout=0", "pre_layout=1"))
+    with pytest.raises(ValueError):
+        join(text, 7, 3.5e-6, 0.13e-6)
 
 
 def test_other_lines_and_capacitances_are_kept():
