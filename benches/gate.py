@@ -4,6 +4,12 @@
 """Command bench: the admittance at the drawn core's gates, as signed off and
 as drawn in the schematic, at the corner that signoff gives.
 
+The comparison is like for like: the signed netlist's devices carry
+pre_layout=0, at which the kit's model leaves the layout's parasitics to the
+extraction, so the schematic is simulated from copies whose RF devices carry
+pre_layout=0 too (its plain devices set no figure here). The ratios then read
+what the extraction adds to the devices themselves.
+
 Each netlist is simulated alone: the gates are driven from a DC source at
 VGATE with an AC unit on gp, the sources are grounded, and the drains, the
 cascode gates and the bank sit at the supply. Cex stays in, so the figures are
@@ -86,11 +92,34 @@ def schematic_files():
     return [ROOT / path for path in core["schematic"]]
 
 
+def without_estimate(paths, folder):
+    """Copies in FOLDER of the schematic files, every rfmode=1 device given pre_layout=0;
+    raises when no file has one or a device names pre_layout already."""
+    copies, found = [], 0
+    for path in paths:
+        lines = []
+        for line in Path(path).read_text().splitlines():
+            code, mark, comment = line.partition(";")
+            tokens = code.split()
+            if tokens and not tokens[0].startswith("*") and "rfmode=1" in tokens:
+                if any(token.startswith("pre_layout=") for token in tokens):
+                    raise ValueError(f"gate: an RF device names pre_layout already: {line}")
+                code = code.rstrip() + " pre_layout=0" + (" " if mark else "")
+                found += 1
+            lines.append(code + mark + comment)
+        copy = Path(folder) / f"schematic_{Path(path).name}"
+        copy.write_text("\n".join(lines) + "\n")
+        copies.append(copy)
+    if not found:
+        raise ValueError("gate: the schematic has no rfmode=1 device")
+    return copies
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     signed = simulate(folder, "signed", deck(header, [os.environ["SIGNOFF_NETLIST"]]))
-    drawn = simulate(folder, "schematic", deck(header, schematic_files()))
+    drawn = simulate(folder, "schematic", deck(header, without_estimate(schematic_files(), folder)))
     for name in FIGURES:
         print(f"{name}_signed = {signed[name]:.6g}")
         print(f"{name}_schematic = {drawn[name]:.6g}")

@@ -70,3 +70,31 @@ def test_missing_garbled_or_repeated_figure_fails(log):
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(RuntimeError):
         run_known(tmp_path, KNOWN_CORE.replace("Rgp gp xp 10", "Rgp gp xp"))
+
+
+def test_schematic_copies_take_rf_devices_to_pre_layout_0(tmp_path):
+    cell = tmp_path / "pair.spice"
+    cell.write_text(".subckt pair d g s b\n"
+                    "* XM0 d g s b sg13_lv_nmos w=1u l=0.13u rfmode=1\n"
+                    "XM1 d g s b sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 ; M1\n"
+                    "XM2 d g s b sg13_lv_nmos w=3.5u l=0.13u\n"
+                    ".ends pair\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (copy,) = gate.without_estimate([cell], folder)
+    lines = copy.read_text().splitlines()
+    assert lines[1] == "* XM0 d g s b sg13_lv_nmos w=1u l=0.13u rfmode=1"
+    assert lines[2] == "XM1 d g s b sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 pre_layout=0 ; M1"
+    assert lines[3] == "XM2 d g s b sg13_lv_nmos w=3.5u l=0.13u"
+    assert cell.read_text().count("pre_layout") == 0
+
+
+@pytest.mark.parametrize("text", [
+    "XM2 d g s b sg13_lv_nmos w=3.5u l=0.13u\n",
+    "XM1 d g s b sg13_lv_nmos w=24.5u l=0.13u ng=7 rfmode=1 pre_layout=1\n",
+])
+def test_schematic_without_rf_devices_or_with_pre_layout_fails(tmp_path, text):
+    cell = tmp_path / "pair.spice"
+    cell.write_text(text)
+    with pytest.raises(ValueError):
+        gate.without_estimate([cell], tmp_path)
