@@ -66,10 +66,15 @@ while mode < 3
     alterparam pin_lg = $&mode
     alterparam pin_en = 1
     alterparam iref_off = 0
+    set integration = trap
   else
     alterparam pin_lg = 0
     alterparam pin_en = 0
     alterparam iref_off = 1e-4
+    * in power-down the trapezoidal rule stopped near M1's rating (slow_cold,
+    * +6 dBm: timestep too small at vdd's branch, 4 ns in); Gear's rule runs
+    * it (set after each reset, which takes the options back to the netlist's)
+    set integration = gear
   end
   let level = 0
   let safe = first_dbm + 2 * (levels - 1)
@@ -82,6 +87,7 @@ while mode < 3
     let peak = 2 * sqrt(200 * 10 ^ ((dbm - 30) / 10))
     alterparam vs_peak = $&peak
     reset
+    option method=$integration
     save $stress_nodes
     tran $&tone_step $&tone_stop $&tone_read $&tone_step
 .include benches/stress.inc
@@ -140,7 +146,6 @@ while mode < 3
     destroy
     let level = level + 1
     * past the first crossing no level adds to the figure: the state ends there
-    * (in power-down the transient stopped at +8 and +10 dBm, beyond M1's rating)
     if found = 1
       let level = levels
     end
