@@ -35,8 +35,9 @@ The findings below are numbered as in the review.
      - high
      - Steps of 26-38 MHz; on the extracted core 2.44 GHz lies between codes 3 and 4 at tt, so
        the reach left is about equal at slow and fast
-     - trim bench at every corner; rows trim, trim_step and trim_range_margin (16.6 MHz least, at
-       fast); ``make crossings`` (doc/crossings.md, 16.7 MHz least)
+     - trim bench at every corner; rows trim, trim_step and trim_range_margin (20.2 MHz least, at
+       fast, in ``make signoff`` on commit 0728060); ``make crossings`` (doc/crossings.md,
+       18.7 MHz least)
    * - R3
      - Gain budget did not follow from its parts (31 dB to the tank)
      - medium
@@ -163,8 +164,8 @@ The findings below are numbered as in the review.
      - high
      - trim bench prints trim_range_margin_mhz; Cfix (13.75 um) and the unit (5.9 um)
        re-centred on the extracted core
-     - row trim_range_margin (at least 0 MHz) at every corner, 16.6 MHz least; ``make
-       crossings`` (doc/crossings.md), 16.7 MHz least
+     - row trim_range_margin (at least 0 MHz) at every corner, 20.2 MHz least (``make signoff``
+       on commit 0728060); ``make crossings`` (doc/crossings.md), 18.7 MHz least
    * - C3
      - power.sp and headroom.sp probed devices inside the core, which the extraction renumbers
      - high
@@ -443,6 +444,12 @@ were taken up in the issue after the drawing.
      - medium
      - ``make crossings`` runs every bench of signoff/duclna.toml at the five crossings in one
        run, and the off bench at each crossing's own temperature
-     - doc/crossings.md, re-run on the four drawn blocks (sources of 496bbaa with the target of
-       295214f): every row met at every crossing in both gain modes, off current 0.80 uA at most
+     - doc/crossings.md, re-run on the four drawn blocks (``make crossings`` on commit 0728060):
+       every row met at every crossing in both gain modes, off current 0.80 uA at most
        (fast_hot_low), wake-up 0.6-0.8 us
+   * - E6
+     - Joined RF instances lacked pre_layout=0: gate capacitance counted twice, S11 stated up to
+       4 dB too well
+     - low
+     - join_fingers.py writes the fingers' pre_layout; the gate bench compares like for like
+     - test_join_fingers; rows gate_cin_ratio, gate_rin_ratio; doc/pad.md

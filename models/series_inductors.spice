@@ -6,7 +6,7 @@
 * Process Specification, section 2.13), so Q falls to about 7.7 at 105 C.
 
 * gate inductor
-* 6.8 nH default: with the source inductor it tunes the extracted core's gate, about 0.59 pF, behind a 10 pF Cb to 2.44 GHz
+* 6.8 nH default: with the source inductor it tunes the extracted core's gate, about 0.53 pF at tt, behind a 10 pF Cb to about 2.6 GHz, above the band (doc/extraction.md, section 3)
 .subckt gate_inductor a b l=6.8n
 .model winding_r r tc1=3.8e-3 tnom=27
 l_g     a        mid      {l}

@@ -193,8 +193,10 @@ steering three quarters of the pair's current to vdd through a second set of cas
 
 PORTS = (
     ("rfin_p, rfin_n", "in", "100 ohm differential RF input, AC-coupled through 10 pF; takes up to "
-     "300 fF a side to vss from the pad and its ESD devices, the sweep's top (at fast S11 -10.5 dB, "
-     "noise figure +0.11 dB; doc/pad.md, `make pad-sweep` on commit 6ad5e85, landed as f285211)"),
+     "225 fF a side to vss from the pad and its ESD devices at tt, fast and fast at 105 C, where it "
+     "was swept (S11 -8.17 dB in low gain at fast and 105 C, noise figure +0.14 dB; 275 fF at fast, "
+     "300 fF at tt); not swept at the slow corners (doc/pad.md, `make pad-sweep` on commit 0728060 "
+     "and its benches at fast and 105 C)"),
     ("mixp, mixn", "out", "RF output into the passive mixer, 250 fF a side"),
     ("iref", "in", "bias reference, 100 uA sourced from vdd into a diode (about 0.6 V)"),
     ("t0, t1, t2", "in", "static trim code, binary, t2 the most significant bit; 1 = vdd"),

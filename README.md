@@ -80,11 +80,11 @@ Every block is drawn by one short klayout.db script, layout/BLOCK.py (the kit's 
 at a time, straight typed wires, named constants), and signed off on its own configuration,
 signoff/BLOCK.toml, before the top level: DRC in the kit's deck, LVS, C-only extraction, a LEF
 view written by Magic from the GDS, and one row on the block alone from a short bench with its
-real load. In the CI run of commit 2055c69 every block's run ended SIGNOFF PASS:
+real load. In `make signoff` on commit 0728060 every block's run ended SIGNOFF PASS:
 
 | block | size (um, from its LEF) | matching | own row | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|---|
-| lna_core | 114.3 x 44.9 | mirror-symmetric about its axis; the replica (seven fingers of M1 under seven of M2) on the axis of M1's row between the inner dummies | trim (MHz, at most 20; the other blocks as their schematics) | 13.44 | 9.05 | 12.78 | 8.20 |
+| lna_core | 114.3 x 44.9 | mirror-symmetric about its axis; the replica (seven fingers of M1 under seven of M2) on the axis of M1's row between the inner dummies | trim (MHz, at most 20; the other blocks as their schematics) | 8.57 | 13.12 | 16.56 | 2.27 |
 | bias | 207.6 x 258.3 | reference diode and copy common-centroid (ABBA); the pmos mirror's unit, replica feed and sink feed one array of 72 alike units in three mirrored rows, dummies at the ends; caps and resistors in the open, the mode logic apart | bias_sink_current (uA, 380 to 440) | 411.7 | 405.2 | 401.2 | 419.2 |
 | sf_buffer | 72.3 x 27.1 | mirror-symmetric; followers and sinks each interdigitated, the sink diode among the sinks and its drain holder among the followers, dummies at the ends, the header in the drains | sf_buffer_gain (dB, at least -2.2) | -1.78 | -1.99 | -1.64 | -1.57 |
 | decap | 341.0 x 79.6 | five cap_cmim in a row beside the damping rppd, vdd and vss on wide straight rails | decap_z (ohm, at most 10) | 8.43 | 8.51 | 8.60 | 8.49 |
@@ -105,7 +105,7 @@ capacitance (doc/extraction.md, section 4).
 ## 2. Results
 
 <!-- results: made by scripts/datasheet.py -->
-Figures are from the CI run of commit 2055c69 (.ci/run on a clean clone, empty HOME, 1397 s).
+Figures are from `make signoff` on commit 0728060 (in a clean clone).
 Each corner shows the worst value, and mismatch rows the worst of their samples.
 'extracted' names the drawn blocks whose extracted netlists the row ran on (fingers
 joined as doc/extraction.md gives, Magic's capacitances kept), any other block being its
@@ -115,100 +115,98 @@ reads the measured table. 'pending' rows stand in signoff/pending with their rea
 
 | row | limit | tt | slow | slow_cold | fast | status | netlist |
 |---|---|---|---|---|---|---|---|
-| main_tt | >= 12 dB | 21.95 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
-| main | >= 12 dB | 21.95 | 20.1 | 22.46 | 22.35 | met | extracted bias, decap, lna_core, sf_buffer |
-| gain | >= 12 dB | 21.74 | 20.09 | 22.76 | 22.17 | met | extracted bias, decap, lna_core, sf_buffer |
-| nf | <= 4.5 dB | 2.347 | 3.427 | 1.692 | 1.642 | met | extracted bias, decap, lna_core, sf_buffer |
-| nf_stretch | <= 3.5 dB | 2.347 | 3.427 | 1.692 | 1.642 | met (stretch) | extracted bias, decap, lna_core, sf_buffer |
-| s11 | <= -8 dB | -16.93 | -17.14 | -15.2 | -14.88 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_dm | >= 1 | 80.82 | 100.3 | 86.95 | 82.03 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_dm | <= 1 | 0.4627 | 0.5076 | 0.4809 | 0.4205 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_cm | >= 1 | 153.2 | 206.4 | 166.4 | 119.1 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_cm | <= 1 | 0.3817 | 0.4727 | 0.414 | 0.2839 | met | extracted bias, decap, lna_core, sf_buffer |
-| trim | <= 20 MHz | 4.661 | 12.08 | 7.616 | 0.5052 | met | extracted bias, decap, lna_core, sf_buffer |
-| mc_gain | >= 12 dB |  | 19.91 | 22.54 |  | met | extracted bias, decap, lna_core, sf_buffer |
-| mc_imbalance | <= 0.5 dB |  | 0.03889 | 0.03025 |  | met | extracted bias, decap, lna_core, sf_buffer |
+| main_tt | >= 12 dB | 22.49 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
+| main | >= 12 dB | 22.49 | 20.71 | 23.09 | 22.82 | met | extracted bias, decap, lna_core, sf_buffer |
+| gain | >= 12 dB | 22.22 | 20.74 | 23.4 | 22.58 | met | extracted bias, decap, lna_core, sf_buffer |
+| nf | <= 4.5 dB | 2.247 | 3.236 | 1.574 | 1.592 | met | extracted bias, decap, lna_core, sf_buffer |
+| nf_stretch | <= 3.5 dB | 2.247 | 3.236 | 1.574 | 1.592 | met (stretch) | extracted bias, decap, lna_core, sf_buffer |
+| s11 | <= -8 dB | -13.36 | -16.03 | -15.62 | -10.93 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_dm | >= 1 | 93.04 | 114.8 | 100.1 | 94.36 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_dm | <= 1 | 0.4618 | 0.5069 | 0.48 | 0.4194 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm | >= 1 | 171.1 | 228.6 | 187.2 | 133.8 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm | <= 1 | 0.3805 | 0.4717 | 0.4128 | 0.2825 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim | <= 20 MHz | 9.609 | 7.87 | 3.707 | 5.68 | met | extracted bias, decap, lna_core, sf_buffer |
+| mc_gain | >= 12 dB |  | 20.56 | 23.19 |  | met | extracted bias, decap, lna_core, sf_buffer |
+| mc_imbalance | <= 0.5 dB |  | 0.0388 | 0.03013 |  | met | extracted bias, decap, lna_core, sf_buffer |
 | power | <= 17 mW | 13.44 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
-| model_gain | <= 1 dB | 0.01761 | 0.01489 | 0.02359 | 0.01278 | met | extracted bias, decap, lna_core, sf_buffer |
-| iip3_stretch | >= -10 dBm | -6.365 | -5.165 | -8.079 | -5.915 | met (stretch) | extracted bias, decap, lna_core, sf_buffer |
+| model_gain | <= 1 dB | 0.01204 | 0.01384 | 0.01817 | 0.009019 | met | extracted bias, decap, lna_core, sf_buffer |
+| iip3_stretch | >= -10 dBm | -6.978 | -5.715 | -8.66 | -6.301 | met (stretch) | extracted bias, decap, lna_core, sf_buffer |
 | fit_l | <= 5 % | 0.148 | 0.148 | 0.148 | 0.148 | met | configured |
 | fit_q | <= 5 % | 0.084 | 0.084 | 0.084 | 0.084 | met | configured |
 | fit_srf | <= 5 % | 0.387 | 0.387 | 0.387 | 0.387 | met | configured |
-| bias_phase_margin | >= 45 deg | 58.29 | 59.45 | 56.09 | 58.12 | met | extracted bias, decap, lna_core, sf_buffer |
+| bias_phase_margin | >= 45 deg | 58.91 | 59.89 | 56.73 | 58.92 | met | extracted bias, decap, lna_core, sf_buffer |
 | bias_start_up | >= 2.52 and <= 3.08 mA | 2.859 | 2.832 | 2.849 | 2.877 | met | extracted bias, decap, lna_core, sf_buffer |
 | nf_known_answer | >= 3 and <= 3.02 dB | 3.01 | 3.01 | 3.01 | 3.01 | met | extracted bias, decap, lna_core, sf_buffer |
 | pair_current_p | >= 2.52 and <= 3.08 mA | 2.767 | 2.726 | 2.776 | 2.801 | met | extracted bias, decap, lna_core, sf_buffer |
 | pair_current_n | >= 2.52 and <= 3.08 mA | 2.767 | 2.726 | 2.776 | 2.801 | met | extracted bias, decap, lna_core, sf_buffer |
 | power_op_agrees | >= -1 and <= 1 % | 0 | 0.002753 | 0.002746 | 0 | met | extracted bias, decap, lna_core, sf_buffer |
-| trim_step | <= 40 MHz | 37.29 | 36.88 | 37.12 | 37.32 | met | extracted bias, decap, lna_core, sf_buffer |
-| trim_step_min | >= 0 MHz | 26.1 | 26.14 | 26.31 | 25.67 | met | extracted bias, decap, lna_core, sf_buffer |
-| model_tune_step_min | >= 0 MHz | 25.99 | 26.02 | 26.17 | 25.57 | met | extracted bias, decap, lna_core, sf_buffer |
-| trim_range_margin | >= 0 MHz | 105.8 | 22.78 | 27.38 | 26.18 | met | extracted bias, decap, lna_core, sf_buffer |
-| gate_cin_ratio | >= 0.98 and <= 1.1 | 1.068 | 1.064 | 1.063 | 1.072 | met | configured |
-| gate_rin_ratio | >= 0.85 and <= 1.25 | 1.068 | 1.102 | 1.12 | 1.034 | met | configured |
-| gate_gm_ratio | >= 0.98 and <= 1.02 | 0.9966 | 0.9945 | 0.989 | 0.9978 | met | configured |
-| budget_ungrouped | <= 1 % | 0.001083 | 0.001071 |  |  | met | extracted bias, decap, lna_core, sf_buffer |
-| cascode_headroom | >= 0.15 V | 0.3766 | 0.3831 | 0.4443 | 0.3756 | met | extracted bias, decap, lna_core, sf_buffer |
-| sink_headroom | >= 0.1 V | 0.31 | 0.1735 | 0.139 | 0.4504 | met | extracted bias, decap, lna_core, sf_buffer |
-| compression_18dbm | <= 1 dB | 0.2468 | 0.3111 | 0.662 | 0.1598 | met | extracted bias, decap, lna_core, sf_buffer |
-| stress_18dbm | <= 1.65 V | 1.226 | 1.113 | 1.115 | 1.341 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_step | <= 40 MHz | 37.31 | 36.83 | 37.13 | 37.41 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_step_min | >= 0 MHz | 26.24 | 26.23 | 26.42 | 25.91 | met | extracted bias, decap, lna_core, sf_buffer |
+| model_tune_step_min | >= 0 MHz | 26.12 | 26.11 | 26.3 | 25.81 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_range_margin | >= 0 MHz | 110.9 | 26.92 | 31.29 | 20.23 | met | extracted bias, decap, lna_core, sf_buffer |
+| gate_cin_ratio | >= 0.98 and <= 1.1 | 1.076 | 1.071 | 1.07 | 1.082 | met | configured |
+| gate_rin_ratio | >= 0.85 and <= 1.25 | 1.144 | 1.187 | 1.208 | 1.098 | met | configured |
+| gate_gm_ratio | >= 0.98 and <= 1.02 | 0.9968 | 0.9948 | 0.9896 | 0.998 | met | configured |
+| budget_ungrouped | <= 1 % | 0.001034 | 0.00102 |  |  | met | extracted bias, decap, lna_core, sf_buffer |
+| cascode_headroom | >= 0.15 V | 0.3708 | 0.3776 | 0.4369 | 0.3706 | met | extracted bias, decap, lna_core, sf_buffer |
+| sink_headroom | >= 0.1 V | 0.3042 | 0.1682 | 0.132 | 0.4454 | met | extracted bias, decap, lna_core, sf_buffer |
+| compression_18dbm | <= 1 dB | 0.2908 | 0.3686 | 0.8295 | 0.1794 | met | extracted bias, decap, lna_core, sf_buffer |
+| stress_18dbm | <= 1.65 V | 1.228 | 1.116 | 1.117 | 1.343 | met | extracted bias, decap, lna_core, sf_buffer |
 | pair_current_mc | >= 2.52 and <= 3.08 mA |  |  | 2.983 |  | met | extracted bias, decap, lna_core, sf_buffer |
 | pair_current_mc_n | >= 2.52 and <= 3.08 mA |  |  | 2.985 |  | met | extracted bias, decap, lna_core, sf_buffer |
-| compression_18dbm_mc | <= 1 dB |  |  | 0.7495 |  | met | extracted bias, decap, lna_core, sf_buffer |
-| ring_dm | <= 0.5 | 0.0003685 | 0.0003963 | 0.0005218 | 0.0002375 | met | extracted bias, decap, lna_core, sf_buffer |
-| ring_cm | <= 0.5 | 1.76e-05 | 1.654e-05 | 2.183e-05 | 2.525e-05 | met | extracted bias, decap, lna_core, sf_buffer |
-| ring_dm_k03 | <= 0.5 | 0.0003685 | 0.0003963 | 0.0005218 | 0.0002376 | met | extracted bias, decap, lna_core, sf_buffer |
-| ring_cm_k03 | <= 0.5 | 2.937e-05 | 2.45e-05 | 3.902e-05 | 3.079e-05 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_dm_k03 | >= 1 | 80.82 | 100.3 | 86.95 | 82.03 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_dm_k03 | <= 1 | 0.4627 | 0.5076 | 0.4809 | 0.4205 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_cm_k03 | >= 1 | 62.35 | 83.61 | 64.6 | 48.49 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_cm_k03 | <= 1 | 0.5535 | 0.6107 | 0.5783 | 0.4997 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_dm_pkg | >= 1 | 80.82 | 100.3 | 86.95 | 82.03 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_dm_pkg | <= 1 | 0.4627 | 0.5076 | 0.4809 | 0.4205 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_cm_pkg | >= 1 | 7.49 | 9.966 | 7.366 | 5.689 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_cm_pkg | <= 1 | 0.4435 | 0.5191 | 0.4727 | 0.3702 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_cm_pkg_k03 | >= 1 | 6.669 | 8.886 | 6.455 | 5.063 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_cm_pkg_k03 | <= 1 | 0.5266 | 0.5875 | 0.5471 | 0.4709 | met | extracted bias, decap, lna_core, sf_buffer |
+| compression_18dbm_mc | <= 1 dB |  |  | 0.9344 |  | met | extracted bias, decap, lna_core, sf_buffer |
+| ring_dm | <= 0.5 | 0.0003863 | 0.0004136 | 0.0005403 | 0.000249 | met | extracted bias, decap, lna_core, sf_buffer |
+| ring_cm | <= 0.5 | 1.013e-05 | 1.416e-05 | 1.276e-05 | 1.368e-05 | met | extracted bias, decap, lna_core, sf_buffer |
+| ring_dm_k03 | <= 0.5 | 0.0003863 | 0.0004136 | 0.0005403 | 0.0002491 | met | extracted bias, decap, lna_core, sf_buffer |
+| ring_cm_k03 | <= 0.5 | 1.72e-05 | 1.804e-05 | 2.198e-05 | 2.123e-05 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_dm_k03 | >= 1 | 93.04 | 114.8 | 100.1 | 94.36 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_dm_k03 | <= 1 | 0.4618 | 0.5069 | 0.48 | 0.4194 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm_k03 | >= 1 | 67.92 | 89.86 | 70.84 | 53.4 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm_k03 | <= 1 | 0.5531 | 0.6104 | 0.5779 | 0.4992 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_dm_pkg | >= 1 | 93.05 | 114.8 | 100.1 | 94.36 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_dm_pkg | <= 1 | 0.4618 | 0.5069 | 0.48 | 0.4194 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm_pkg | >= 1 | 7.453 | 9.836 | 7.339 | 5.706 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm_pkg | <= 1 | 0.4431 | 0.5187 | 0.4723 | 0.3697 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm_pkg_k03 | >= 1 | 6.64 | 8.774 | 6.434 | 5.084 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm_pkg_k03 | <= 1 | 0.5264 | 0.5874 | 0.5469 | 0.4708 | met | extracted bias, decap, lna_core, sf_buffer |
 | supply_sparam | <= 14.16 mA | 11.2 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
 | supply_power | <= 14.16 mA | 11.2 |  |  |  | met | extracted bias, decap, lna_core, sf_buffer |
-| gain_step | >= 10 dB | 12.39 | 12.29 | 12.33 | 12.38 | met | extracted bias, decap, lna_core, sf_buffer |
-| gain_step_max | <= 14 dB | 12.55 | 12.46 | 12.45 | 12.52 | met | extracted bias, decap, lna_core, sf_buffer |
-| s11_low | <= -8 dB | -16.45 | -17.53 | -15.65 | -14.08 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_dm_low | >= 1 | 1086 | 1325 | 1067 | 1074 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_dm_low | <= 1 | 0.4624 | 0.5071 | 0.4807 | 0.4204 | met | extracted bias, decap, lna_core, sf_buffer |
-| k_cm_low | >= 1 | 1282 | 1657 | 1256 | 1007 | met | extracted bias, decap, lna_core, sf_buffer |
-| delta_cm_low | <= 1 | 0.3782 | 0.4695 | 0.4125 | 0.2802 | met | extracted bias, decap, lna_core, sf_buffer |
-| trim_low | <= 20 MHz | 12.8 | 4.669 | 2.953 | 7.775 | met | extracted bias, decap, lna_core, sf_buffer |
-| trim_step_low | <= 40 MHz | 37.48 | 37.06 | 37.21 | 37.49 | met | extracted bias, decap, lna_core, sf_buffer |
-| trim_step_min_low | >= 0 MHz | 26.26 | 26.29 | 26.4 | 25.84 | met | extracted bias, decap, lna_core, sf_buffer |
-| trim_range_margin_low | >= 0 MHz | 110.5 | 30.35 | 32.11 | 18.06 | met | extracted bias, decap, lna_core, sf_buffer |
-| off_current | <= 1 uA | 0.2344 | 0.064 | 0.064 | 0.9181 | met | extracted bias, decap, lna_core, sf_buffer |
-| iref_off | >= 0 V | 0.0468 | 0.0471 | 0.0471 | 0.04835 | met | extracted bias, decap, lna_core, sf_buffer |
+| gain_step | >= 10 dB | 12.48 | 12.38 | 12.4 | 12.47 | met | extracted bias, decap, lna_core, sf_buffer |
+| gain_step_max | <= 14 dB | 12.61 | 12.53 | 12.5 | 12.58 | met | extracted bias, decap, lna_core, sf_buffer |
+| s11_low | <= -8 dB | -12.77 | -15.49 | -15.39 | -10.42 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_dm_low | >= 1 | 1214 | 1473 | 1182 | 1192 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_dm_low | <= 1 | 0.4615 | 0.5064 | 0.4797 | 0.4192 | met | extracted bias, decap, lna_core, sf_buffer |
+| k_cm_low | >= 1 | 1429 | 1830 | 1409 | 1129 | met | extracted bias, decap, lna_core, sf_buffer |
+| delta_cm_low | <= 1 | 0.3773 | 0.4688 | 0.4116 | 0.2793 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_low | <= 20 MHz | 16.61 | 1.412 | 0.1024 | 12.71 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_step_low | <= 40 MHz | 37.49 | 37.01 | 37.21 | 37.59 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_step_min_low | >= 0 MHz | 26.4 | 26.37 | 26.5 | 26.07 | met | extracted bias, decap, lna_core, sf_buffer |
+| trim_range_margin_low | >= 0 MHz | 107 | 33.55 | 35.17 | 13.36 | met | extracted bias, decap, lna_core, sf_buffer |
+| off_current | <= 1 uA | 0.2344 | 0.06406 | 0.06406 | 0.9181 | met | extracted bias, decap, lna_core, sf_buffer |
+| iref_off | >= 0 V | 0.0468 | 0.04709 | 0.04709 | 0.04835 | met | extracted bias, decap, lna_core, sf_buffer |
 | wake_up | <= 2 us | 0.8 | 1 | 1.1 | 0.6 | met | extracted bias, decap, lna_core, sf_buffer |
 | bias_start_en | >= 2.52 and <= 3.08 mA | 2.859 | 2.832 | 2.849 | 2.877 | met | extracted bias, decap, lna_core, sf_buffer |
-| model_gain_low | <= 1 dB | 0.01657 | 0.01603 | 0.02508 | 0.01179 | met | extracted bias, decap, lna_core, sf_buffer |
-| iip3_rise_low | >= 5 dB | 12.8 | 8.754 | 9.915 | 12.32 | met | extracted bias, decap, lna_core, sf_buffer |
+| model_gain_low | <= 1 dB | 0.01626 | 0.01359 | 0.01876 | 0.01239 | met | extracted bias, decap, lna_core, sf_buffer |
+| iip3_rise_low | >= 5 dB | 12.78 | 8.796 | 9.994 | 12.19 | met | extracted bias, decap, lna_core, sf_buffer |
 <!-- /results -->
 
 In the same run the buffer's outputs rest at 0.408 V (slow_cold) to 0.713 V (fast), 0.589 V at
 tt, the DC level that the passive mixer's switches see; a -18 dBm tone compresses the gain by
-0.66 dB at slow_cold and by 0.31 dB or less at the other corners (row compression_18dbm). During
+0.83 dB at slow_cold and by 0.37 dB or less at the other corners (row compression_18dbm). During
 that tone no thin gate oxide of the signal path sees more than 1.34 V (fast), set by an on trim
 switch's gate at the supply; an off switch's nodes rest at vmid (row stress_18dbm, against the
-kit's 1.65 V), and no device more than 1.14 V from drain to source. Over 40 fixed-seed mismatch
+kit's 1.65 V), and no device more than 1.17 V from drain to source. Over 40 fixed-seed mismatch
 samples at slow_cold the pair current stays within 2.579-2.985 mA (sigma 0.083 mA), the sink
 current within 1.69-2.28 mA (sigma 0.12-0.13 mA a side) and the -18 dBm compression within
-0.59-0.75 dB (rows pair_current_mc, pair_current_mc_n, compression_18dbm_mc). Through a package of
-1 nH in vdd and 0.5 nH in vss, the common-mode K is 5.6 or more at k = 0.6 and 5.0 or more at
-k = 0.3 (the _pkg rows). The bias loop, now closed through the replica beside M1 and the drawn
-bias block, keeps 56.1 deg of phase margin or more (slow_cold; 65.9 deg in the CI run of ad363e6,
-with the bias block as its schematic), and the Cfix re-centred on the drawn blocks puts the chosen
-code's peak within 12.8 MHz of 2.44 GHz at every corner in both modes (15.5 MHz in the CI run of
-ad363e6).
+0.74-0.93 dB (rows pair_current_mc, pair_current_mc_n, compression_18dbm_mc). Through a package of
+1 nH in vdd and 0.5 nH in vss, the common-mode K is 5.7 or more at k = 0.6 and 5.0 or more at
+k = 0.3 (the _pkg rows). The bias loop, closed through the replica beside M1 and the drawn bias
+block, keeps 56.7 deg of phase margin or more (slow_cold), and the chosen code's peak lies within
+16.6 MHz of 2.44 GHz at every corner in both modes (low gain at tt the worst).
 
-In low gain the gain falls by 12.29-12.55 dB over the band at every corner (rows gain_step and
-gain_step_max), S11 stays at -14.1 dB or less and K above 1000; the model's IIP3 rises by 8.8 dB
-(slow) to 12.8 dB (tt) over high gain's (row iip3_rise_low), and the noise figure is 6.2-9.7 dB,
+In low gain the gain falls by 12.38-12.61 dB over the band at every corner (rows gain_step and
+gain_step_max), S11 stays at -10.4 dB or less and K above 1000; the model's IIP3 rises by 8.8 dB
+(slow) to 12.8 dB (tt) over high gain's (row iip3_rise_low), and the noise figure is 6.0-9.2 dB,
 bound by no row. In power-down the amplifier draws 0.92 uA from vdd at fast and 105 C, its most,
 and 0.23 uA at tt and 105 C (row off_current, the chip's Iref excluded); it wakes to within 1 dB
 of its gain in 0.6-1.1 us (row wake_up). The largest input within the devices' ratings is -6.4
@@ -217,9 +215,11 @@ dBm (fast) and -5.2 dBm (slow_cold) in high gain, +4.6 and +3.4 dBm in low gain,
 a run outside CI on the drawn blocks).
 
 Outside CI, every bench ran at five crossings of the ranges on the drawn blocks, in both gain
-modes and in power-down, and every row held (doc/crossings.md); and the input takes up to 300 fF
-a side from the pad and its ESD devices to vss, the sweep's top, with S11 at -10.5 dB or less and
-the noise figure within 0.11 dB at tt and fast (doc/pad.md).
+modes and in power-down, and every row held (doc/crossings.md); and the input takes up to 225 fF
+a side from the pad and its ESD devices to vss at tt, fast and fast at 105 C, where it was swept,
+with S11 at -8.17 dB or less and the noise figure within 0.14 dB (doc/pad.md). The input match's
+minimum lies above the band (2.61 GHz at tt, 2.70 GHz at fast), so S11 is at its worst at fast,
+-10.93 dB (doc/extraction.md, section 3).
 
 The datasheet, doc/datasheet.md, gives the same run in full: the noise and gain budget, every
 trim code's peak and each bench's chosen code, stability with and without the package, the

@@ -7,11 +7,11 @@ DRC in the kit's deck, LVS, C-only extraction, a LEF view that Magic writes from
 block alone from a short bench with its real load. Every row of signoff/duclna.toml is judged on
 the four extracted netlists; the wires between blocks stay the top level's estimated loads
 (cells/duclna.spice) until the blocks are assembled into one macro. The table gives the blocks as
-the CI run of commit 9e5ab48 signed them off.
+`make signoff` on commit 0728060 signed them off.
 
 | block | size (um) | LVS | wiring (fF) | own row | worst over the corners |
 |---|---|---|---|---|---|
-| lna_core | 114.3 x 44.9 | 49 devices, 17 ports | 447 | trim, at most 20 MHz (the other blocks as schematics) | 13.44 MHz (tt) |
+| lna_core | 114.3 x 44.9 | 49 devices, 17 ports | 447 | trim, at most 20 MHz (the other blocks as schematics) | 16.56 MHz (slow_cold) |
 | bias | 207.6 x 258.3 | 62 devices, 14 ports | 1477 | bias_sink_current, 380-440 uA | 401.2-419.2 uA |
 | sf_buffer | 72.3 x 27.1 | 11 devices, 8 ports | 198 | sf_buffer_gain, at least -2.2 dB | -1.99 dB (slow) |
 | decap | 341.0 x 79.6 | 6 devices, 2 ports | 144 | decap_z, at most 10 ohm | 8.60 ohm (slow_cold) |
@@ -66,54 +66,68 @@ doubled the time of the benches that run the buffer (trim 12 to 23 s at tt, off 
 and the first CI run with every block drawn (c8fe0e9) spent 1030 s on the top level's rows. So
 the joining script writes each side's alike one-finger followers as one instance with m, the
 count (46 inner fingers and 2 end fingers a side, whose junction areas differ): the model sees the
-same fingers, and the trim bench at tt and slow reads the same errors as the split form to the
-last printed digit (4.66 and 12.08 MHz high gain, 12.80 and 4.67 MHz low gain).
+same fingers, and the trim bench at tt and slow read the same errors as the split form to the
+last printed digit (on commit 4592bb8's netlists).
 
-On the drawn core and buffer the tank sat about 20 MHz lower than before: trim_range_margin read -2.4 MHz at slow (code 0 peaked below
-2.44 GHz). Cfix was re-centred once on these final netlists, from 13.4 to 13.2 um a plate (a
-first step to 13.165 um overshot: the worst error rose to 16.7 MHz, low gain at tt). With 13.2 um
-the trim bench at the four corners (`signoff sim signoff/duclna.toml trim --corner
-tt,slow,slow_cold,fast --samples 0` on commit 4592bb8) read these errors, in MHz:
+On the drawn core and buffer the tank sat about 20 MHz lower than before: trim_range_margin read
+-2.4 MHz at slow (code 0 peaked below 2.44 GHz). Cfix was re-centred once on these final
+netlists, from 13.4 to 13.2 um a plate (design failures, note 53). With 13.2 um the trim bench
+reads these errors, in MHz, in `make signoff` on commit 0728060:
 
 | corner | high gain | low gain |
 |---|---|---|
-| tt | 4.66 | 12.80 |
-| slow | 12.08 | 4.67 |
-| slow_cold | 7.62 | 2.95 |
-| fast | 0.51 | 7.78 |
+| tt | 9.61 | 16.61 |
+| slow | 7.87 | 1.41 |
+| slow_cold | 3.71 | 0.10 |
+| fast | 5.68 | 12.71 |
 
-The worst, 12.80 MHz, is within 0.3 MHz of the least that the 3-bit steps allow for one Cfix
-(12.5 MHz by interpolating each code's peak, where high gain at slow and low gain at tt sit
-equally far from a code); it was 15.5 MHz in the CI run of ad363e6. trim_range_margin is 22.78 MHz at slow.
+The worst, 16.61 MHz (low gain, tt), is within the trim row's 20 MHz. trim_range_margin is least
+at fast: 20.23 MHz in high gain and 13.36 MHz in low gain.
 
 ## 3. Gate admittance and match
 
 The gate bench (benches/gate.py) drives the core's gates alone at 0.63 V with the sources
 grounded and the drains, cascode gates and bank at the supply, and reads Y11 at 2.44 GHz. Cex stays
-in, so Cin is the gate node that the input match sees. The table compares three netlists of the
-same circuit at tt and slow_cold: the schematic (`signoff sim signoff/duclna.toml sparam gate noise
---schematic`), Magic's netlist with the fingers apart (the same command on a scratch copy whose
-signed-off file was replaced by Magic's), and the netlist that signs off (`make signoff` on the sources of commit
-e69d3f3). All three have Lg at 6.8 nH and Cfix at 13.75 um.
+in, so Cin is the gate node that the input match sees. Every device of a netlist that signs off
+carries pre_layout=0, at which the kit's model leaves the layout's parasitics to the extraction;
+the schematic's devices take the model's default, pre_layout=1, at which it adds its own estimate
+of them (on the RF devices, a longer overlap and a fringe term). The gate rows therefore compare
+the netlist that signs off with the schematic whose RF devices are set to pre_layout=0 as well
+(the bench simulates copies of the schematic's files), so that the ratio reads what the extraction
+adds. The table gives four netlists of the same circuit at tt and slow_cold, all on commit
+0728060, with Lg at 6.8 nH and Cfix at 13.2 um: the schematic as the other benches simulate it
+(`signoff sim signoff/duclna.toml sparam noise gate --corner tt,slow_cold --samples 0
+--schematic`), the schematic with its RF devices at pre_layout=0 (the gate rows' reference, from
+the gate bench of `make signoff`; no other bench runs it), Magic's netlist with the fingers apart
+(`signoff sim signoff/duclna.toml sparam noise gate` on a scratch copy whose signed-off core was
+replaced by Magic's), and the netlist that signs off (`make signoff`).
 
 | netlist | corner | Cin (fF) | Rin (ohm) | gm (mS) | S11 max (dB) | NF max (dB) |
 |---|---|---|---|---|---|---|
-| schematic | tt | 554.0 | 1.98 | 25.42 | -15.3 | 2.25 |
-| fingers apart | tt | 566.0 | 1.04 | 25.44 | -15.1 | 2.05 |
-| signed off | tt | 591.9 | 2.08 | 25.37 | -16.5 | 2.29 |
-| schematic | slow_cold | 587.4 | 2.36 | 14.04 | -16.9 | 1.56 |
-| fingers apart | slow_cold | 598.7 | 1.51 | 14.02 | -15.6 | 1.42 |
-| signed off | slow_cold | 624.6 | 2.61 | 13.95 | -14.7 | 1.62 |
+| schematic | tt | 553.8 | 2.15 | 25.37 | -15.6 | 2.28 |
+| schematic, RF devices at pre_layout=0 | tt | 496.1 | 1.38 | 25.39 | | |
+| fingers apart | tt | 565.8 | 1.21 | 25.36 | -15.5 | 2.10 |
+| signed off | tt | 533.9 | 1.58 | 25.31 | -13.4 | 2.25 |
+| schematic | slow_cold | 586.7 | 2.63 | 13.95 | -17.5 | 1.62 |
+| schematic, RF devices at pre_layout=0 | slow_cold | 531.3 | 1.74 | 13.98 | | |
+| fingers apart | slow_cold | 598.0 | 1.78 | 13.88 | -16.2 | 1.49 |
+| signed off | slow_cold | 568.6 | 2.10 | 13.84 | -15.6 | 1.57 |
 
-With the fingers apart, the input resistance falls to 0.52-0.64 of the schematic's and the
-noise figure reads 0.20-0.24 dB better than on the netlist that signs off, while gm stays within
-0.2%: a comparison of gm and noise figure alone would not see it. The netlist that signs off keeps
-the schematic's input resistance within 11% and adds about 38 fF at each gate (6-7%), which is
-the extracted wiring and the PCells' own metal; Lg was re-centred on it (design failures, note 15).
+The extraction adds 38 fF at each gate at tt (7.6%) and 37 fF at slow_cold (7.0%): the extracted
+wiring and the PCells' own metal. The model's own estimate adds more, 58 fF at tt, so the
+schematic's input resonance sits lower than the drawn core's. With Lg at 6.8 nH the drawn core's
+match has its minimum at 2.61 GHz at tt and 2.70 GHz at fast (doc/pad.md), above the band, and
+S11 over the band is at its worst at fast, -10.93 dB in high gain and -10.42 dB in low gain.
+
+With the fingers apart, the input resistance falls to 0.77-0.85 of the signed-off netlist's and
+the noise figure reads 0.08-0.15 dB better, while gm stays within 0.3%: a comparison of gm and
+noise figure alone would not see it.
 
 Rows gate_cin_ratio (0.98-1.10), gate_rin_ratio (0.85-1.25) and gate_gm_ratio (0.98-1.02) hold the
-netlist that signs off to the schematic at every corner in CI. Magic's netlist with the fingers
-apart reads a gate_rin_ratio of 0.52 at tt and fails that row.
+netlist that signs off to the schematic at pre_layout=0 at every corner: 1.070-1.082, 1.098-1.208
+and 0.990-0.998 in `make signoff` on commit 0728060. Magic's netlist with the fingers apart reads a
+gate_cin_ratio of 1.13-1.16 at tt, slow_cold and fast and fails that row at each, and a
+gate_rin_ratio of 0.79 at fast, which fails that row too.
 
 ## 4. Wiring capacitance
 

@@ -429,3 +429,18 @@ the tank 1.2 times further than that estimate: the worst trim error rose to 16.7
 tt) where 12.5 MHz was aimed at. The plates' extracted wiring and bottom-plate load scale with
 their size too. Fix: the step was scaled by the measured ratio, to 13.2 um, and the trim bench at
 the four corners read 12.80 MHz worst (doc/extraction.md, section 2).
+
+## 54. The signed core counted the input devices' layout capacitance twice
+layout/join_fingers.py wrote the nine joined RF instances of the core (M1, four a side, and the
+replica's input device) without pre_layout, where Magic writes pre_layout=0 on every finger. The
+kit's model then took its default, 1, and added its own estimate of the layout's parasitics to
+the capacitances that Magic extracts. The gate rows compared that netlist with the schematic,
+which carries the same estimate, so the ratio did not show it, and the extra capacitance was read
+as wiring. Every row still held, but S11 and the pad allowance were stated too well: S11 at fast
+read -14.88 dB in the CI run of 2055c69 and reads -10.93 dB on the corrected core, and the pad
+allowance falls from 300 fF a side to 225 fF. Lg's move to 6.8 nH (note 15) was made on the double
+count; the match's minimum now lies at 2.61-2.70 GHz, above the band. Found in a review (issue
+26). Fix: the script writes the fingers' pre_layout on the joined instances (a test holds it),
+and the gate bench compares like for like, the schematic's RF devices at pre_layout=0 too.
+In the same issue `make safe-input` stopped in power-down at slow_cold (+6 dBm, timestep too
+small): power-down's transients now use Gear's rule.
