@@ -436,9 +436,9 @@ were taken up in the issue after the drawing.
      - ``make safe-input`` also steps the tone with en low and the chip's reference off, at
        fast and slow_cold, reading the signal devices and the bias devices on rgate, and each
        state stops at its first crossing
-     - doc/safe_input.md (``make safe-input`` on c6a01d3, landed as 05202b3): power-down's limit
-       is +5.3 dBm (fast) and +5.9 dBm (slow_cold), set by M1p's gate to source, above both gain
-       modes' (-6.4 and -5.2 dBm in high gain); datasheet section 9
+     - doc/safe_input.md (``make safe-input`` on 5d7ca9e): power-down's limit is +5.0 dBm (fast)
+       and +5.4 dBm (slow_cold), set by M1p's gate to source, above both gain modes' (-7.1 and
+       -5.9 dBm in high gain); datasheet section 9
    * - E5
      - The crossings predate the modes: off and wake were never run there
      - medium

@@ -406,12 +406,12 @@ def section_large_signal(run):
 
 # The largest safe input is a run outside CI (`make safe-input`), recorded in doc/safe_input.md.
 SAFE_INPUT = (
-    ("fast", "-6.4 dBm (an off trim switch's gate oxide)", "+4.6 dBm (M1's gate to source)",
-     "+5.3 dBm (M1's gate to source)"),
-    ("slow_cold", "-5.2 dBm (an off trim switch's drain to source)", "+3.4 dBm (M1's gate to source)",
-     "+5.9 dBm (M1's gate to source)"),
+    ("fast", "-7.1 dBm (an off trim switch's gate oxide)", "+4.4 dBm (M1's gate to source)",
+     "+5.0 dBm (M1's gate to source)"),
+    ("slow_cold", "-5.9 dBm (an off trim switch's drain to source)", "+2.8 dBm (M1's gate to source)",
+     "+5.4 dBm (M1's gate to source)"),
 )
-SAFE_INPUT_RUN = "`make safe-input` on commit c6a01d3, landed as 05202b3, every block extracted"
+SAFE_INPUT_RUN = "`make safe-input` on commit 5d7ca9e, every block extracted"
 
 
 def temp_folder(run, bench, corner, temp):

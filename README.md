@@ -80,7 +80,7 @@ Every block is drawn by one short klayout.db script, layout/BLOCK.py (the kit's 
 at a time, straight typed wires, named constants), and signed off on its own configuration,
 signoff/BLOCK.toml, before the top level: DRC in the kit's deck, LVS, C-only extraction, a LEF
 view written by Magic from the GDS, and one row on the block alone from a short bench with its
-real load. In `make signoff` on commit 0728060 every block's run ended SIGNOFF PASS:
+real load. In the CI run of commit daaf720 every block's run ended SIGNOFF PASS:
 
 | block | size (um, from its LEF) | matching | own row | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ capacitance (doc/extraction.md, section 4).
 ## 2. Results
 
 <!-- results: made by scripts/datasheet.py -->
-Figures are from `make signoff` on commit 0728060 (in a clean clone).
+Figures are from the CI run of commit daaf720 (.ci/run on a clean clone, empty HOME, 1752 s on six cores).
 Each corner shows the worst value, and mismatch rows the worst of their samples.
 'extracted' names the drawn blocks whose extracted netlists the row ran on (fingers
 joined as doc/extraction.md gives, Magic's capacitances kept), any other block being its
@@ -209,9 +209,9 @@ gain_step_max), S11 stays at -10.4 dB or less and K above 1000; the model's IIP3
 (slow) to 12.8 dB (tt) over high gain's (row iip3_rise_low), and the noise figure is 6.0-9.2 dB,
 bound by no row. In power-down the amplifier draws 0.92 uA from vdd at fast and 105 C, its most,
 and 0.23 uA at tt and 105 C (row off_current, the chip's Iref excluded); it wakes to within 1 dB
-of its gain in 0.6-1.1 us (row wake_up). The largest input within the devices' ratings is -6.4
-dBm (fast) and -5.2 dBm (slow_cold) in high gain, +4.6 and +3.4 dBm in low gain, and +5.3 and
-+5.9 dBm in power-down, when the radio's own transmitter leaks into the port (doc/safe_input.md,
+of its gain in 0.6-1.1 us (row wake_up). The largest input within the devices' ratings is -7.1
+dBm (fast) and -5.9 dBm (slow_cold) in high gain, +4.4 and +2.8 dBm in low gain, and +5.0 and
++5.4 dBm in power-down, when the radio's own transmitter leaks into the port (doc/safe_input.md,
 a run outside CI on the drawn blocks).
 
 Outside CI, every bench ran at five crossings of the ranges on the drawn blocks, in both gain
@@ -243,9 +243,10 @@ the model's parameters file), KLayout, Magic, netgen and `signoff` must
 already be on the PATH, and the kit under $PDK_ROOT/ihp-sg13g2; the project needs all of them.
 `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in signoff/pending its verdict is SIGNOFF OPEN; the CI job (.ci/run) prints that
-list after the run. On this 8-core machine a whole CI run on a clean clone of commit 2055c69, with an empty HOME,
-took 1397 s (23 minutes), of which the blocks' own sign-offs' checks took 80 s, the top level's
-rows 733 s and its eight planted circuit and model faults 529 s.
+list after the run. On this 8-core machine a whole CI run on a clean clone of commit daaf720, with an empty HOME,
+held to six cores beside another run, took 1752 s (29 minutes), of which the blocks' own
+sign-offs' checks took 87 s, the top level's rows 955 s and its eight planted circuit and model
+faults 656 s; on all eight cores the CI run of commit 2055c69 took 1397 s.
 
 The make targets are these.
 
