@@ -11,7 +11,8 @@ XCbn rfin_n lgn cap_cmim w=82u l=82u
 * gate and source inductors
 * Lg with Cgs + Cex (and Cb) sets the input's series resonance; Ls sets Re Zin to 50 ohm with the loop loss
 * 6.8 nH: on the extracted core the match's minimum lies at 2.61 GHz (tt) to 2.70 GHz (fast), above
-* the band, and S11 is -10.9 dB or less over it at the four corners (doc/extraction.md, section 3)
+* the band, and S11 over it is -10.4 dB or less in both gain modes at the four corners
+* (doc/extraction.md, section 3)
 XLgp lgp gp gate_inductor l=6.8n
 XLgn lgn gn gate_inductor l=6.8n
 XLsp sp vss source_inductor l=0.75n

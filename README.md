@@ -219,7 +219,7 @@ modes and in power-down, and every row held (doc/crossings.md); and the input ta
 a side from the pad and its ESD devices to vss at tt, fast and fast at 105 C, where it was swept,
 with S11 at -8.17 dB or less and the noise figure within 0.14 dB (doc/pad.md). The input match's
 minimum lies above the band (2.61 GHz at tt, 2.70 GHz at fast), so S11 is at its worst at fast,
--10.93 dB (doc/extraction.md, section 3).
+-10.93 dB in high gain and -10.42 dB in low gain (doc/extraction.md, section 3).
 
 The datasheet, doc/datasheet.md, gives the same run in full: the noise and gain budget, every
 trim code's peak and each bench's chosen code, stability with and without the package, the
