@@ -5,7 +5,7 @@ figures by benches/pad_post.py, through signoff/extra/pad.toml), run as `taskset
 pad-sweep` on commit 0728060 on the extracted blocks, at tt and fast, 299 s on two cores beside
 other runs, the netlists included; and of one more run of the same two benches at fast with the
 temperature at 105 C (`signoff sim signoff/extra/pad.toml pad_sparam pad_noise --corner fast --at
-temp=105 --samples 0` on the same commit, 238 s), the corner of the worst S11 at the hot end.
+temp=105 --samples 0` on the same commit, 238 s).
 Not part of CI.
 
 On a chip the port reaches rfin_p and rfin_n through a pad and its ESD devices. The sweep puts an
